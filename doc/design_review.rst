@@ -1,0 +1,269 @@
+Design review
+=============
+
+ibkeep draws footed domino cells for SKY130 with keepers chosen for low
+leakage, and a 16-bit registered incrementer uses them for its wide detect
+functions. Before design work the plan (*ibkeep architecture*) was reviewed
+twice by readers who had no part in it, and this page keeps each fault they
+showed, what we changed and what covers it.
+
+First review
+------------
+
+These are the eleven findings of *Design review of the first plan*. Every fix
+is in the plan. "Pending" names the part of the work that will bring the test
+or run, and that part's rows are on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One poly column per device. The 0.84 um foot does not fit the nfet
+       row (about 0.70 um between the poly endcap and difftap.9 to the
+       nwell), and the output pfets of drive 2 and 4 exceed the 1.00 um pfet
+       row, so DRC or abutment fails on the first cell.
+     - high
+     - Placement splits a device into parallel fingers of at most 0.65 um
+       (nfet) and 1.00 um (pfet). The CDL keeps the total W, because LVS
+       merges parallel devices.
+     - Generator unit test that splits a 0.84 um foot into two fingers.
+       drc and abutment of dom_or8_mk_1 in ``signoff run``.
+   * - 2
+     - A keeper with L = 0.21 or 0.42 um in a one-site column. The contacted
+       pitch is L + 0.27 um, so licon.11a or poly.2 breaks at W/L 1 and 2, in
+       16 of the 48 study variants, and no DRC runs on the variants.
+     - medium
+     - A column takes ceil((L + 0.27) / 0.46) sites. The sweep
+       configuration runs with ``--only drc,lvs,pex`` before the study reads
+       a netlist.
+     - Generator unit test that places a two-site column at L = 0.21 um.
+       The sweep's drc run is pending with the keeper study.
+   * - 3
+     - In a zero-delay simulation Z falls in the same instant that the
+       falling-edge flip-flop samples it, so the zero flag and the byte carry
+       read the precharged value.
+     - high
+     - Each cell's Verilog gives the fall of Z an explicit precharge delay,
+       and the block's sign-off sets ``[sim] delay_ps`` for our cells.
+     - Pending: the characteriser (Verilog models) and the block (inc16
+       bench on RTL and in gate simulation).
+   * - 4
+     - The hold row cannot fail. With inputs at 0 V an unkept X stays above
+       the switching point for milliseconds, so the keeper-shrunk fault is
+       never caught. No legal shrink of the keeper pfet moves the hold
+       level, because the modified keeper's series nfet sets its current.
+     - high
+     - The hold bench holds every off input at the stated low-level noise
+       (0.3 V first). The fault stops the keeper conducting. The legal-shrink
+       case stays a listed miss with the measured levels.
+     - Pending: the hold bench and the keeper-shrunk fault on spec row
+       hold_dom_or8_mk_1_ms. The legal-shrink case is on the pending list.
+   * - 5
+     - ABC sees dom_and4_mk_1 as a five-input AND with free input delays and
+       maps static logic onto it, and the resizer may swap dom_or8_1 for
+       dom_or8_mk_4, so the block no longer uses every cell.
+     - high
+     - Every ibkeep cell is in DONT_USE_CELLS and its instances are
+       dont_touch.
+     - Pending: the block. Its synthesised netlist must hold exactly the
+       instances that the RTL names.
+   * - 6
+     - Hold checked against CLK rise proves nothing. A port timed from the
+       rising edge (en) can fall in mid-evaluation and set overflow without
+       a wrap, and OpenSTA passes it.
+     - medium
+     - Every domino input comes from a falling-edge flip-flop, ports are
+       registered first and timed from the falling edge, and Liberty adds
+       hold_falling (input rise after CLK fall).
+     - Pending: the characteriser (hold_falling) and the block (timing at
+       three corners, and a bench case with en falling mid-cycle).
+   * - 7
+     - The sleep switch fights the precharge pfet. SLEEP high with CLK low
+       draws about 107 uA at tt, and SLEEP falling while CLK is high leaves
+       Z stuck high for that phase.
+     - high
+     - The sleep nfet's source is on the foot node, so SLEEP acts as one
+       more PDN input. The sleep state is CLK high with SLEEP high.
+     - Pending: dom_or8_ss_1 (leak bench in both CLK states, and signoff's
+       logic check).
+   * - 8
+     - CI over budget. The 2-core figures already summed to 59.3 minutes,
+       and characterisation alone came to about 40 minutes on two cores.
+     - high
+     - 2 by 2 constraint grids with at most 8 bisection steps, a 10 ps
+       maximum time step, per-pin jobs, and a budget of measured times with
+       10 minutes of margin.
+     - ``.ci/run`` prints the time of each step, and the README keeps the
+       CI time table. The second review shows the fixed plan is still over
+       (case 5 below).
+   * - 9
+     - The conventional keeper at W/L 6 nearly balances one 0.42 um PDN
+       device at ss (X only 35 mV below the 0.769 V switching point), so the
+       top of the sweep measures a PDN that barely wins.
+     - medium
+     - PDN and foot are sized so that the strongest keeper leaves X at least
+       0.3 V below the switching point at ss. A DC run checks this at every
+       point, and a point that fails is reported as a result.
+     - Pending: the keeper study (DC ratio check, with a test just past its
+       limit).
+   * - 10
+     - An operating point solved from zero lands in the evaluated state
+       (X = 0.15 V, Z high), so the modified keeper's resting X near VDD
+       minus Vth is never simulated and the sleep choice can be wrong.
+     - medium
+     - Each CLK-high state is reached through a precharge phase or a
+       .nodeset, and the characteriser asserts that X ends above the
+       switching point.
+     - Pending: the characteriser (a test where an unseeded operating point
+       lands low and must be caught).
+   * - 11
+     - Sizes the models cannot simulate (an nfet of 0.36 um has no model
+       bin, and some keeper lengths abort the ss model check), and faults
+       that cannot fire (a lone mcon on X is a dead stub, and a fault build
+       through ``make`` stops at ``ibkeep check``).
+     - medium
+     - A legal W and L table in the template, checked by ngspice at every
+       corner. The mcon fault drops one mcon of a met1 bridge on X in a cell
+       that has one and is built with ``ibkeep gen`` alone, or is listed as
+       a miss.
+     - Spec reader unit tests on each side of each refusal (W 0.415 and
+       0.42 um, L 0.145 um, a size off the 0.005 um grid, a missing and a
+       garbled file). The ngspice test of every edge of the legal W and L
+       table at every corner. The met1-bridge test and the mcon fault are
+       pending with dom_or16_mk_2.
+
+Second review
+-------------
+
+The cases of *the second review of the plan* were found by reading, without
+simulation. Each held for the plan. All five concern parts that are not built
+yet, so the rule below goes to the builder of that part, and each case stays
+on ``signoff/pending`` under ``ibkeep-review`` until its part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 34 8 35 20
+
+   * - No.
+     - Case
+     - Severity
+     - Rule adopted
+     - Status
+   * - 1
+     - Setup is defined only for a falling input, so an input that rises
+       after CLK rises (a slow inverted q bit, or a flip-flop launching on
+       the rising edge) delays Z past its Liberty delay and OpenSTA reports
+       nothing.
+     - high
+     - Characterise setup for rising inputs too, limited by the growth of
+       the CLK-to-Z delay, and write it as rise_constraint. The block's
+       timing check fails if any domino input is launched by a rising clock
+       edge.
+     - Not built yet (characteriser, block).
+   * - 2
+     - The noise bench puts one DC level on every input. In dom_and4_mk_1
+       and dom_a21o_mk_1 that leaves several weak nfets in series, which is
+       the strongest case, while a legal pattern with the other series
+       inputs at VDD flips Z at a lower level.
+     - medium
+     - For cells with series inputs the noise bench also runs each
+       hold-bench pattern, with the on inputs at VDD and the noise level on
+       every off input, and the row states the lowest result.
+     - Not built yet (noise bench).
+   * - 3
+     - With CLK stopped high, dom_or8_mk_1 leaks far more with every input
+       low (X resting near 1.06 V at ss, so the inverter's pfet is partly
+       on) than with an input high. A leak row that names no input state can
+       report the low case and pick the wrong sleep level.
+     - medium
+     - At each CLK level the leak bench measures the PDN-on and PDN-off
+       states, reaching the CLK-high ones through precharge. Each row states
+       the worst, and the sleep level is chosen by comparing those worst
+       values.
+     - Not built yet (leak bench, datasheets).
+   * - 4
+     - CI runs only the cells configuration. The block's own sign-off (flag
+       bench, gate simulation, equivalence, timing at three corners) is
+       never run, so a change that breaks hold_falling at a domino input
+       still passes CI.
+     - high
+     - ``make test`` builds the block and runs both ``signoff/ibkeep.toml``
+       and ``signoff/inc16.toml`` whole, and fails if either fails.
+     - Not built yet (block and its sign-off configuration).
+   * - 5
+     - Characterisation at the plan's settings needs about 22.6 minutes on
+       two cores, not 12, so the 2-core CI total comes to about 62 minutes
+       against a limit of 60.
+     - high
+     - Characterisation is budgeted at its real cost and cut until the
+       2-core total, installs included, is under 50 minutes. Model loads are
+       counted per ngspice process actually started. The rising-input setup
+       of case 1 is counted in.
+     - Not built yet (characteriser). The arithmetic is below.
+
+Characterisation budget
+~~~~~~~~~~~~~~~~~~~~~~~
+
+We recomputed the plan's figures (*ibkeep architecture*, sections
+Characterisation and Budgets) with its 0.12 s a transient, which is the
+dom_or16 figure and so errs high for smaller cells, and 9 s a model load.
+The case holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Item
+     - Count
+     - CPU minutes
+   * - Constraints: 67 inputs, 3 constraints, 4 grid points, 8 steps,
+       3 corners
+     - 19,296 transients
+     - 38.6
+   * - Arc tables: 9 cells, 7 by 7 points, 3 corners
+     - 1,323 transients
+     - 2.6
+   * - Model loads: 9 cells at 3 corners
+     - 27 loads
+     - 4.1
+   * - Total
+     -
+     - 45.3
+
+Beyond what the case says, we found the following.
+
+- 45.3 CPU minutes take at least 22.6 minutes on two cores and 5.7 on eight,
+  so the plan's 8-core figure (4 minutes) is low too. The 2-core total is
+  3 + 0.3 + 2 + 22.6 + 8 + 8 + 18 = 61.9 minutes before installs. The plan's
+  table as written sums to 51.3 minutes, which already leaves less than the
+  10 minutes of margin it promises.
+- dom_or8_ss_1's SLEEP follows the same input timing as a PDN input, so it
+  needs setup and hold as well. That makes 68 constrained pins, not 67.
+- The rising-input setup of case 1 makes four constraints. With 68 pins the
+  constraint runs become 26,112 transients (52.2 CPU minutes), and
+  characterisation about 59 CPU minutes, or 29.5 minutes on two cores.
+- The plan's 27 model loads assume one ngspice process for each cell and
+  corner, while its per-pin jobs would start one for each pin and corner.
+  That is 204 loads, about 31 CPU minutes. A worker must therefore keep one
+  process for a cell and corner and take that cell's pin jobs in turn.
+- The plan's "about 80 CPU minutes" for a 3 by 3 grid with 10 steps counts
+  two constraints. With three it is about 115.
+
+The other 2-core rows of the plan add up to 39.3 minutes. To stay under 50
+minutes with installs, characterisation must fit in about 10 minutes on two
+cores, or about 20 CPU minutes. With 6.7 CPU minutes of arc tables and model
+loads, that leaves about 6,700 constraint transients, a quarter of 26,112.
+One way to get there is to simulate one pin of each class of electrically
+equivalent inputs (15 classes over the nine cells, counting each series
+position of dom_and4_mk_1 and dom_a21o_mk_1 and the SLEEP pin as its own) and
+to start each bisection from its neighbouring grid point. If a seeded search
+needs 4 steps, a search averages 5 instead of 8, and that gives 15 x 3 x 4 x 4 x 5 = 3,600
+transients, 7.2 CPU minutes. signoff's arcs check still simulates every
+pin's setup and hold at one grid point, so a class whose pins differ is
+caught there. These are planning figures until the characteriser is measured.

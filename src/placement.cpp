@@ -1,0 +1,430 @@
+#include "placement.hpp"
+
+#include <algorithm>
+#include <map>
+#include <set>
+#include <tuple>
+
+#include <boost/graph/adjacency_list.hpp>
+
+namespace ibkeep {
+
+int column_sites(Coord length) {
+    return static_cast<int>((length + hd::contacted_pitch_extra + hd::site_width - 1) / hd::site_width);
+}
+
+std::vector<Finger> make_fingers(const Netlist& netlist) {
+    std::vector<Finger> fingers;
+    for (std::size_t t = 0; t < netlist.transistors.size(); ++t) {
+        const auto& transistor = netlist.transistors[t];
+        for (Coord width : transistor.fingers) {
+            Finger finger;
+            finger.transistor = static_cast<int>(t);
+            finger.device = transistor.device;
+            finger.gate = transistor.gate;
+            finger.left = transistor.drain;
+            finger.right = transistor.source;
+            finger.width = width;
+            finger.length = transistor.size.length;
+            fingers.push_back(finger);
+        }
+    }
+    return fingers;
+}
+
+// Euler trails
+namespace {
+
+struct EdgeData {
+    int finger = -1;  // -1 for the pairing edges added between odd vertices
+};
+
+using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::undirectedS, boost::no_property, EdgeData>;
+
+}  // namespace
+
+std::vector<Trail> euler_trails(const std::vector<Finger>& fingers, const std::vector<int>& members, unsigned seed) {
+    std::mt19937 random(seed);
+    std::map<std::string, int> index;
+    std::vector<std::string> names;
+    auto vertex = [&](const std::string& net) {
+        auto found = index.find(net);
+        if (found != index.end())
+            return found->second;
+        index[net] = static_cast<int>(names.size());
+        names.push_back(net);
+        return static_cast<int>(names.size()) - 1;
+    };
+
+    std::vector<int> order = members;
+    if (seed)
+        std::shuffle(order.begin(), order.end(), random);
+    for (int f : order) {
+        vertex(fingers[f].left);
+        vertex(fingers[f].right);
+    }
+    Graph graph(names.size());
+    for (int f : order)
+        boost::add_edge(vertex(fingers[f].left), vertex(fingers[f].right), EdgeData{f}, graph);
+
+    // pair the odd vertices of each component with pairing edges, so one circuit covers it
+    std::vector<int> component(names.size(), -1);
+    int components = 0;
+    for (std::size_t v = 0; v < names.size(); ++v) {
+        if (component[v] >= 0)
+            continue;
+        std::vector<std::size_t> stack{v};
+        component[v] = components;
+        while (!stack.empty()) {
+            auto u = stack.back();
+            stack.pop_back();
+            for (auto [e, end] = boost::out_edges(u, graph); e != end; ++e) {
+                auto w = boost::target(*e, graph);
+                if (component[w] < 0) {
+                    component[w] = components;
+                    stack.push_back(w);
+                }
+            }
+        }
+        ++components;
+    }
+    std::vector<std::vector<std::size_t>> odd(components);
+    for (std::size_t v = 0; v < names.size(); ++v)
+        if (boost::out_degree(v, graph) % 2)
+            odd[component[v]].push_back(v);
+    for (auto& vertices : odd) {
+        if (seed)
+            std::shuffle(vertices.begin(), vertices.end(), random);
+        for (std::size_t i = 0; i + 1 < vertices.size(); i += 2)
+            boost::add_edge(vertices[i], vertices[i + 1], EdgeData{-1}, graph);
+    }
+
+    // Hierholzer's walk on each component, then cut at the pairing edges
+    std::vector<char> used(boost::num_edges(graph), 0);
+    std::map<std::pair<std::size_t, int>, std::size_t> edge_number;  // (lower vertex, finger or pairing id) not needed
+    std::vector<std::tuple<std::size_t, std::size_t, int>> edges;
+    std::vector<std::vector<std::pair<std::size_t, std::size_t>>> incident(names.size());  // (edge, other end)
+    for (auto [e, end] = boost::edges(graph); e != end; ++e) {
+        std::size_t a = boost::source(*e, graph), b = boost::target(*e, graph);
+        std::size_t id = edges.size();
+        edges.emplace_back(a, b, graph[*e].finger);
+        incident[a].push_back({id, b});
+        if (a != b)
+            incident[b].push_back({id, a});
+    }
+    used.assign(edges.size(), 0);
+    std::vector<std::size_t> next(names.size(), 0);
+    std::vector<Trail> trails;
+    std::vector<char> done(components, 0);
+    for (std::size_t start = 0; start < names.size(); ++start) {
+        if (done[component[start]] || incident[start].empty())
+            continue;
+        done[component[start]] = 1;
+
+        // start at an odd vertex where the component has one, so a pairing edge sits at the circuit's end
+        std::size_t first = start;
+        if (!odd[component[start]].empty())
+            first = odd[component[start]].front();
+        std::vector<std::pair<std::size_t, long>> stack{{first, -1}};
+        std::vector<std::pair<std::size_t, long>> circuit;
+        while (!stack.empty()) {
+            auto [u, via] = stack.back();
+            while (next[u] < incident[u].size() && used[incident[u][next[u]].first])
+                ++next[u];
+            if (next[u] == incident[u].size()) {
+                circuit.push_back({u, via});
+                stack.pop_back();
+            } else {
+                auto [id, w] = incident[u][next[u]];
+                used[id] = 1;
+                stack.push_back({w, static_cast<long>(id)});
+            }
+        }
+        std::reverse(circuit.begin(), circuit.end());
+
+        // rotate so the circuit begins right after a pairing edge
+        std::size_t steps = circuit.size() - 1;
+        std::size_t cut = 0;
+        for (std::size_t i = 1; i < circuit.size(); ++i)
+            if (std::get<2>(edges[circuit[i].second]) < 0) {
+                cut = i;
+                break;
+            }
+        Trail current;
+        for (std::size_t k = 0; k < steps; ++k) {
+            std::size_t i = 1 + (cut + k) % steps;
+            std::size_t from = circuit[i - 1].first;
+            int finger = std::get<2>(edges[circuit[i].second]);
+            if (finger < 0) {
+                if (!current.fingers.empty())
+                    trails.push_back(current);
+                current = Trail{};
+                continue;
+            }
+            if (current.nets.empty())
+                current.nets.push_back(names[from]);
+            current.fingers.push_back(finger);
+            current.nets.push_back(names[circuit[i].first]);
+        }
+        if (!current.fingers.empty())
+            trails.push_back(current);
+    }
+    return trails;
+}
+
+// slots
+namespace {
+
+struct RowPlan {
+    std::vector<std::optional<int>> fingers;  // per slot
+    std::vector<std::pair<int, int>> strips;   // first and last slot of each strip
+};
+
+void orient(std::vector<Finger>& fingers, const Trail& trail, bool reversed) {
+    for (std::size_t i = 0; i < trail.fingers.size(); ++i) {
+        std::size_t k = reversed ? trail.fingers.size() - 1 - i : i;
+        auto& finger = fingers[trail.fingers[k]];
+        finger.left = reversed ? trail.nets[k + 1] : trail.nets[k];
+        finger.right = reversed ? trail.nets[k] : trail.nets[k + 1];
+    }
+}
+
+Coord slot_width(const Slot& slot, bool gap, int spread) {
+    Coord width = gap ? hd::site_width + hd::grid_x + spread * hd::site_width : hd::site_width;
+    for (const auto* finger : {&slot.nfet, &slot.pfet})
+        if (*finger)
+            width = std::max<Coord>(width, column_sites((*finger)->length) * hd::site_width);
+    return width;
+}
+
+}  // namespace
+
+std::vector<Placement> place(const Netlist& netlist, int wanted, int spread) {
+    auto fingers = make_fingers(netlist);
+    std::vector<int> nfets, pfets;
+    for (std::size_t f = 0; f < fingers.size(); ++f)
+        (fingers[f].device == Device::nfet_01v8 ? nfets : pfets).push_back(static_cast<int>(f));
+
+    std::vector<std::pair<std::tuple<Coord, int, int, unsigned>, Placement>> found;  // width, wire length, shared
+    std::set<std::vector<std::string>> signatures;
+    std::mt19937 random(1);
+    for (unsigned attempt = 0; attempt < 400; ++attempt) {
+        auto ntrails = euler_trails(fingers, nfets, attempt);
+        auto ptrails = euler_trails(fingers, pfets, attempt * 7919u + 1);
+        std::shuffle(ntrails.begin(), ntrails.end(), random);
+        std::vector<Finger> work = fingers;
+        std::vector<bool> nreverse, preverse;
+        for (auto& trail : ntrails) {
+            nreverse.push_back(random() % 2);
+            orient(work, trail, nreverse.back());
+        }
+        for (auto& trail : ptrails) {
+            preverse.push_back(random() % 2);
+            orient(work, trail, preverse.back());
+        }
+
+        // nfet row: trails in order, one empty slot between
+        std::vector<std::optional<int>> nrow;
+        for (std::size_t t = 0; t < ntrails.size(); ++t) {
+            if (t)
+                nrow.push_back(std::nullopt);
+            auto list = ntrails[t].fingers;
+            if (nreverse[t])
+                std::reverse(list.begin(), list.end());
+            for (int f : list)
+                nrow.push_back(f);
+        }
+
+        // pfet trails, each at the first offset where every gate sits over an empty slot or the same gate
+        std::vector<std::optional<int>> prow;
+        int shift = 0;  // slots added on the left of the nfet row
+        bool failed = false;
+        for (std::size_t t = 0; t < ptrails.size() && !failed; ++t) {
+            auto list = ptrails[t].fingers;
+            if (preverse[t])
+                std::reverse(list.begin(), list.end());
+            int length = static_cast<int>(list.size());
+            int best = 1 << 30;
+            for (int start = -length - 1; start <= static_cast<int>(nrow.size()) + 1; ++start) {
+                bool fits = true;
+                int shared = 0;
+                for (int i = 0; i < length && fits; ++i) {
+                    int s = start + i;
+                    const auto& p = work[list[i]];
+                    if (s >= 0 && s < static_cast<int>(nrow.size()) && nrow[s]) {
+                        const auto& n = work[*nrow[s]];
+                        // a column may hold two gates where both devices are narrow enough for two pads
+                        // and share a signal net at one side, as the modified keeper's pair does at K
+                        bool joint = (p.left == n.left && p.left != "VPWR") || (p.right == n.right && p.right != "VPWR");
+                        bool split = joint && n.gate != p.gate && n.length == p.length &&
+                                     n.width + p.width <= hd::split_column_width;
+                        fits = (n.gate == p.gate && n.length == p.length) || split;
+                        shared += fits && !split;
+                    }
+                    if (s >= 0 && s < static_cast<int>(prow.size()) && prow[s])
+                        fits = false;
+                }
+
+                // a gap slot on both sides against other pfet strips
+                for (int s : {start - 1, start + length})
+                    if (s >= 0 && s < static_cast<int>(prow.size()) && prow[s])
+                        fits = false;
+                if (!fits)
+                    continue;
+                // boundaries where this strip and the nfet row have the same signal net
+                int joined = 0;
+                const auto& nets = ptrails[t].nets;
+                for (int i = 0; i <= length; ++i) {
+                    int b = start + i;
+                    const std::string& net = preverse[t] ? nets[length - i] : nets[i];
+                    if (net == "VPWR" || b < 0 || b > static_cast<int>(nrow.size()))
+                        continue;
+                    bool left = b > 0 && b - 1 < static_cast<int>(nrow.size()) && nrow[b - 1] && work[*nrow[b - 1]].right == net;
+                    bool right = b < static_cast<int>(nrow.size()) && nrow[b] && work[*nrow[b]].left == net;
+                    joined += left || right;
+                }
+                int grow = std::max(0, -start) + std::max(0, start + length - static_cast<int>(std::max(nrow.size(), prow.size())));
+                int score = grow * 4 - shared * 5 - joined * 6;
+                if (score < best)
+                    best = score, shift = start;
+            }
+            if (best == 1 << 30) {
+                failed = true;
+                break;
+            }
+            int start = shift;
+            if (start < 0) {
+                nrow.insert(nrow.begin(), -start, std::nullopt);
+                prow.insert(prow.begin(), -start, std::nullopt);
+                start = 0;
+            }
+            if (prow.size() < nrow.size())
+                prow.resize(nrow.size());
+            if (static_cast<int>(prow.size()) < start + length)
+                prow.resize(start + length);
+            if (nrow.size() < prow.size())
+                nrow.resize(prow.size());
+            for (int i = 0; i < length; ++i)
+                prow[start + i] = list[i];
+        }
+        if (failed)
+            continue;
+        nrow.resize(std::max(nrow.size(), prow.size()));
+        prow.resize(nrow.size());
+
+        // trim empty slots at both ends
+        while (!nrow.empty() && !nrow.back() && !prow.back())
+            nrow.pop_back(), prow.pop_back();
+        while (!nrow.empty() && !nrow.front() && !prow.front())
+            nrow.erase(nrow.begin()), prow.erase(prow.begin());
+
+        Placement placement;
+        placement.fingers = work;
+        placement.breaks = static_cast<int>(ntrails.size() + ptrails.size()) - 2;
+        Coord x = hd::strip_margin;
+        std::vector<std::string> signature;
+        for (std::size_t s = 0; s < nrow.size(); ++s) {
+            Slot slot;
+            if (nrow[s])
+                slot.nfet = work[*nrow[s]];
+            if (prow[s])
+                slot.pfet = work[*prow[s]];
+
+            // an empty slot between two strips is 1.5 sites, so the diffusions keep difftap.3 and
+            // contacts stay on the router grid
+            auto opens_gap = [&](const std::vector<std::optional<int>>& row) {
+                if (row[s] || s == 0 || !row[s - 1])
+                    return false;
+                return std::any_of(row.begin() + static_cast<long>(s) + 1, row.end(), [](const auto& f) { return f.has_value(); });
+            };
+            bool gap = opens_gap(nrow) || opens_gap(prow);
+            slot.left = x;
+            x += slot_width(slot, gap, spread);
+            slot.right = x;
+            placement.slots.push_back(slot);
+            signature.push_back((nrow[s] ? work[*nrow[s]].gate + work[*nrow[s]].left : "-") + "/" +
+                                (prow[s] ? work[*prow[s]].gate + work[*prow[s]].left : "-"));
+        }
+
+        // a step in diffusion width at a shared contact needs room for poly.4 and poly.7 both; half a
+        // site keeps the contacts on the router grid
+        for (std::size_t s = 0; s + 1 < placement.slots.size(); ++s) {
+            auto& a = placement.slots[s];
+            auto& b = placement.slots[s + 1];
+            bool step = (a.nfet && b.nfet && a.nfet->width != b.nfet->width) ||
+                        (a.pfet && b.pfet && a.pfet->width != b.pfet->width);
+            if (step)
+                for (std::size_t k = s + 1; k < placement.slots.size(); ++k)
+                    placement.slots[k].left += hd::grid_x, placement.slots[k].right += hd::grid_x;
+        }
+        Coord right = placement.slots.empty() ? 0 : placement.slots.back().right + hd::strip_margin;
+        placement.width = (right + hd::site_width - 1) / hd::site_width * hd::site_width;
+        if (!signatures.insert(signature).second)
+            continue;
+        // A net with diffusion in both rows needs a wire between the rows. It is cheapest where the
+        // two terminals share a boundary, and where that boundary is a cell end no other net has to
+        // cross the wire.
+        int shared = 0;
+        for (const auto& slot : placement.slots)
+            shared += slot.nfet && slot.pfet;
+        std::map<std::string, std::set<std::size_t>> nfet_ends, pfet_ends;
+        for (std::size_t b = 0; b <= placement.slots.size(); ++b)
+            for (int row = 0; row < 2; ++row) {
+                auto finger_at = [&](std::size_t s) -> const std::optional<Finger>& {
+                    return row ? placement.slots[s].pfet : placement.slots[s].nfet;
+                };
+                std::string net;
+                if (b < placement.slots.size() && finger_at(b))
+                    net = finger_at(b)->left;
+                else if (b > 0 && finger_at(b - 1))
+                    net = finger_at(b - 1)->right;
+                if (!net.empty() && net != "VGND" && net != "VPWR")
+                    (row ? pfet_ends : nfet_ends)[net].insert(b);
+            }
+        int crossing = 0;
+        for (const auto& [net, ends] : pfet_ends) {
+            auto found_n = nfet_ends.find(net);
+            if (found_n == nfet_ends.end())
+                continue;
+            bool aligned = false, at_end = false;
+            for (std::size_t b : ends)
+                if (found_n->second.count(b)) {
+                    aligned = true;
+                    at_end = at_end || b == 0 || b == placement.slots.size();
+                }
+            crossing += aligned ? (at_end ? 0 : 1) : 2;
+        }
+        // wire length estimate: the span of every signal net's terminals and gates, in slots
+        std::map<std::string, std::pair<int, int>> spans;
+        auto extend = [&](const std::string& net, int at) {
+            if (net == "VGND" || net == "VPWR")
+                return;
+            auto found_span = spans.find(net);
+            if (found_span == spans.end())
+                spans[net] = {at, at};
+            else
+                found_span->second = {std::min(found_span->second.first, at), std::max(found_span->second.second, at)};
+        };
+        for (std::size_t slot = 0; slot < placement.slots.size(); ++slot)
+            for (const auto* finger : {&placement.slots[slot].nfet, &placement.slots[slot].pfet})
+                if (*finger) {
+                    extend((*finger)->gate, 2 * static_cast<int>(slot) + 1);
+                    extend((*finger)->left, 2 * static_cast<int>(slot));
+                    extend((*finger)->right, 2 * static_cast<int>(slot) + 2);
+                }
+        int length = 0;
+        for (const auto& [net, span] : spans)
+            length += span.second - span.first;
+        found.push_back({{placement.width + crossing * hd::site_width / 2, length, -shared, attempt}, placement});
+    }
+    std::sort(found.begin(), found.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+    std::vector<Placement> result;
+    for (auto& entry : found) {
+        if (static_cast<int>(result.size()) >= wanted)
+            break;
+        result.push_back(std::move(entry.second));
+    }
+    return result;
+}
+
+}  // namespace ibkeep

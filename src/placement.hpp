@@ -1,0 +1,51 @@
+// device columns on the site grid, with diffusion shared along Euler trails
+#pragma once
+
+#include <optional>
+#include <random>
+#include <string>
+#include <vector>
+
+#include "netlist.hpp"
+
+namespace ibkeep {
+
+struct Finger {
+    int transistor = -1;
+    Device device = Device::nfet_01v8;
+    std::string gate;
+    std::string left, right;  // diffusion nets on each side, once placed
+    Coord width = 0;
+    Coord length = hd::gate_length;
+};
+
+// A trail is a run of fingers that share diffusion, as the diffusion nets met along it.
+struct Trail {
+    std::vector<int> fingers;
+    std::vector<std::string> nets;  // fingers.size() + 1
+};
+
+// Trails covering every edge of a multigraph of diffusion nets, with the fewest trails.
+// The seed varies the order in which edges are taken.
+std::vector<Trail> euler_trails(const std::vector<Finger>& fingers, const std::vector<int>& members, unsigned seed);
+
+struct Slot {
+    Coord left = 0, right = 0;  // x of the boundaries, where contacts sit
+    std::optional<Finger> nfet, pfet;
+};
+
+struct Placement {
+    std::vector<Finger> fingers;
+    std::vector<Slot> slots;
+    Coord width = 0;  // whole sites
+    int breaks = 0;
+};
+
+int column_sites(Coord length);
+std::vector<Finger> make_fingers(const Netlist& netlist);
+
+// Placements in order of preference, the narrowest first. Spread widens every gap between
+// strips by that many sites, which leaves free columns for the router.
+std::vector<Placement> place(const Netlist& netlist, int wanted, int spread = 0);
+
+}  // namespace ibkeep

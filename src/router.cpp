@@ -1,0 +1,766 @@
+#include "router.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <numeric>
+#include <queue>
+#include <random>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+namespace ibkeep {
+
+namespace {
+
+constexpr int li = 0;
+constexpr int met1 = 1;
+
+bool near(const Rect& a, const Rect& b, Coord space) { return gap_x(a, b) < space && gap_y(a, b) < space; }
+
+// Touching shapes of one net join only along a length of at least the width rule; a corner
+// overlap would leave a neck.
+bool joined(const Rect& a, const Rect& b, Coord width) {
+    Coord gx = gap_x(a, b), gy = gap_y(a, b);
+    if (gx > 0 || gy > 0 || (gx == 0 && gy == 0))
+        return false;
+    Coord shared = gx == 0 ? -gy : gy == 0 ? -gx : std::max(-gx, -gy);
+    return shared >= width;
+}
+
+Coord width_of(Layer layer) { return layer == Layer::met1 ? hd::met1_width : hd::li_width; }
+
+class Grid {
+public:
+    explicit Grid(const Layout& layout) : layout_(layout) {
+        columns_ = static_cast<int>(layout.width / hd::grid_x) + 1;
+        rows_ = static_cast<int>(hd::cell_height / hd::grid_y) + 1;
+    }
+
+    int columns() const { return columns_; }
+    int rows() const { return rows_; }
+    int index(int k, int j, int layer) const { return (layer * rows_ + j) * columns_ + k; }
+    int size() const { return 2 * rows_ * columns_; }
+    Coord x(int k) const { return k * hd::grid_x; }
+    Coord y(int j) const { return j * hd::grid_y; }
+
+    Rect node_rect(int k, int j, int layer) const {
+        Coord cx = x(k), cy = y(j);
+        if (layer == li)
+            return {cx - hd::li_wire_half, cy - hd::li_wire_half, cx + hd::li_wire_half, cy + hd::li_wire_half};
+        return {cx - hd::met1_end_extension, cy - hd::met1_wire_half, cx + hd::met1_end_extension, cy + hd::met1_wire_half};
+    }
+
+    Rect span(int k0, int j0, int k1, int j1, int layer) const {
+        Rect a = node_rect(k0, j0, layer), b = node_rect(k1, j1, layer);
+        return {std::min(a.x0, b.x0), std::min(a.y0, b.y0), std::max(a.x1, b.x1), std::max(a.y1, b.y1)};
+    }
+
+    bool inside(const Rect& r, int layer) const {
+        Coord margin = layer == li ? hd::li_side_margin : hd::met1_side_margin;
+        if (r.x0 < margin || r.x1 > layout_.width - margin)
+            return false;
+        if (layer == met1)
+            return r.y0 >= hd::rail_met1_half + hd::met1_space && r.y1 <= hd::cell_height - hd::rail_met1_half - hd::met1_space;
+        return r.y0 >= -hd::rail_li_half && r.y1 <= hd::cell_height + hd::rail_li_half;
+    }
+
+private:
+    const Layout& layout_;
+    int columns_ = 0, rows_ = 0;
+};
+
+Layer layer_of(int layer) { return layer == li ? Layer::li : Layer::met1; }
+Coord space_of(int layer) { return layer == li ? hd::li_space : hd::met1_space; }
+
+// union-find over the routing shapes of one net
+struct Groups {
+    std::vector<int> parent;
+    int find(int a) { return parent[a] == a ? a : parent[a] = find(parent[a]); }
+    void join(int a, int b) { parent[find(a)] = find(b); }
+};
+
+class Router {
+public:
+    Router(Layout& layout, const RouteCosts& costs) : layout_(layout), grid_(layout), costs_(costs) {}
+
+    // shapes of a net on li1, met1 and mcon, grouped by what touches
+    std::vector<std::vector<int>> groups(const std::string& net) {
+        std::vector<int> members;
+        for (std::size_t i = 0; i < layout_.shapes.size(); ++i) {
+            const auto& shape = layout_.shapes[i];
+            if (shape.net == net && (shape.layer == Layer::li || shape.layer == Layer::met1 || shape.layer == Layer::mcon))
+                members.push_back(static_cast<int>(i));
+        }
+        Groups g{std::vector<int>(members.size())};
+        std::iota(g.parent.begin(), g.parent.end(), 0);
+        for (std::size_t a = 0; a < members.size(); ++a)
+            for (std::size_t b = a + 1; b < members.size(); ++b) {
+                const auto& sa = layout_.shapes[members[a]];
+                const auto& sb = layout_.shapes[members[b]];
+                bool same = sa.layer == sb.layer && connects(sa.rect, sb.rect);
+                bool via = (sa.layer == Layer::mcon || sb.layer == Layer::mcon) && sa.layer != sb.layer &&
+                           overlaps(sa.rect, sb.rect);
+                if (same || via)
+                    g.join(static_cast<int>(a), static_cast<int>(b));
+            }
+        std::map<int, std::vector<int>> found;
+        for (std::size_t a = 0; a < members.size(); ++a)
+            found[g.find(static_cast<int>(a))].push_back(members[a]);
+        std::vector<std::vector<int>> result;
+        for (auto& [root, list] : found) {
+            bool wiring = std::any_of(list.begin(), list.end(), [&](int i) {
+                return layout_.shapes[i].layer == Layer::li || layout_.shapes[i].layer == Layer::met1;
+            });
+            if (wiring)
+                result.push_back(list);
+        }
+        return result;
+    }
+
+    // For one net: -1 blocked, or the group a node touches (-2 free).
+    void survey(const std::string& net, const std::vector<std::vector<int>>& net_groups) {
+        status_.assign(grid_.size(), -2);
+        landing_ok_.assign(grid_.size(), 1);
+        edge_cache_.clear();
+        std::map<int, int> group_of;
+        for (std::size_t g = 0; g < net_groups.size(); ++g)
+            for (int i : net_groups[g])
+                group_of[i] = static_cast<int>(g);
+        for (int layer : {li, met1})
+            for (int j = 0; j < grid_.rows(); ++j)
+                for (int k = 0; k < grid_.columns(); ++k) {
+                    Rect r = grid_.node_rect(k, j, layer);
+                    int& status = status_[grid_.index(k, j, layer)];
+                    if (!grid_.inside(r, layer)) {
+                        status = -1;
+                        continue;
+                    }
+                    int touched = -2;
+                    bool landing = true;
+                    for (std::size_t i = 0; i < layout_.shapes.size() && status != -1; ++i) {
+                        const auto& shape = layout_.shapes[i];
+                        if (shape.layer != layer_of(layer))
+                            continue;
+                        if (shape.net != net) {
+                            if (near(r, shape.rect, space_of(layer)))
+                                status = -1;
+                        } else if (joined(r, shape.rect, width_of(shape.layer))) {
+                            auto found = group_of.find(static_cast<int>(i));
+                            touched = found == group_of.end() ? -2 : found->second;
+                        } else if (near(r, shape.rect, space_of(layer))) {
+                            landing = false;
+                        }
+                    }
+                    if (status != -1)
+                        status = touched;
+                    landing_ok_[grid_.index(k, j, layer)] = landing;
+                }
+        net_ = net;
+
+        // an mcon keeps ct.2 from the net's own mcons
+        mcon_ok_.assign(grid_.rows() * grid_.columns(), 1);
+        for (const auto& shape : layout_.shapes)
+            if (shape.layer == Layer::mcon)
+                for (int j = 0; j < grid_.rows(); ++j)
+                    for (int k = 0; k < grid_.columns(); ++k) {
+                        Rect cut{grid_.x(k) - hd::mcon_size / 2, grid_.y(j) - hd::mcon_size / 2,
+                                 grid_.x(k) + hd::mcon_size / 2, grid_.y(j) + hd::mcon_size / 2};
+                        if (near(cut, shape.rect, hd::mcon_space))
+                            mcon_ok_[j * grid_.columns() + k] = 0;
+                    }
+    }
+
+    bool edge_clear(int k0, int j0, int k1, int j1, int layer) {
+        auto key = std::make_tuple(std::min(k0, k1), std::min(j0, j1), std::max(k0, k1), std::max(j0, j1), layer);
+        auto found = edge_cache_.find(key);
+        if (found != edge_cache_.end())
+            return found->second;
+        Rect r = grid_.span(k0, j0, k1, j1, layer);
+        bool clear = grid_.inside(r, layer);
+
+        // Shapes of its own net must touch the wire, touch a shape that it touches, or keep the
+        // spacing rule, or they leave a notch.
+        std::vector<const Shape*> touching, close;
+        for (const auto& shape : layout_.shapes) {
+            if (!clear)
+                break;
+            if (shape.layer != layer_of(layer) || !near(r, shape.rect, space_of(layer)))
+                continue;
+            if (shape.net != net_)
+                clear = false;
+            else if (joined(r, shape.rect, width_of(shape.layer)))
+                touching.push_back(&shape);
+            else if (connects(r, shape.rect))
+                clear = false;
+            else
+                close.push_back(&shape);
+        }
+        for (const auto* shape : close)
+            if (std::none_of(touching.begin(), touching.end(),
+                             [&](const Shape* other) { return connects(other->rect, shape->rect); }))
+                clear = false;
+        edge_cache_[key] = clear;
+        return clear;
+    }
+
+    // A* from every node of the source group to any node of another group (or any target node).
+    std::vector<int> search(const std::vector<char>& source, const std::vector<char>& target) {
+        std::vector<int> cost(grid_.size(), 1 << 29), from(grid_.size(), -1);
+        using Entry = std::tuple<int, int, int>;  // estimate, cost, node
+        std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> open;
+        std::vector<std::pair<int, int>> goals;
+        for (int n = 0; n < grid_.size(); ++n)
+            if (target[n])
+                goals.push_back({n % grid_.columns(), (n / grid_.columns()) % grid_.rows()});
+        if (goals.empty())
+            return {};
+        auto estimate = [&](int n) {
+            int k = n % grid_.columns(), j = (n / grid_.columns()) % grid_.rows();
+            int best = 1 << 29;
+            for (auto [gk, gj] : goals)
+                best = std::min(best, (std::abs(gk - k) + std::abs(gj - j)) * costs_.li_step);
+            return best;
+        };
+        for (int n = 0; n < grid_.size(); ++n)
+            if (source[n]) {
+                cost[n] = 0;
+                open.push({estimate(n), 0, n});
+            }
+        while (!open.empty()) {
+            auto [guess, spent, n] = open.top();
+            open.pop();
+            if (spent > cost[n])
+                continue;
+            if (target[n]) {
+                std::vector<int> path;
+                for (int m = n; m != -1; m = from[m])
+                    path.push_back(m);
+                std::reverse(path.begin(), path.end());
+                return path;
+            }
+            int layer = n / (grid_.rows() * grid_.columns());
+            int k = n % grid_.columns(), j = (n / grid_.columns()) % grid_.rows();
+            auto relax = [&](int m, int step) {
+                if (status_[m] == -1)
+                    return;
+                if (!penalty_.empty())
+                    step += penalty_[m];
+                if (spent + step >= cost[m])
+                    return;
+                cost[m] = spent + step;
+                from[m] = n;
+                open.push({cost[m] + estimate(m), cost[m], m});
+            };
+            static const int dk[] = {1, -1, 0, 0}, dj[] = {0, 0, 1, -1};
+            for (int d = 0; d < 4; ++d) {
+                int nk = k + dk[d], nj = j + dj[d];
+                if (nk < 0 || nj < 0 || nk >= grid_.columns() || nj >= grid_.rows())
+                    continue;
+                int m = grid_.index(nk, nj, layer);
+                if (status_[m] == -1 || !edge_clear(k, j, nk, nj, layer))
+                    continue;
+                relax(m, layer == li ? costs_.li_step : costs_.met1_step);
+            }
+            int other = grid_.index(k, j, 1 - layer);
+            if (status_[other] != -1 && mcon_ok_[j * grid_.columns() + k] && landing_ok_[n] && landing_ok_[other])
+                relax(other, costs_.mcon);
+        }
+        return {};
+    }
+
+    void commit(const std::vector<int>& path) {
+        used_.insert(used_.end(), path.begin(), path.end());
+        auto decode = [&](int n) {
+            int layer = n / (grid_.rows() * grid_.columns());
+            return std::make_tuple(n % grid_.columns(), (n / grid_.columns()) % grid_.rows(), layer);
+        };
+        for (std::size_t i = 0; i < path.size(); ++i) {
+            auto [k, j, layer] = decode(path[i]);
+            if (i + 1 < path.size()) {
+                auto [k1, j1, layer1] = decode(path[i + 1]);
+                if (layer1 == layer) {
+                    layout_.shapes.push_back({layer_of(layer), grid_.span(k, j, k1, j1, layer), net_, false});
+                } else {
+                    Rect cut{grid_.x(k) - hd::mcon_size / 2, grid_.y(j) - hd::mcon_size / 2, grid_.x(k) + hd::mcon_size / 2,
+                             grid_.y(j) + hd::mcon_size / 2};
+                    layout_.shapes.push_back({Layer::mcon, cut, net_, false});
+                    layout_.shapes.push_back({Layer::li, grid_.node_rect(k, j, li), net_, false});
+                }
+            }
+            if (path.size() == 1)
+                layout_.shapes.push_back({layer_of(layer), grid_.node_rect(k, j, layer), net_, false});
+        }
+    }
+
+    // Connects every group of the net; false when some group can't be reached.
+    bool route_net(const std::string& net) {
+        for (int pass = 0; pass < 64; ++pass) {
+            auto net_groups = groups(net);
+            if (net_groups.size() <= 1)
+                return true;
+            survey(net, net_groups);
+            std::vector<char> source(grid_.size(), 0), target(grid_.size(), 0);
+            for (int n = 0; n < grid_.size(); ++n) {
+                if (status_[n] == 0)
+                    source[n] = 1;
+                else if (status_[n] >= 1)
+                    target[n] = 1;
+            }
+            auto path = search(source, target);
+            if (std::getenv("IBKEEP_SURVEY") && net == std::getenv("IBKEEP_SURVEY")) {
+                for (int k = 9; k < 15; ++k)
+                    std::fprintf(stderr, "E %d->%d row5 %d st %d pen %d\n", k, k + 1, (int)edge_clear(k, 5, k + 1, 5, li),
+                                 status_[grid_.index(k + 1, 5, li)], penalty_.empty() ? -9 : penalty_[grid_.index(k + 1, 5, li)]);
+                for (int layer : {li, met1})
+                    for (int j = 8; j >= 2; --j) {
+                        std::fprintf(stderr, "S%d %2d ", layer, j);
+                        for (int k = 0; k < grid_.columns(); ++k) {
+                            int st = status_[grid_.index(k, j, layer)];
+                            std::fputc(st == -1 ? '#' : st == -2 ? '.' : '0' + st, stderr);
+                        }
+                        std::fputc('\n', stderr);
+                    }
+            }
+            if (path.empty()) {
+                if (std::getenv("IBKEEP_DEBUG")) {
+                    std::fprintf(stderr, "net %s groups %zu\n", net.c_str(), net_groups.size());
+                    // reachable set
+                    std::vector<char> seen(grid_.size(), 0);
+                    std::vector<int> todo;
+                    for (int n = 0; n < grid_.size(); ++n) if (source[n]) { seen[n] = 1; todo.push_back(n); }
+                    while (!todo.empty()) {
+                        int n = todo.back(); todo.pop_back();
+                        int layer = n / (grid_.rows() * grid_.columns());
+                        int k = n % grid_.columns(), j = (n / grid_.columns()) % grid_.rows();
+                        static const int dk[] = {1, -1, 0, 0}, dj[] = {0, 0, 1, -1};
+                        for (int d = 0; d < 4; ++d) {
+                            if (layer == met1 && dj[d] != 0) continue;
+                            int nk = k + dk[d], nj = j + dj[d];
+                            if (nk < 0 || nj < 0 || nk >= grid_.columns() || nj >= grid_.rows()) continue;
+                            int m = grid_.index(nk, nj, layer);
+                            if (status_[m] == -1 || seen[m] || !edge_clear(k, j, nk, nj, layer)) continue;
+                            seen[m] = 1; todo.push_back(m);
+                        }
+                        int other = grid_.index(k, j, 1 - layer);
+                        if (status_[other] != -1 && !seen[other]) { seen[other] = 1; todo.push_back(other); }
+                    }
+                    for (int layer : {li, met1})
+                        for (int j = grid_.rows() - 1; j >= 0; --j) {
+                            std::fprintf(stderr, "R%d %2d ", layer, j);
+                            for (int k = 0; k < grid_.columns(); ++k)
+                                std::fputc(seen[grid_.index(k, j, layer)] ? '*' : '.', stderr);
+                            std::fputc('\n', stderr);
+                        }
+                    for (int layer : {li, met1})
+                        for (int j = grid_.rows() - 1; j >= 0; --j) {
+                            std::fprintf(stderr, "%d %2d ", layer, j);
+                            for (int k = 0; k < grid_.columns(); ++k) {
+                                int st = status_[grid_.index(k, j, layer)];
+                                std::fputc(st == -1 ? '#' : st == -2 ? '.' : '0' + st, stderr);
+                            }
+                            std::fputc('\n', stderr);
+                        }
+                }
+                return false;
+            }
+            commit(path);
+        }
+        return false;
+    }
+
+    // A pin must cover an hd li1 track point; route a stub to the nearest free one when it doesn't.
+    bool label_pin(const std::string& net, const std::string& direction) {
+        auto covering = [&]() -> std::optional<Rect> {
+            for (Coord ty = hd::track_y_offset; ty < hd::cell_height; ty += hd::track_y_pitch)
+                for (Coord tx = hd::track_x_offset; tx < layout_.width; tx += hd::track_x_pitch) {
+                    Rect square{tx - hd::li_wire_half, ty - hd::li_wire_half, tx + hd::li_wire_half, ty + hd::li_wire_half};
+                    for (const auto& shape : layout_.shapes)
+                        if (shape.layer == Layer::li && shape.net == net && square.x0 >= shape.rect.x0 &&
+                            square.x1 <= shape.rect.x1 && square.y0 >= shape.rect.y0 && square.y1 <= shape.rect.y1)
+                            return square;
+                }
+            return std::nullopt;
+        };
+        auto square = covering();
+        if (!square) {
+            auto net_groups = groups(net);
+            survey(net, net_groups);
+            std::vector<char> source(grid_.size(), 0), target(grid_.size(), 0);
+            for (int j = 0; j < grid_.rows(); ++j)
+                for (int k = 0; k < grid_.columns(); ++k) {
+                    int n = grid_.index(k, j, li);
+                    if (status_[n] >= 0)
+                        source[n] = 1;
+                    else if (status_[n] == -2 && k % 2 == 1 && j % 2 == 1)
+                        target[n] = 1;
+                }
+            auto path = search(source, target);
+            if (path.empty())
+                return false;
+            commit(path);
+            int last = path.back();
+            int k = last % grid_.columns(), j = (last / grid_.columns()) % grid_.rows();
+            layout_.shapes.push_back({Layer::li, grid_.node_rect(k, j, li), net, false});
+            square = covering();
+            if (!square)
+                return false;
+        }
+        layout_.labels.push_back({net, Layer::li, *square, "signal", direction});
+        return true;
+    }
+
+    // Negotiated congestion: other nets' wires are no hard obstacle while routing, only a cost
+    // that grows each round where they crowd a node, until no two nets come too close.
+    std::vector<int> used_;                  // nodes of the net being routed
+    std::vector<int> penalty_;               // extra cost of entering each node
+    const Grid& grid() const { return grid_; }
+
+private:
+    Layout& layout_;
+    Grid grid_;
+    RouteCosts costs_;
+    std::string net_;
+    std::vector<int> status_;
+    std::vector<char> mcon_ok_;
+    std::vector<char> landing_ok_;  // an mcon may land here without a notch against its own net
+    std::map<std::tuple<int, int, int, int, int>, bool> edge_cache_;
+};
+
+Coord spread(const Layout& layout, const std::string& net) {
+    Coord x0 = 1 << 30, x1 = -(1 << 30), y0 = 1 << 30, y1 = -(1 << 30);
+    for (const auto& shape : layout.shapes)
+        if (shape.net == net && shape.layer == Layer::li) {
+            x0 = std::min(x0, shape.rect.x0), x1 = std::max(x1, shape.rect.x1);
+            y0 = std::min(y0, shape.rect.y0), y1 = std::max(y1, shape.rect.y1);
+        }
+    return (x1 - x0) + (y1 - y0);
+}
+
+}  // namespace
+
+// A gap under the spacing rule between two shapes of one net is a notch: fill it, as wide as
+// the wider of the two so the joint keeps the width rule.
+void fill_notches(Layout& layout) {
+    for (int pass = 0; pass < 4; ++pass) {
+        std::vector<Shape> fills;
+        for (std::size_t a = 0; a < layout.shapes.size(); ++a)
+            for (std::size_t b = a + 1; b < layout.shapes.size(); ++b) {
+                const auto& sa = layout.shapes[a];
+                const auto& sb = layout.shapes[b];
+                if (sa.layer != sb.layer || sa.net != sb.net || sa.net.empty() ||
+                    (sa.layer != Layer::li && sa.layer != Layer::met1))
+                    continue;
+                Coord space = sa.layer == Layer::li ? hd::li_space : hd::met1_space;
+                Coord gx = gap_x(sa.rect, sb.rect), gy = gap_y(sa.rect, sb.rect);
+                if (connects(sa.rect, sb.rect) || !(gx < space && gy < space))
+                    continue;
+                const Rect &p = sa.rect, &q = sb.rect;
+                Rect fill;
+                if (gx < 0 && gy >= 0) {
+                    fill = {std::min(p.x0, q.x0), std::min(p.y1, q.y1), std::max(p.x1, q.x1), std::max(p.y0, q.y0)};
+                    Coord w = std::max(p.width(), q.width());
+                    Coord lo = std::max(p.x0, q.x0), hi = std::min(p.x1, q.x1);
+                    if (hi - lo < w) {
+                        fill.x0 = std::max(std::min(p.x0, q.x0), hi - w);
+                        fill.x1 = fill.x0 + w;
+                    }
+                } else if (gy < 0 && gx >= 0) {
+                    fill = {std::min(p.x1, q.x1), std::min(p.y0, q.y0), std::max(p.x0, q.x0), std::max(p.y1, q.y1)};
+                    Coord h = std::max(p.height(), q.height());
+                    Coord lo = std::max(p.y0, q.y0), hi = std::min(p.y1, q.y1);
+                    if (hi - lo < h) {
+                        fill.y0 = std::max(std::min(p.y0, q.y0), hi - h);
+                        fill.y1 = fill.y0 + h;
+                    }
+                } else {
+                    // corner to corner: a block over the gap and into both
+                    fill = {std::min(p.x1, q.x1) - space, std::min(p.y1, q.y1) - space, std::max(p.x0, q.x0) + space,
+                            std::max(p.y0, q.y0) + space};
+                }
+                bool clear = true;
+                for (const auto& other : layout.shapes)
+                    if (other.layer == sa.layer && other.net != sa.net && near(fill, other.rect, space))
+                        clear = false;
+                for (const auto& other : fills)
+                    if (other.layer == sa.layer && connects(other.rect, fill))
+                        clear = false;
+                for (const auto& other : layout.shapes)
+                    if (other.layer == sa.layer && other.net == sa.net && other.rect.x0 <= fill.x0 &&
+                        other.rect.y0 <= fill.y0 && other.rect.x1 >= fill.x1 && other.rect.y1 >= fill.y1)
+                        clear = false;
+                if (clear)
+                    fills.push_back({sa.layer, fill, sa.net, false});
+            }
+        if (fills.empty())
+            return;
+        layout.shapes.insert(layout.shapes.end(), fills.begin(), fills.end());
+    }
+}
+
+// Two shapes on one routing layer that neither touch nor keep the spacing rule, whatever their nets.
+bool spacing_clean(const Layout& layout) {
+    for (std::size_t a = 0; a < layout.shapes.size(); ++a)
+        for (std::size_t b = a + 1; b < layout.shapes.size(); ++b) {
+            const auto& sa = layout.shapes[a];
+            const auto& sb = layout.shapes[b];
+            if (sa.layer != sb.layer)
+                continue;
+            Coord space = sa.layer == Layer::li ? hd::li_space
+                        : sa.layer == Layer::met1 ? hd::met1_space
+                        : sa.layer == Layer::mcon ? hd::mcon_space : 0;
+            if (!space)
+                continue;
+            bool touching = sa.layer == Layer::mcon ? overlaps(sa.rect, sb.rect) || (sa.rect.x0 == sb.rect.x0 && sa.rect.y0 == sb.rect.y0)
+                                                    : joined(sa.rect, sb.rect, width_of(sa.layer));
+            if (sa.layer != Layer::mcon && !touching && connects(sa.rect, sb.rect)) {
+                // a neck is fine only where a third shape of the net covers the joint
+                Rect joint{std::max(sa.rect.x0, sb.rect.x0), std::max(sa.rect.y0, sb.rect.y0), std::min(sa.rect.x1, sb.rect.x1),
+                           std::min(sa.rect.y1, sb.rect.y1)};
+                Coord w = width_of(sa.layer);
+                bool covered = std::any_of(layout.shapes.begin(), layout.shapes.end(), [&](const Shape& c) {
+                    return &c != &sa && &c != &sb && c.layer == sa.layer && c.net == sa.net && joined(c.rect, sa.rect, w) &&
+                           joined(c.rect, sb.rect, w) && c.rect.x0 <= joint.x0 && c.rect.x1 >= joint.x1 &&
+                           c.rect.y0 <= joint.y0 && c.rect.y1 >= joint.y1;
+                });
+                if (!covered)
+                    return false;
+                continue;
+            }
+            if (!touching && near(sa.rect, sb.rect, space) && sa.net == sb.net && sa.layer != Layer::mcon) {
+                // a gap between two shapes of one net is fine where a third covers it
+                const Rect &p = sa.rect, &q = sb.rect;
+                Rect gap{std::min(p.x1, q.x1), std::min(p.y1, q.y1), std::max(p.x0, q.x0), std::max(p.y0, q.y0)};
+                if (gap_x(p, q) < 0)
+                    gap.x0 = std::max(p.x0, q.x0), gap.x1 = std::min(p.x1, q.x1);
+                if (gap_y(p, q) < 0)
+                    gap.y0 = std::max(p.y0, q.y0), gap.y1 = std::min(p.y1, q.y1);
+                bool covered = std::any_of(layout.shapes.begin(), layout.shapes.end(), [&](const Shape& c) {
+                    return c.layer == sa.layer && c.net == sa.net && c.rect.x0 <= gap.x0 && c.rect.x1 >= gap.x1 &&
+                           c.rect.y0 <= gap.y0 && c.rect.y1 >= gap.y1;
+                });
+                if (covered)
+                    continue;
+            }
+            if (!touching && near(sa.rect, sb.rect, space)) {
+                if (std::getenv("IBKEEP_DEBUG"))
+                    std::fprintf(stderr, "spacing %s %s (%lld %lld %lld %lld) %s (%lld %lld %lld %lld)\n", magic_type(sa.layer),
+                                 sa.net.c_str(), (long long)sa.rect.x0, (long long)sa.rect.y0, (long long)sa.rect.x1,
+                                 (long long)sa.rect.y1, sb.net.c_str(), (long long)sb.rect.x0, (long long)sb.rect.y0,
+                                 (long long)sb.rect.x1, (long long)sb.rect.y1);
+                return false;
+            }
+        }
+    return true;
+}
+
+// Nodes of other nets on the same layer that would break spacing with a node of this one.
+bool crowds(int layer, int dk, int dj) {
+    dk = std::abs(dk), dj = std::abs(dj);
+    return layer == li ? (dk <= 1 && dj <= 1) : (dk <= 1 && dj <= 2);
+}
+
+RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
+    if (std::getenv("IBKEEP_ROUNDS"))
+        max_rounds = std::atoi(std::getenv("IBKEEP_ROUNDS"));
+    std::vector<std::string> nets;
+    std::set<std::string> seen;
+    for (const auto& shape : layout.shapes)
+        if (shape.layer == Layer::li && shape.net != "VGND" && shape.net != "VPWR" && seen.insert(shape.net).second)
+            nets.push_back(shape.net);
+
+    // X first to keep its wiring short, then the shortest nets
+    std::stable_sort(nets.begin(), nets.end(), [&](const std::string& a, const std::string& b) {
+        if ((a == "X") != (b == "X"))
+            return a == "X";
+        return spread(layout, a) < spread(layout, b);
+    });
+
+    const std::vector<Shape> drawn = layout.shapes;
+
+    // First, plain rip-up and retry: nets in turn, each blocked by the wires already down, in a
+    // new order each round. Negotiation below takes over where no order works.
+    {
+        std::mt19937 shuffle(1);
+        std::vector<std::string> order = nets;
+        if (const char* forced = std::getenv("IBKEEP_ORDER")) {
+            std::istringstream in(forced);
+            std::vector<std::string> wanted;
+            for (std::string net; in >> net;)
+                wanted.push_back(net);
+            for (const auto& net : nets)
+                if (std::find(wanted.begin(), wanted.end(), net) == wanted.end())
+                    wanted.push_back(net);
+            order = wanted;
+        }
+        for (int round = 1; round <= max_rounds; ++round) {
+            layout.shapes = drawn;
+            layout.labels.clear();
+            Router router(layout, costs);
+            std::vector<std::string> failed;
+            for (const auto& net : order)
+                if (!router.route_net(net)) {
+                    failed.push_back(net);
+                    break;
+                }
+            if (failed.empty() && spacing_clean(layout)) {
+                for (const auto& pin : layout.pins)
+                    if (!router.label_pin(pin, pin == "Z" ? "output" : "input"))
+                        failed.push_back(pin);
+                if (failed.empty()) {
+                    RouteResult result;
+                    result.routed = true;
+                    result.rounds = round;
+                    return result;
+                }
+            }
+
+            if (std::getenv("IBKEEP_DEBUG")) {
+                std::fprintf(stderr, "sequential %d:", round);
+                for (const auto& net : order)
+                    std::fprintf(stderr, " %s", net.c_str());
+                std::fprintf(stderr, " failed %s\n", failed.empty() ? "(spacing)" : failed.front().c_str());
+            }
+
+            if (std::getenv("IBKEEP_STOP"))
+                return {};
+
+            // the net that failed goes first next time
+            std::vector<std::string> rest;
+            for (const auto& net : order)
+                if (std::find(failed.begin(), failed.end(), net) == failed.end())
+                    rest.push_back(net);
+            std::shuffle(rest.begin(), rest.end(), shuffle);
+            order = failed;
+            order.insert(order.end(), rest.begin(), rest.end());
+        }
+        layout.shapes = drawn;
+    }
+
+    Grid grid(layout);
+    int nodes = grid.size();
+    std::vector<int> history(nodes, 0);
+    std::map<std::string, std::vector<int>> routed_nodes;
+    std::map<std::string, std::vector<Shape>> routed_shapes;
+    RouteResult result;
+    int pressure = 2;
+    auto decode = [&](int n) {
+        int layer = n / (grid.rows() * grid.columns());
+        return std::make_tuple(n % grid.columns(), (n / grid.columns()) % grid.rows(), layer);
+    };
+
+    for (int round = 1; round <= max_rounds / 2; ++round) {
+        result.rounds = max_rounds + round;
+        std::vector<std::string> failed;
+        for (const auto& net : nets) {
+            routed_nodes.erase(net);
+            routed_shapes.erase(net);
+
+            // crowding by the other nets' present wires
+            std::vector<int> crowd(nodes, 0);
+            for (const auto& [other, list] : routed_nodes)
+                for (int n : std::set<int>(list.begin(), list.end())) {
+                    auto [k, j, layer] = decode(n);
+                    int reach = layer == li ? 1 : 2;
+                    for (int dj = -reach; dj <= reach; ++dj)
+                        for (int dk = -1; dk <= 1; ++dk) {
+                            int nk = k + dk, nj = j + dj;
+                            if (nk >= 0 && nj >= 0 && nk < grid.columns() && nj < grid.rows() && crowds(layer, dk, dj))
+                                ++crowd[grid.index(nk, nj, layer)];
+                        }
+                }
+
+            layout.shapes = drawn;
+            Router router(layout, costs);
+            router.penalty_.assign(nodes, 0);
+            for (int n = 0; n < nodes; ++n)
+                router.penalty_[n] = static_cast<int>(std::min<long>((history[n] + static_cast<long>(pressure) * crowd[n]) * costs.li_step, 1 << 20));
+            std::size_t before = layout.shapes.size();
+            bool ok = router.route_net(net);
+            routed_nodes[net] = router.used_;
+            if (std::getenv("IBKEEP_DEBUG")) {
+                std::fprintf(stderr, "path %s:", net.c_str());
+                for (int n : router.used_) {
+                    auto [k, j, layer] = decode(n);
+                    std::fprintf(stderr, " %s%d,%d", layer ? "M" : "", k, j);
+                }
+                std::fprintf(stderr, "\n");
+            }
+            routed_shapes[net].assign(layout.shapes.begin() + static_cast<long>(before), layout.shapes.end());
+            if (!ok)
+                failed.push_back(net);
+        }
+
+        // nodes where two nets come too close
+        std::vector<std::set<std::string>> owners(nodes);
+        for (const auto& [net, list] : routed_nodes)
+            for (int n : list)
+                owners[n].insert(net);
+        std::vector<int> clash;
+        for (int n = 0; n < nodes; ++n) {
+            if (owners[n].empty())
+                continue;
+            auto [k, j, layer] = decode(n);
+            for (int dj = -2; dj <= 2; ++dj)
+                for (int dk = -1; dk <= 1; ++dk) {
+                    int nk = k + dk, nj = j + dj;
+                    if (nk < 0 || nj < 0 || nk >= grid.columns() || nj >= grid.rows() || !crowds(layer, dk, dj))
+                        continue;
+                    int m = grid.index(nk, nj, layer);
+                    for (const auto& a : owners[n])
+                        for (const auto& b : owners[m])
+                            if (a != b) {
+                                clash.push_back(n);
+                                if (std::getenv("IBKEEP_DEBUG") && round == max_rounds)
+                                    std::fprintf(stderr, "clash %s (%d,%d,%d) %s (%d,%d)\n", a.c_str(), k, j, layer, b.c_str(), nk, nj);
+                            }
+                }
+        }
+
+        layout.shapes = drawn;
+        for (const auto& net : nets)
+            for (const auto& shape : routed_shapes[net])
+                layout.shapes.push_back(shape);
+        if (failed.empty() && clash.empty()) {
+            if (!spacing_clean(layout)) {
+                result.unroutable = {"(spacing within a net)"};
+                pressure += 2;
+                continue;
+            }
+            layout.labels.clear();
+            Router router(layout, costs);
+            for (const auto& pin : layout.pins)
+                if (!router.label_pin(pin, pin == "Z" ? "output" : "input"))
+                    failed.push_back(pin);
+            if (failed.empty()) {
+                result.routed = true;
+                result.unroutable.clear();
+                return result;
+            }
+            result.unroutable = failed;
+            return result;
+        }
+        if (std::getenv("IBKEEP_DEBUG")) {
+            std::fprintf(stderr, "round %d failed", round);
+            for (const auto& net : failed)
+                std::fprintf(stderr, " %s", net.c_str());
+            std::fprintf(stderr, " clashes %zu\n", clash.size());
+        }
+        std::set<std::string> crowded;
+        for (int n : clash) {
+            history[n] += std::getenv("IBKEEP_HIST") ? std::atoi(std::getenv("IBKEEP_HIST")) : 1;
+            for (const auto& net : owners[n])
+                crowded.insert(net);
+        }
+        result.unroutable = failed;
+        for (const auto& net : crowded)
+            if (std::find(result.unroutable.begin(), result.unroutable.end(), net) == result.unroutable.end())
+                result.unroutable.push_back(net);
+        pressure = std::min(pressure * 2, 1 << 16);
+    }
+    return result;
+}
+
+}  // namespace ibkeep

@@ -1,0 +1,31 @@
+// grid maze router on li1 and met1: Lee expansion in A* order, with rip-up
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "layout.hpp"
+
+namespace ibkeep {
+
+struct RouteCosts {
+    int li_step = 1;
+    int met1_step = 2;
+    int mcon = 4;
+};
+
+struct RouteResult {
+    bool routed = false;
+    int rounds = 0;
+    std::vector<std::string> unroutable;  // nets that failed in the last round
+};
+
+// Routes every signal net of the layout in place and labels the pins on li1 track points.
+RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs = {});
+
+// One net on a bare grid, for tests: returns the path length in steps or -1.
+struct GridNode {
+    int k, j, layer;  // layer 0 li1, 1 met1
+};
+
+}  // namespace ibkeep

@@ -1,0 +1,70 @@
+# ibkeep
+
+ibkeep is a library of footed domino standard cells for SKY130 with low-leakage keepers, and the generator that draws them. Each cell is written as a short text spec (the PDN as a series/parallel expression, the keeper type and the device sizes). The C++17 program `ibkeep` turns the spec into a CDL netlist, places the devices in columns on the sky130_fd_sc_hd site grid, routes the cell on li1 and met1, rebuilds its connectivity from the shapes and writes Magic layout and LEF. The cells are 2.72 um high on the 0.46 um unithd site, so they abut the kit's hd cells in a row.
+
+The first two cells are dom_or8_mk_1, an 8-input OR with the modified keeper (a clock-gated nfet in series with the output-gated pfet), and dom_or8_1, the same OR with the conventional keeper as a baseline. The characteriser, the other seven cells and a 16-bit incrementer block come later.
+
+## Getting started
+
+```
+make        # build the generator, then generate and check every cell
+make test   # the above, then ctest, pytest and signoff run signoff/ibkeep.toml
+```
+
+`make` stops if `ibkeep check` finds an open, a short, an off-grid shape, a pin without an li1 track point or a width that is not a whole number of sites. `make update` copies the built views (.mag, .lef, .cdl) over the committed ones in cells/, and `make clean` removes build/.
+
+`make test` passes only when the last line of the sign-off run is SIGNOFF PASS or SIGNOFF OPEN and signoff exits with 0. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the run.
+
+## Tools
+
+| tool | used for | where it comes from |
+|---|---|---|
+| g++ with C++17 | the generator | Debian package g++ |
+| CMake | building the generator, ctest | Debian package cmake |
+| Boost Graph | the Euler walk over the PDN graph | Debian package libboost-graph-dev |
+| Python 3 with pytest | the pytest harness | Debian packages python3 and python3-venv, and `make test` installs pytest with pip into build/venv |
+| Magic | layout, extraction and DRC inside signoff | installed on the machine image (Debian 13 serves no magic package) |
+| netgen | LVS inside signoff | installed on the machine image |
+| ngspice | simulation in tests and inside signoff | installed on the machine image (ngspice 45) |
+| KLayout | the kit's DRC deck inside signoff | installed on the machine image (KLayout 0.30.8, newer than Debian's own) |
+| `signoff` | the project's sign-off command | installed on the machine, on PATH |
+| SKY130 PDK | device models, rules and the hd cells | `$PDK_ROOT/sky130A` on the machine |
+
+`.ci/run` installs the Debian packages that are missing, and stops with a message if a tool from the machine image or the PDK is missing.
+
+## Repository
+
+| path | holds |
+|---|---|
+| src/ | the generator, with every layout number in src/hd_template.hpp |
+| cells/NAME/ | NAME.spec and the committed views NAME.cdl, NAME.mag and NAME.lef |
+| tests/unit/ | C++ unit tests, run by ctest |
+| tests/ | pytest tests, with tests/cases/ for inputs we wrote, tests/fixtures/ for inputs taken from elsewhere and tests/faults/ for planted faults |
+| signoff/ | ibkeep.toml, the locked ibkeep.limits.toml, and pending |
+| doc/ | the design review table |
+| .ci/run | the CI script |
+| build/ | everything that `make` writes, never committed |
+
+The characteriser (char/), Liberty (lib/), the benches (benches/), the keeper study (study/) and the block (block/) get their folders when they are built.
+
+## Pending items
+
+signoff/pending holds one row for each item that is not met yet. A row keyed `ibkeep:CHECK` is one of signoff's own items for signoff/ibkeep.toml (for example `ibkeep:liberty` until the characteriser exists). A row keyed `ibkeep-PART:ITEM` is on the project's own list of what is not built yet, such as a cell, bench, spec row, study, block, planted fault, budget row or review case. signoff reads only the first kind, and a row of that kind must be removed when nothing fails under it.
+
+## CI
+
+`.ci/run` installs what is missing, builds with `make` and then runs `make test`. It works with an empty HOME by pointing HOME at a scratch folder under build/. It prints the wall time of each step as it ends and a table of all of them with the total at the end, including when a step fails.
+
+CI must end within 60 minutes on a 2-core machine. The table below holds the times measured on this 8-core machine and the projection for two cores. A step that keeps every core busy is projected at four times its 8-core time, and a serial or network-bound step at its 8-core time.
+
+| step | measured on 8 cores | projected on 2 cores |
+|---|---|---|
+| install (apt packages present, venv and pytest) | 15 s | 15 s |
+| build (generator and cells) | not measured yet | not measured yet |
+| tests (ctest and pytest) | not measured yet | not measured yet |
+| signoff run of signoff/ibkeep.toml | not measured yet | not measured yet |
+| extract every cell | not built yet | not built yet |
+| characterise every cell at three corners | not built yet | not built yet |
+| inc16 through ORFS | not built yet | not built yet |
+| signoff run of signoff/inc16.toml | not built yet | not built yet |
+| total | not measured yet | not measured yet |

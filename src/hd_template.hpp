@@ -38,6 +38,14 @@ constexpr Coord nwell_top = 2910;
 constexpr Coord nwell_side_overhang = 190;
 constexpr Coord pwell_top = 1015;
 
+// implant and hvtp stripes across the whole cell, as hd has them, so abutted cells merge
+constexpr Coord nsdm_bottom = -190;
+constexpr Coord nsdm_top = 1015;
+constexpr Coord psdm_bottom = 1355;
+constexpr Coord psdm_top = 2910;
+constexpr Coord hvtp_bottom = 1250;
+constexpr Coord hvtp_top = 2720;
+
 // device rows: nfet diffusion sits on y = 0.235, pfet diffusion hangs from y = 2.485
 constexpr Coord nfet_diff_bottom = 235;
 constexpr Coord pfet_diff_top = 2485;

@@ -28,7 +28,7 @@ constexpr int placements_tried = 16;
 constexpr int pad_plans[] = {1, 2, 0};
 
 int usage() {
-    std::cerr << "usage: ibkeep gen SPEC -o DIR\n       ibkeep check DIR\n";
+    std::cerr << "usage: ibkeep gen SPEC -o DIR\n       ibkeep check DIR\n       ibkeep spec SPEC\n";
     return 2;
 }
 
@@ -66,21 +66,8 @@ int generate(const std::string& spec_path, const fs::path& out_dir) {
     RouteResult routed;
     std::vector<std::string> last_failure;
     std::string trouble;
-    int number = -1;
     for (const auto& placement : placements) {
-        ++number;
-        if (std::getenv("IBKEEP_PLACEMENT") && number != std::atoi(std::getenv("IBKEEP_PLACEMENT")))
-            continue;
-        if (std::getenv("IBKEEP_DEBUG")) {
-            std::fprintf(stderr, "placement width %lld:", (long long)placement.width);
-            for (const auto& slot : placement.slots)
-                std::fprintf(stderr, " [%s|%s]", slot.nfet ? (slot.nfet->left + "-" + slot.nfet->gate + "-" + slot.nfet->right).c_str() : "",
-                             slot.pfet ? (slot.pfet->left + "-" + slot.pfet->gate + "-" + slot.pfet->right).c_str() : "");
-            std::fprintf(stderr, "\n");
-        }
         for (int plan : pad_plans) {
-            if (std::getenv("IBKEEP_PLAN") && plan != std::atoi(std::getenv("IBKEEP_PLAN")))
-                continue;
             try {
                 layout = draw_devices(netlist, placement, plan);
             } catch (const std::runtime_error& error) {
@@ -91,12 +78,8 @@ int generate(const std::string& spec_path, const fs::path& out_dir) {
             if (routed.routed)
                 break;
             last_failure = routed.unroutable;
-            if (std::getenv("IBKEEP_STOP"))
-                return 1;
-            if (std::getenv("IBKEEP_DEBUG"))
-                write_file(out_dir.string() + ".debug.json", write_json(layout, netlist, spec, made_by));
         }
-        if (routed.routed || std::getenv("IBKEEP_PLAN"))
+        if (routed.routed)
             break;
     }
     if (!routed.routed) {
@@ -146,6 +129,21 @@ int generate(const std::string& spec_path, const fs::path& out_dir) {
     return 0;
 }
 
+// reads a spec and prints its devices, without drawing anything
+int show_spec(const std::string& path) {
+    Spec spec = read_spec(path);
+    Netlist netlist = build_netlist(spec);
+    std::cout << spec.cell << ": " << spec.function << ", " << keeper_name(spec.keeper) << " keeper\n";
+    for (const auto& transistor : netlist.transistors) {
+        std::cout << "  " << transistor.name << ' ' << model_name(transistor.device) << " w=" << format_um(transistor.size.width)
+                  << " l=" << format_um(transistor.size.length) << " fingers";
+        for (Coord finger : transistor.fingers)
+            std::cout << ' ' << format_um(finger);
+        std::cout << "\n";
+    }
+    return 0;
+}
+
 int check(const fs::path& dir) {
     std::vector<fs::path> found;
     if (fs::is_directory(dir))
@@ -171,6 +169,8 @@ int main(int argc, char** argv) {
             return generate(args[1], args[3]);
         if (args.size() == 2 && args[0] == "check")
             return check(args[1]);
+        if (args.size() == 2 && args[0] == "spec")
+            return show_spec(args[1]);
     } catch (const SpecError& error) {
         std::cerr << error.what() << "\n";
         return 2;

@@ -310,60 +310,7 @@ public:
                     target[n] = 1;
             }
             auto path = search(source, target);
-            if (std::getenv("IBKEEP_SURVEY") && net == std::getenv("IBKEEP_SURVEY")) {
-                for (int k = 9; k < 15; ++k)
-                    std::fprintf(stderr, "E %d->%d row5 %d st %d pen %d\n", k, k + 1, (int)edge_clear(k, 5, k + 1, 5, li),
-                                 status_[grid_.index(k + 1, 5, li)], penalty_.empty() ? -9 : penalty_[grid_.index(k + 1, 5, li)]);
-                for (int layer : {li, met1})
-                    for (int j = 8; j >= 2; --j) {
-                        std::fprintf(stderr, "S%d %2d ", layer, j);
-                        for (int k = 0; k < grid_.columns(); ++k) {
-                            int st = status_[grid_.index(k, j, layer)];
-                            std::fputc(st == -1 ? '#' : st == -2 ? '.' : '0' + st, stderr);
-                        }
-                        std::fputc('\n', stderr);
-                    }
-            }
             if (path.empty()) {
-                if (std::getenv("IBKEEP_DEBUG")) {
-                    std::fprintf(stderr, "net %s groups %zu\n", net.c_str(), net_groups.size());
-                    // reachable set
-                    std::vector<char> seen(grid_.size(), 0);
-                    std::vector<int> todo;
-                    for (int n = 0; n < grid_.size(); ++n) if (source[n]) { seen[n] = 1; todo.push_back(n); }
-                    while (!todo.empty()) {
-                        int n = todo.back(); todo.pop_back();
-                        int layer = n / (grid_.rows() * grid_.columns());
-                        int k = n % grid_.columns(), j = (n / grid_.columns()) % grid_.rows();
-                        static const int dk[] = {1, -1, 0, 0}, dj[] = {0, 0, 1, -1};
-                        for (int d = 0; d < 4; ++d) {
-                            if (layer == met1 && dj[d] != 0) continue;
-                            int nk = k + dk[d], nj = j + dj[d];
-                            if (nk < 0 || nj < 0 || nk >= grid_.columns() || nj >= grid_.rows()) continue;
-                            int m = grid_.index(nk, nj, layer);
-                            if (status_[m] == -1 || seen[m] || !edge_clear(k, j, nk, nj, layer)) continue;
-                            seen[m] = 1; todo.push_back(m);
-                        }
-                        int other = grid_.index(k, j, 1 - layer);
-                        if (status_[other] != -1 && !seen[other]) { seen[other] = 1; todo.push_back(other); }
-                    }
-                    for (int layer : {li, met1})
-                        for (int j = grid_.rows() - 1; j >= 0; --j) {
-                            std::fprintf(stderr, "R%d %2d ", layer, j);
-                            for (int k = 0; k < grid_.columns(); ++k)
-                                std::fputc(seen[grid_.index(k, j, layer)] ? '*' : '.', stderr);
-                            std::fputc('\n', stderr);
-                        }
-                    for (int layer : {li, met1})
-                        for (int j = grid_.rows() - 1; j >= 0; --j) {
-                            std::fprintf(stderr, "%d %2d ", layer, j);
-                            for (int k = 0; k < grid_.columns(); ++k) {
-                                int st = status_[grid_.index(k, j, layer)];
-                                std::fputc(st == -1 ? '#' : st == -2 ? '.' : '0' + st, stderr);
-                            }
-                            std::fputc('\n', stderr);
-                        }
-                }
                 return false;
             }
             commit(path);
@@ -544,14 +491,8 @@ bool spacing_clean(const Layout& layout) {
                 if (covered)
                     continue;
             }
-            if (!touching && near(sa.rect, sb.rect, space)) {
-                if (std::getenv("IBKEEP_DEBUG"))
-                    std::fprintf(stderr, "spacing %s %s (%lld %lld %lld %lld) %s (%lld %lld %lld %lld)\n", magic_type(sa.layer),
-                                 sa.net.c_str(), (long long)sa.rect.x0, (long long)sa.rect.y0, (long long)sa.rect.x1,
-                                 (long long)sa.rect.y1, sb.net.c_str(), (long long)sb.rect.x0, (long long)sb.rect.y0,
-                                 (long long)sb.rect.x1, (long long)sb.rect.y1);
+            if (!touching && near(sa.rect, sb.rect, space))
                 return false;
-            }
         }
     return true;
 }
@@ -563,8 +504,6 @@ bool crowds(int layer, int dk, int dj) {
 }
 
 RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
-    if (std::getenv("IBKEEP_ROUNDS"))
-        max_rounds = std::atoi(std::getenv("IBKEEP_ROUNDS"));
     std::vector<std::string> nets;
     std::set<std::string> seen;
     for (const auto& shape : layout.shapes)
@@ -585,16 +524,6 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
     {
         std::mt19937 shuffle(1);
         std::vector<std::string> order = nets;
-        if (const char* forced = std::getenv("IBKEEP_ORDER")) {
-            std::istringstream in(forced);
-            std::vector<std::string> wanted;
-            for (std::string net; in >> net;)
-                wanted.push_back(net);
-            for (const auto& net : nets)
-                if (std::find(wanted.begin(), wanted.end(), net) == wanted.end())
-                    wanted.push_back(net);
-            order = wanted;
-        }
         for (int round = 1; round <= max_rounds; ++round) {
             layout.shapes = drawn;
             layout.labels.clear();
@@ -617,15 +546,6 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
                 }
             }
 
-            if (std::getenv("IBKEEP_DEBUG")) {
-                std::fprintf(stderr, "sequential %d:", round);
-                for (const auto& net : order)
-                    std::fprintf(stderr, " %s", net.c_str());
-                std::fprintf(stderr, " failed %s\n", failed.empty() ? "(spacing)" : failed.front().c_str());
-            }
-
-            if (std::getenv("IBKEEP_STOP"))
-                return {};
 
             // the net that failed goes first next time
             std::vector<std::string> rest;
@@ -680,14 +600,6 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
             std::size_t before = layout.shapes.size();
             bool ok = router.route_net(net);
             routed_nodes[net] = router.used_;
-            if (std::getenv("IBKEEP_DEBUG")) {
-                std::fprintf(stderr, "path %s:", net.c_str());
-                for (int n : router.used_) {
-                    auto [k, j, layer] = decode(n);
-                    std::fprintf(stderr, " %s%d,%d", layer ? "M" : "", k, j);
-                }
-                std::fprintf(stderr, "\n");
-            }
             routed_shapes[net].assign(layout.shapes.begin() + static_cast<long>(before), layout.shapes.end());
             if (!ok)
                 failed.push_back(net);
@@ -711,11 +623,8 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
                     int m = grid.index(nk, nj, layer);
                     for (const auto& a : owners[n])
                         for (const auto& b : owners[m])
-                            if (a != b) {
+                            if (a != b)
                                 clash.push_back(n);
-                                if (std::getenv("IBKEEP_DEBUG") && round == max_rounds)
-                                    std::fprintf(stderr, "clash %s (%d,%d,%d) %s (%d,%d)\n", a.c_str(), k, j, layer, b.c_str(), nk, nj);
-                            }
                 }
         }
 
@@ -742,15 +651,9 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
             result.unroutable = failed;
             return result;
         }
-        if (std::getenv("IBKEEP_DEBUG")) {
-            std::fprintf(stderr, "round %d failed", round);
-            for (const auto& net : failed)
-                std::fprintf(stderr, " %s", net.c_str());
-            std::fprintf(stderr, " clashes %zu\n", clash.size());
-        }
         std::set<std::string> crowded;
         for (int n : clash) {
-            history[n] += std::getenv("IBKEEP_HIST") ? std::atoi(std::getenv("IBKEEP_HIST")) : 1;
+            ++history[n];
             for (const auto& net : owners[n])
                 crowded.insert(net);
         }

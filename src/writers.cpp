@@ -106,6 +106,14 @@ std::string write_mag(const Layout& layout, const Netlist& netlist, const std::s
     }
     out << "<< properties >>\n";
     out << "string FIXED_BBOX 0 0 " << magic_units(layout.width) << " " << magic_units(layout.height) << "\n";
+    // Magic draws implants only around devices; these hints make them hd's full-width stripes
+    auto hint = [&](const char* layer, Coord bottom, Coord top) {
+        out << "string MASKHINTS_" << layer << " 0 " << magic_units(bottom) << " " << magic_units(layout.width) << " "
+            << magic_units(top) << "\n";
+    };
+    hint("NSDM", hd::nsdm_bottom, hd::nsdm_top);
+    hint("PSDM", hd::psdm_bottom, hd::psdm_top);
+    hint("HVTP", hd::hvtp_bottom, hd::hvtp_top);
     out << "string LEFclass CORE\nstring LEFsite unithd\nstring LEFsymmetry X Y\n";
     out << "string generator " << made_by << "\n";
     out << "<< end >>\n";
@@ -157,7 +165,8 @@ std::string write_lef(const Layout& layout, const Netlist& netlist, const std::s
     for (Layer layer : {Layer::li, Layer::met1}) {
         bool header = false;
         for (const auto& shape : layout.shapes) {
-            if (shape.layer != layer || pins.count(shape.net))
+            // pins are li1 only, so met1 of a pin's net goes under OBS too
+            if (shape.layer != layer || (layer == Layer::li && pins.count(shape.net)))
                 continue;
             if (layer == Layer::met1 && (shape.net == "VGND" || shape.net == "VPWR") && shape.anchor)
                 continue;

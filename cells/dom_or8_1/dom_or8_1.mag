@@ -351,6 +351,9 @@ flabel locali s 1317 85 1351 119 0 FreeSans 200 0 0 0 Z
 port 14 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1472 544
+string MASKHINTS_NSDM 0 -38 1472 203
+string MASKHINTS_PSDM 0 271 1472 582
+string MASKHINTS_HVTP 0 250 1472 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

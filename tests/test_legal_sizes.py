@@ -1,0 +1,287 @@
+"""The legal sizes table of hd_template.hpp against the models at every corner."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8_hvt": "sky130_fd_pr__pfet_01v8_hvt"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+GRID = 5
+
+# The models have no bin under W = 0.42 um, so ngspice must refuse this size at every corner.
+PAST_LIMIT = ("nfet_01v8", 415, 150)
+PAST_LIMIT_MESSAGE = "could not find a valid modelname"
+
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+ROW = re.compile(r"\{\s*Device::(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\}\s*,?")
+DECLARATION = re.compile(r"(?:inline\s+)?(?:static\s+)?constexpr\s+std::array<\s*LegalSize\s*,\s*(\d+)\s*>\s+legal_sizes\s*=?\s*\{\{?")
+CLOSING = re.compile(r"\}?\}\s*;")
+PROBLEM = re.compile(r"(?i)\berror\b|\bfatal\b|\bwarning\b|aborted|could not|too small|singular|stepping failed|not parsed|"
+                     r"no such|not available|unable to|interrupted|\bnan\b")
+
+
+@dataclass(frozen=True)
+class Box:
+    device: str
+    width_min: int
+    width_max: int
+    length_min: int
+    length_max: int
+
+    def points(self):
+        """The four corners and the middle of each edge, on the grid."""
+        widths = (self.width_min, middle(self.width_min, self.width_max), self.width_max)
+        lengths = (self.length_min, middle(self.length_min, self.length_max), self.length_max)
+        found = [(self.device, width, length) for width in widths for length in lengths
+                 if width != widths[1] or length != lengths[1]]
+        return list(dict.fromkeys(found))
+
+
+def middle(low, high):
+    return (low + high) // 2 // GRID * GRID
+
+
+def microns(nanometres):
+    return f"{nanometres / 1000:.3f}"
+
+
+def describe(point):
+    device, width, length = point
+    return f"{device} W = {microns(width)} um, L = {microns(length)} um"
+
+
+# inputs
+
+def template_path():
+    return Path(os.environ.get("IBKEEP_TEMPLATE") or REPOSITORY / "src/hd_template.hpp")
+
+
+def limits_path():
+    return Path(os.environ.get("IBKEEP_LIMITS") or REPOSITORY / "signoff/ibkeep.limits.toml")
+
+
+def read_table(path):
+    if not path.is_file():
+        pytest.fail(f"{path} does not exist")
+    lines = path.read_text().split("\n")
+    begin = [number for number, line in enumerate(lines) if "// legal sizes begin" in line]
+    end = [number for number, line in enumerate(lines) if "// legal sizes end" in line]
+    if len(begin) != 1 or len(end) != 1 or end[0] < begin[0]:
+        pytest.fail(f"{path} needs exactly one '// legal sizes begin' line followed by one '// legal sizes end' line")
+
+    boxes, declared = [], None
+    for number in range(begin[0] + 1, end[0]):
+        text = lines[number].split("//")[0].strip()
+        where = f"{path}:{number + 1}"
+        if not text or CLOSING.fullmatch(text):
+            continue
+        declaration = DECLARATION.fullmatch(text)
+        if declaration:
+            declared = int(declaration[1])
+            continue
+        rows = ROW.findall(text)
+        if not rows or ROW.sub("", text).strip():
+            pytest.fail(f"{where}: cannot read {lines[number].strip()!r}")
+        for device, *text_sizes in rows:
+            sizes = list(map(int, text_sizes))
+            box = Box(device, *sizes)
+            if device not in MODELS:
+                pytest.fail(f"{where}: no model is known for Device::{device}")
+            if any(size % GRID for size in sizes):
+                pytest.fail(f"{where}: {box} is off the {GRID} nm grid")
+            if box.width_min > box.width_max or box.length_min > box.length_max:
+                pytest.fail(f"{where}: {box} has a minimum above its maximum")
+            boxes.append(box)
+
+    if not boxes:
+        pytest.fail(f"{path} has no rows between the legal sizes markers")
+    # A shorter list than the array's size would be padded with zero rows by the compiler.
+    if declared is not None and declared != len(boxes):
+        pytest.fail(f"{path}: legal_sizes is declared with {declared} rows but {len(boxes)} are written")
+    return boxes
+
+
+def read_corners(path):
+    if not path.is_file():
+        pytest.fail(f"{path} does not exist")
+    corners = tomllib.loads(path.read_text()).get("corner", [])
+    if not corners:
+        pytest.fail(f"{path} has no [[corner]] tables")
+    for corner in corners:
+        if not {"name", "process", "vdd", "temp"} <= corner.keys() or corner["process"] not in PROCESSES:
+            pytest.fail(f"{path}: corner {corner} needs a name, a process ({', '.join(PROCESSES)}), vdd and temp")
+    return corners
+
+
+def tools():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not library.is_file():
+        pytest.fail(f"{library} does not exist")
+    for tool in ("ngspice", "stdbuf"):
+        if not shutil.which(tool):
+            pytest.fail(f"{tool} is not on PATH")
+    return library
+
+
+# ngspice
+
+def deck(library, corner, points):
+    """One deck for a corner: both devices with driven terminals, then a control loop over the points.
+
+    The last point is the one expected to fail, so it never sets the sizes that the circuit is first read with.
+    """
+    first = {device: (420, 150) for device in MODELS}
+    for device, width, length in reversed(points[:-1]):
+        first[device] = (width, length)
+
+    lines = [f"* legal sizes at {corner['name']}", f".lib {library} {corner['process']}",
+             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param w_{device}={microns(first[device][0])} l_{device}={microns(first[device][1])}" for device in MODELS]
+
+    # gates start at the on level, so the operating point gives the on current
+    lines += ["vdd vdd 0 {vdd}",
+              "vgn gn 0 pulse({vdd} 0 20p 20p 20p 200p 500p)",
+              "vgp gp 0 pulse(0 {vdd} 20p 20p 20p 200p 500p)",
+              "xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w={w_nfet_01v8} l={l_nfet_01v8}",
+              "vdn vdd dn 0",
+              "xp dp gp vdd vdd sky130_fd_pr__pfet_01v8_hvt w={w_pfet_01v8_hvt} l={l_pfet_01v8_hvt}",
+              "vdp dp 0 0",
+              ".control"]
+
+    for index, (device, width, length) in enumerate(points):
+        letter = device[0]
+        lines += [f"echo point {index}",
+                  f"alterparam w_{device}={microns(width)}",
+                  f"alterparam l_{device}={microns(length)}",
+                  "reset",
+                  "op",
+                  f"let on_current = @m.x{letter}.m{MODELS[device]}[id]",
+                  f"echo on_current {index} $&on_current",
+                  "tran 5p 1n",
+                  f"let peak = maximum(abs(i(vd{letter})))",
+                  f"echo peak {index} $&peak",
+                  "destroy all",
+                  f"echo end {index}"]
+    lines += ["echo finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(library, corner, points, folder):
+    """Runs the corner's deck in its own folder. Returns the exit code and the log."""
+    (folder / "init").mkdir()
+    (folder / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / "legal.sp").write_text(deck(library, corner, points))
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder / "init"), "OMP_NUM_THREADS": "1"}
+
+    # Without stdbuf a message on stderr can land in the middle of a printed number.
+    with open(folder / "legal.log", "w") as log:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "legal.sp"], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    return done.returncode, (folder / "legal.log").read_text(errors="replace")
+
+
+def number(block, name, index):
+    values = re.findall(rf"(?m)^{name} {index} (\S*)\s*$", block)
+    if len(values) != 1:
+        return None
+    try:
+        value = float(values[0])
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def problems(text, count):
+    """{point index: [what is wrong]} for every point of a log, and the lines outside the points under None."""
+    found = {}
+    pieces = re.split(r"(?m)^point (\d+)\s*$", text)
+    seen = {}
+    for position in range(1, len(pieces), 2):
+        seen[int(pieces[position])] = pieces[position + 1]
+
+    outside = pieces[0]
+    for index in range(count):
+        block = seen.get(index)
+        if block is None:
+            found[index] = ["not reached"]
+            continue
+        block, separator, rest = block.partition(f"\nend {index}\n")
+        outside += rest
+        wrong = [line.strip()[:160] for line in block.split("\n") if PROBLEM.search(line)]
+        if not separator:
+            wrong.append("no end line")
+        on_current = number(block, "on_current", index)
+        peak = number(block, "peak", index)
+        if on_current is None:
+            wrong.append("no on current printed")
+        if peak is None or peak <= 0:
+            wrong.append("no transient peak current printed")
+        if wrong:
+            found[index] = wrong
+
+    before = [line.strip()[:160] for line in outside.split("\n") if PROBLEM.search(line)]
+    if before:
+        found[None] = before
+    return found
+
+
+# tests
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every corner's ngspice run, side by side: {corner name: (corner, points, exit code, log, problems)}."""
+    library = tools()
+    boxes = read_table(template_path())
+    corners = read_corners(limits_path())
+    legal = list(dict.fromkeys(point for box in boxes for point in box.points()))
+    # The failing size goes last because ngspice drops the circuit when a size has no model.
+    points = legal + [PAST_LIMIT]
+
+    def one(corner):
+        folder = tmp_path_factory.mktemp(f"legal-{corner['name']}")
+        code, text = simulate(library, corner, points, folder)
+        return corner["name"], (corner, points, code, text, problems(text, len(points)), folder)
+
+    with ThreadPoolExecutor(max_workers=min(len(corners), os.cpu_count() or 1)) as pool:
+        return dict(pool.map(one, corners))
+
+
+def test_table_reads():
+    boxes = read_table(template_path())
+    missing = set(MODELS) - {box.device for box in boxes}
+    assert not missing, f"no legal sizes for {', '.join(sorted(missing))}"
+
+
+def test_legal_sizes_run_at_every_corner(runs):
+    failures = []
+    for name, (corner, points, code, text, found, folder) in runs.items():
+        if code != 0 or not re.search(r"(?m)^finished\s*$", text):
+            reached = re.findall(r"(?m)^point (\d+)\s*$", text)
+            where = describe(points[int(reached[-1])]) if reached else "loading the models"
+            failures.append(f"{name}: ngspice exited with {code} or stopped early, at {where}; see {folder}/legal.log")
+        if None in found:
+            failures.append(f"{name}: {found[None][0]}; see {folder}/legal.log")
+        for index, point in enumerate(points[:-1]):
+            if index in found:
+                failures.append(f"{describe(point)} at {name}: {'; '.join(found[index][:2])}; see {folder}/legal.log")
+    assert not failures, "\n".join(failures[:20]) + (f"\n... and {len(failures) - 20} more" if len(failures) > 20 else "")
+
+
+def test_size_past_the_model_limit_fails(runs):
+    for name, (corner, points, code, text, found, folder) in runs.items():
+        wrong = found.get(len(points) - 1, [])
+        assert any(PAST_LIMIT_MESSAGE in line for line in wrong), \
+            f"{describe(PAST_LIMIT)} at {name} should fail with '{PAST_LIMIT_MESSAGE}' but gave {wrong or 'no error'}; see {folder}/legal.log"

@@ -327,7 +327,7 @@ Layout draw_devices(const Netlist& netlist, const Placement& placement, int pad_
 
     // depth-first choice; adjacent pads are at most one column apart, so only the last choice can clash
     std::vector<std::size_t> choice(columns.size(), 0);
-    std::vector<Rect> chosen(columns.size()), chosen_li(columns.size());
+    std::vector<Rect> chosen(columns.size()), chosen_li(columns.size()), chosen_line(columns.size());
     long budget = 200000;
     std::function<bool(std::size_t)> assign = [&](std::size_t c) {
         if (c == columns.size())
@@ -338,13 +338,17 @@ Layout draw_devices(const Netlist& netlist, const Placement& placement, int pad_
             const auto& option = columns[c].heights[i];
             auto [contact, pad, li_pad, line] = geometry(columns[c].slot, option.height, option.shift, columns[c].part);
             bool clear = true;
+            // poly of a split column's two gates must not meet either
             for (std::size_t p = 0; p < c && clear; ++p)
-                if (near(pad, chosen[p], hd::poly_space) || near(li_pad, chosen_li[p], hd::li_space))
+                if (near(pad, chosen[p], hd::poly_space) || near(li_pad, chosen_li[p], hd::li_space) ||
+                    near(line, chosen_line[p], hd::poly_space) || near(line, chosen[p], hd::poly_space) ||
+                    near(pad, chosen_line[p], hd::poly_space))
                     clear = false;
             if (!clear)
                 continue;
             chosen[c] = pad;
             chosen_li[c] = li_pad;
+            chosen_line[c] = line;
             choice[c] = i;
             if (assign(c + 1))
                 return true;

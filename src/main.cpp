@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "checker.hpp"
+#include "generate.hpp"
 #include "layout.hpp"
 #include "netlist.hpp"
 #include "placement.hpp"
@@ -23,9 +24,6 @@ using namespace ibkeep;
 
 namespace {
 
-constexpr int router_rounds = 20;
-constexpr int placements_tried = 16;
-constexpr int pad_plans[] = {1, 2, 0};
 
 int usage() {
     std::cerr << "usage: ibkeep gen SPEC -o DIR\n       ibkeep check DIR\n       ibkeep spec SPEC\n";
@@ -53,48 +51,22 @@ int generate(const std::string& spec_path, const fs::path& out_dir) {
     Netlist netlist = build_netlist(spec);
     std::string made_by = "ibkeep gen " + spec_path;
 
-    auto placements = place(netlist, placements_tried);
-    for (int spread = 1; spread <= 2; ++spread) {
-        auto wider = place(netlist, placements_tried, spread);
-        placements.insert(placements.end(), wider.begin(), wider.end());
-    }
-    if (placements.empty()) {
-        std::cerr << spec_path << ": no placement of " << spec.cell << " keeps every column to one gate net\n";
-        return 1;
-    }
-    Layout layout;
-    RouteResult routed;
-    std::vector<std::string> last_failure;
-    std::string trouble;
-    for (const auto& placement : placements) {
-        for (int plan : pad_plans) {
-            try {
-                layout = draw_devices(netlist, placement, plan);
-            } catch (const std::runtime_error& error) {
-                trouble = error.what();
-                continue;
-            }
-            routed = route(layout, router_rounds);
-            if (routed.routed)
-                break;
-            last_failure = routed.unroutable;
-        }
-        if (routed.routed)
-            break;
-    }
-    if (!routed.routed) {
+    Generated generated = generate_layout(netlist);
+    if (!generated.routed) {
         std::cerr << spec_path << ": " << spec.cell << " is unroutable";
-        if (!last_failure.empty()) {
+        if (!generated.unroutable.empty()) {
             std::cerr << ", nets";
-            for (const auto& net : last_failure)
+            for (const auto& net : generated.unroutable)
                 std::cerr << ' ' << net;
-            std::cerr << " failed after " << router_rounds << " rounds";
+            std::cerr << " failed within " << router_rounds << " rounds";
         }
-        if (!trouble.empty())
-            std::cerr << " (" << trouble << ")";
+        if (!generated.trouble.empty())
+            std::cerr << " (" << generated.trouble << ")";
         std::cerr << "; no views written\n";
         return 1;
     }
+    const Layout& layout = generated.layout;
+    const RouteResult routed{true, generated.rounds, {}};
 
     auto findings = check_layout(layout);
 

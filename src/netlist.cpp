@@ -41,7 +41,7 @@ struct Builder {
         case Expression::Kind::pin: {
             auto found = spec.pin_sizes.find(expression.pin);
             Size size = found == spec.pin_sizes.end() ? spec.pdn_size : found->second;
-            add("MN_" + expression.pin, "pdn", Device::nfet_01v8, top, expression.pin, bottom, size);
+            add("MN_PDN_" + expression.pin, "pdn", Device::nfet_01v8, top, expression.pin, bottom, size);
             break;
         }
         case Expression::Kind::parallel:

@@ -181,27 +181,16 @@ public:
         Rect r = grid_.span(k0, j0, k1, j1, layer);
         bool clear = grid_.inside(r, layer);
 
-        // Shapes of its own net must touch the wire, touch a shape that it touches, or keep the
-        // spacing rule, or they leave a notch.
-        std::vector<const Shape*> touching, close;
+        // A shape of its own net may come close, because the path on either side usually fills the
+        // gap; spacing_clean refuses the result where it does not. A corner overlap is a neck.
         for (const auto& shape : layout_.shapes) {
             if (!clear)
                 break;
             if (shape.layer != layer_of(layer) || !near(r, shape.rect, space_of(layer)))
                 continue;
-            if (shape.net != net_)
+            if (shape.net != net_ || (connects(r, shape.rect) && !joined(r, shape.rect, width_of(shape.layer))))
                 clear = false;
-            else if (joined(r, shape.rect, width_of(shape.layer)))
-                touching.push_back(&shape);
-            else if (connects(r, shape.rect))
-                clear = false;
-            else
-                close.push_back(&shape);
         }
-        for (const auto* shape : close)
-            if (std::none_of(touching.begin(), touching.end(),
-                             [&](const Shape* other) { return connects(other->rect, shape->rect); }))
-                clear = false;
         edge_cache_[key] = clear;
         return clear;
     }
@@ -524,7 +513,7 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
     {
         std::mt19937 shuffle(1);
         std::vector<std::string> order = nets;
-        for (int round = 1; round <= max_rounds; ++round) {
+        for (int round = 1; round <= max_rounds / 2; ++round) {
             layout.shapes = drawn;
             layout.labels.clear();
             Router router(layout, costs);
@@ -571,8 +560,8 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
         return std::make_tuple(n % grid.columns(), (n / grid.columns()) % grid.rows(), layer);
     };
 
-    for (int round = 1; round <= max_rounds / 2; ++round) {
-        result.rounds = max_rounds + round;
+    for (int round = max_rounds / 2 + 1; round <= max_rounds; ++round) {
+        result.rounds = round;
         std::vector<std::string> failed;
         for (const auto& net : nets) {
             routed_nodes.erase(net);

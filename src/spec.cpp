@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <filesystem>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -206,12 +207,22 @@ std::vector<std::string> words_of(const std::string& line) {
     return words;
 }
 
+std::string upper(const std::string& text) {
+    std::string result;
+    for (char c : text)
+        result += static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return result;
+}
+
+// supplies, the clock, the output and the cell's inner nodes (X, foot F, keeper K and S, stack N1...)
 bool reserved_pin(const std::string& pin) {
-    static const std::set<std::string> names{"CLK", "VPWR", "VGND", "VPB", "VNB", "VDD", "VSS", "GND", "Z", "X", "SLEEP"};
-    std::string upper;
-    for (char c : pin)
-        upper += static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return names.count(upper) > 0;
+    static const std::set<std::string> names{"CLK", "VPWR", "VGND", "VPB", "VNB", "VDD", "VSS", "GND",
+                                             "Z",   "X",    "F",    "K",   "S",   "SLEEP"};
+    std::string name = upper(pin);
+    if (names.count(name))
+        return true;
+    return name.size() > 1 && name[0] == 'N' &&
+           std::all_of(name.begin() + 1, name.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
 }
 
 bool identifier(const std::string& name) {
@@ -289,9 +300,13 @@ Spec parse_spec(const std::string& text, const std::string& file) {
             } catch (const std::invalid_argument& error) {
                 throw SpecError(file, line_number, std::string("function: ") + error.what());
             }
-            for (const auto& pin : spec.pins)
+            std::set<std::string> seen_pins;
+            for (const auto& pin : spec.pins) {
                 if (reserved_pin(pin))
                     throw SpecError(file, line_number, "pin " + pin + " is named like a supply, a clock or an internal node");
+                if (!seen_pins.insert(upper(pin)).second)
+                    throw SpecError(file, line_number, "pin " + pin + " differs from another pin only in case");
+            }
             spec.function = expression_text(*spec.pdn);
         } else if (statement == "keeper") {
             if (words.size() != 2)
@@ -389,6 +404,9 @@ Spec parse_spec(const std::string& text, const std::string& file) {
 }
 
 Spec read_spec(const std::string& path) {
+    std::error_code error;
+    if (!std::filesystem::is_regular_file(path, error))
+        throw SpecError(path, 0, "cannot be read: not a file");
     std::ifstream in(path, std::ios::binary);
     if (!in)
         throw SpecError(path, 0, "cannot be read");

@@ -242,7 +242,7 @@ def problems(text, count):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Every corner's ngspice run, side by side: {corner name: (corner, points, exit code, log, problems)}."""
+    """Every corner's ngspice run, side by side: {corner name: (corner, points, exit code, log, problems, folder)}."""
     library = tools()
     boxes = read_table(template_path())
     corners = read_corners(limits_path())
@@ -250,13 +250,15 @@ def runs(tmp_path_factory):
     # The failing size goes last because ngspice drops the circuit when a size has no model.
     points = legal + [PAST_LIMIT]
 
-    def one(corner):
-        folder = tmp_path_factory.mktemp(f"legal-{corner['name']}")
+    # folders are made here because tmp_path_factory is not safe across threads
+    folders = [tmp_path_factory.mktemp(f"legal-{corner['name']}") for corner in corners]
+
+    def one(corner, folder):
         code, text = simulate(library, corner, points, folder)
         return corner["name"], (corner, points, code, text, problems(text, len(points)), folder)
 
     with ThreadPoolExecutor(max_workers=min(len(corners), os.cpu_count() or 1)) as pool:
-        return dict(pool.map(one, corners))
+        return dict(pool.map(one, corners, folders))
 
 
 def test_table_reads():
@@ -268,15 +270,22 @@ def test_table_reads():
 def test_legal_sizes_run_at_every_corner(runs):
     failures = []
     for name, (corner, points, code, text, found, folder) in runs.items():
-        if code != 0 or not re.search(r"(?m)^finished\s*$", text):
+        if not re.search(r"(?m)^finished\s*$", text):
             reached = re.findall(r"(?m)^point (\d+)\s*$", text)
             where = describe(points[int(reached[-1])]) if reached else "loading the models"
-            failures.append(f"{name}: ngspice exited with {code} or stopped early, at {where}; see {folder}/legal.log")
+            failures.append(f"{name}: ngspice stopped at {where} with exit code {code}; see {folder}/legal.log")
+        elif code != 0:
+            failures.append(f"{name}: ngspice exited with {code}; see {folder}/legal.log")
         if None in found:
             failures.append(f"{name}: {found[None][0]}; see {folder}/legal.log")
+        unreached = 0
         for index, point in enumerate(points[:-1]):
-            if index in found:
+            if found.get(index) == ["not reached"]:
+                unreached += 1
+            elif index in found:
                 failures.append(f"{describe(point)} at {name}: {'; '.join(found[index][:2])}; see {folder}/legal.log")
+        if unreached:
+            failures.append(f"{name}: {unreached} of {len(points) - 1} sizes were never reached")
     assert not failures, "\n".join(failures[:20]) + (f"\n... and {len(failures) - 20} more" if len(failures) > 20 else "")
 
 

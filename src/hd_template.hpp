@@ -111,8 +111,8 @@ struct LegalSize {
 
 // legal sizes begin
 constexpr std::array<LegalSize, 2> legal_sizes{{
-    {Device::nfet_01v8, 420, 650, 150, 150},
-    {Device::pfet_01v8_hvt, 420, 1000, 150, 420},
+    {Device::nfet_01v8, 420, 650, 150, 400},
+    {Device::pfet_01v8_hvt, 420, 1000, 150, 400},
 }};
 // legal sizes end
 

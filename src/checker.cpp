@@ -144,6 +144,17 @@ std::vector<Finding> check_layout(const Layout& layout) {
             findings.push_back({"open", net + " is in " + std::to_string(groups.size()) + " pieces: " + list});
         }
 
+    // licon.9 against the PSDM that the .mag's hints draw; neither Magic's rules nor the kit's
+    // KLayout deck check it
+    const auto& psdm = layout.psdm;
+    if (psdm.empty())
+        findings.push_back({"licon.9", "no PSDM stripes to check the poly contacts against"});
+    for (const auto& shape : layout.shapes)
+        if (shape.layer == Layer::polycont)
+            for (const auto& stripe : psdm)
+                if (gap_x(shape.rect, stripe) < hd::polycont_psdm_space && gap_y(shape.rect, stripe) < hd::polycont_psdm_space)
+                    findings.push_back({"licon.9", "poly contact at " + where(shape.rect) + " within 0.11 um of PSDM"});
+
     // pins on li1 track points
     for (const auto& pin : layout.pins) {
         bool on_track = false;

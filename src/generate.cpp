@@ -40,6 +40,7 @@ Generated generate_layout(const Netlist& netlist) {
             }
             auto routed = route(layout, router_rounds);
             if (routed.routed) {
+                layout.psdm = psdm_stripes(layout);
                 result.routed = true;
                 result.layout = layout;
                 result.rounds = routed.rounds;

@@ -45,6 +45,8 @@ constexpr Coord psdm_bottom = 1355;
 constexpr Coord psdm_top = 2910;
 constexpr Coord hvtp_bottom = 1250;
 constexpr Coord hvtp_top = 2720;
+constexpr Coord polycont_psdm_space = 110;  // licon.9
+constexpr Coord psdm_width = 380;           // psdm.1 and psdm.2
 
 // device rows: nfet diffusion sits on y = 0.235, pfet diffusion hangs from y = 2.485
 constexpr Coord nfet_diff_bottom = 235;

@@ -112,8 +112,11 @@ std::string write_mag(const Layout& layout, const Netlist& netlist, const std::s
             << magic_units(top) << "\n";
     };
     hint("NSDM", hd::nsdm_bottom, hd::nsdm_top);
-    hint("PSDM", hd::psdm_bottom, hd::psdm_top);
     hint("HVTP", hd::hvtp_bottom, hd::hvtp_top);
+    out << "string MASKHINTS_PSDM";
+    for (const auto& stripe : layout.psdm)
+        out << ' ' << rect_text(stripe);
+    out << "\n";
     out << "string LEFclass CORE\nstring LEFsite unithd\nstring LEFsymmetry X Y\n";
     out << "string generator " << made_by << "\n";
     out << "<< end >>\n";
@@ -238,6 +241,16 @@ std::string write_json(const Layout& layout, const Netlist& netlist, const Spec&
         entry.put("direction", label.direction);
         labels.push_back({"", entry});
     }
+    ptree psdm;
+    for (const auto& stripe : layout.psdm) {
+        ptree entry;
+        entry.put("x0", stripe.x0);
+        entry.put("y0", stripe.y0);
+        entry.put("x1", stripe.x1);
+        entry.put("y1", stripe.y1);
+        psdm.push_back({"", entry});
+    }
+    root.add_child("psdm_nm", psdm);
     root.add_child("pins", pins);
     root.add_child("ports", ports);
     root.add_child("devices", devices);
@@ -278,6 +291,8 @@ Layout read_json_layout(const std::string& path) {
                                      {entry.get<Coord>("x0"), entry.get<Coord>("y0"), entry.get<Coord>("x1"), entry.get<Coord>("y1")},
                                      entry.get<std::string>("net"),
                                      entry.get<int>("anchor") != 0});
+        for (const auto& [key, entry] : root.get_child("psdm_nm"))
+            layout.psdm.push_back({entry.get<Coord>("x0"), entry.get<Coord>("y0"), entry.get<Coord>("x1"), entry.get<Coord>("y1")});
         for (const auto& [key, entry] : root.get_child("labels_nm"))
             layout.labels.push_back({entry.get<std::string>("net"), layer_of(entry.get<std::string>("layer")),
                                      {entry.get<Coord>("x0"), entry.get<Coord>("y0"), entry.get<Coord>("x1"), entry.get<Coord>("y1")},

@@ -352,8 +352,8 @@ port 14 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1472 544
 string MASKHINTS_NSDM 0 -38 1472 203
-string MASKHINTS_PSDM 0 271 1472 582
 string MASKHINTS_HVTP 0 250 1472 544
+string MASKHINTS_PSDM 0 271 101 582 101 387 179 582 179 271 423 582 423 396 1327 582 1327 271 1472 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

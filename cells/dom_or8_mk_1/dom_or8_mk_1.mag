@@ -357,8 +357,8 @@ port 14 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1472 544
 string MASKHINTS_NSDM 0 -38 1472 203
-string MASKHINTS_PSDM 0 271 1472 582
 string MASKHINTS_HVTP 0 250 1472 544
+string MASKHINTS_PSDM 0 271 101 582 101 388 179 582 179 271 559 582 559 458 1373 582 1373 271 1472 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -149,4 +149,33 @@ TEST(the_check_finds_a_pin_off_the_tracks_and_a_width_off_the_sites) {
     CHECK(std::any_of(findings.begin(), findings.end(), [](const Finding& f) { return f.kind == "width"; }));
 }
 
+TEST(poly_contacts_keep_licon9_from_the_psdm_written) {
+    Layout layout = routed_or2();
+    CHECK(!layout.psdm.empty());
+    CHECK(check_layout(layout).empty());
+
+    // the full stripe without its notches, as the writer drew it before
+    layout.psdm = {{0, hd::psdm_bottom, layout.width, hd::psdm_top}};
+    auto findings = check_layout(layout);
+    CHECK(std::any_of(findings.begin(), findings.end(), [](const Finding& f) { return f.kind == "licon.9"; }));
+
+    layout.psdm.clear();
+    findings = check_layout(layout);
+    CHECK(std::any_of(findings.begin(), findings.end(), [](const Finding& f) { return f.kind == "licon.9"; }));
+}
+
+TEST(a_notch_keeps_psdm_1_and_psdm_2) {
+    Layout layout = bare(10 * hd::site_width);
+    Coord y = hd::psdm_bottom;
+    layout.shapes.push_back({Layer::polycont, {1065, y, 1235, y + 170}, "", false});
+    layout.shapes.push_back({Layer::polycont, {1525, y, 1695, y + 170}, "", false});  // 0.29 um away: one notch
+    layout.shapes.push_back({Layer::polycont, {3365, y - 400, 3535, y - 230}, "", false});  // far below: none
+    auto stripes = psdm_stripes(layout);
+    CHECK(stripes.size() == 3);
+    for (const auto& stripe : stripes)
+        CHECK(stripe.width() >= hd::psdm_width);
+    CHECK(stripes[1].x0 == 1065 - hd::polycont_psdm_space && stripes[1].x1 == 1695 + hd::polycont_psdm_space);
+    CHECK(stripes[1].y0 == y + 170 + hd::polycont_psdm_space);
+}
+
 UNIT_MAIN()

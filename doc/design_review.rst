@@ -186,7 +186,14 @@ on ``signoff/pending`` under ``ibkeep-review`` until its part lands.
        states, reaching the CLK-high ones through precharge. Each row states
        the worst, and the sleep level is chosen by comparing those worst
        values.
-     - Not built yet (leak bench, datasheets).
+     - Held in a first run, bench not built yet. An ngspice operating point
+       of the netlist that ``signoff extract`` wrote for dom_or8_mk_1, at
+       ss_100C_1v60 with CLK at VDD and .nodeset X = VDD, Z = 0, rests X at
+       1.158 V and draws 16.5 nW with every input low, against 1.6 nW with
+       A0 high. dom_or8_1 draws 0.033 nW with every input low. A 2 us
+       transient from precharge instead left X at 1.78 V, above VDD, because
+       CLK couples into X as it rises, so the bench must solve the rest state
+       rather than end a short transient.
    * - 4
      - CI runs only the cells configuration. The block's own sign-off (flag
        bench, gate simulation, equivalence, timing at three corners) is
@@ -267,3 +274,72 @@ needs 4 steps, a search averages 5 instead of 8, and that gives 15 x 3 x 4 x 4 x
 transients, 7.2 CPU minutes. signoff's arcs check still simulates every
 pin's setup and hold at one grid point, so a class whose pins differ is
 caught there. These are planning figures until the characteriser is measured.
+
+Review of the generator as built
+--------------------------------
+
+The generator departs from the plan in how it places columns and gate contacts, in its split
+columns for the modified keeper, in its two-phase router and in the implant stripes it writes
+(*The generator*, this project's page). One reviewer who had no part in it read only the
+specification, the plan and that page, and worked the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 34 8 33 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The PSDM stripe from y = 1.355 um covers the gate contacts of the PDN, which sit from about
+       1.1 um up, so licon.9 (0.11 um from a poly contact to PSDM) fails. Neither Magic's rules
+       (a poly contact against pfet diffusion only) nor the kit's KLayout deck (licon.9 not coded)
+       see it. We confirmed it on the GDS that Magic wrote from the first committed views: 10 of
+       the 13 poly contacts of each OR8 cell lay inside PSDM.
+     - high
+     - The PSDM hint is notched over every poly contact, as hd does, with notches and the PSDM
+       between them at least 0.38 um wide. ``ibkeep check`` checks licon.9 against the stripes the
+       .mag carries, and a pending row with a reason starting 'tool:' records that signoff's drc
+       cannot see this rule.
+     - Unit tests ``poly_contacts_keep_licon9_from_the_psdm_written`` and
+       ``a_notch_keeps_psdm_1_and_psdm_2``. A KLayout probe of the GDS that signoff writes found
+       no poly contact within 0.11 um of PSDM after the fix.
+   * - 2
+     - The plan's CI budget: characterisation is 45 CPU minutes, at least 22.5 minutes on two
+       cores, which takes CI over 60 minutes, and per-pin jobs that each load the models add
+       about 30 CPU minutes.
+     - high
+     - The same case as the second review's case 5, held there with its rule.
+     - Pending: the characteriser (ibkeep-review:char_budget).
+   * - 3
+     - A split column needs both keeper devices together at most 1.00 um wide. In the keeper
+       sweep W/L 1 to 3 split and W/L 4 to 6 (1.20 to 1.80 um) do not, so the sweep would mix a
+       change of keeper size with a change of layout.
+     - medium
+     - The study must draw every point of one sweep in one arrangement and report each point's
+       X and K wiring capacitance beside it. It also needs a new W/L 1 point, because the legal
+       table ends at L = 0.40 um (0.42 um fails at ss_100C_1v60).
+     - Pending: the keeper study (ibkeep-study:keeper_sweep).
+   * - 4
+     - The LEF would lack VPB and VNB, so the block's power grid could not connect them.
+     - low
+     - No change. The LEF has VPB on the nwell and VNB on the pwell, as hd has, and the page now
+       says so.
+     - signoff's lef check of both cells.
+   * - 5
+     - dom_or8_mk_4 puts its four output inverter fingers in four adjacent columns, all gated by
+       X. Their gate contacts can only sit between about 0.985 and 1.245 um, so three adjacent
+       pads cannot all keep poly.2 if pads of one net stay apart. The reviewer could not decide
+       this from the page.
+     - medium
+     - Adjacent pads of one gate net must merge into one pad before that cell is drawn.
+     - Pending: dom_or8_mk_4 (ibkeep-cells:dom_or8_mk_4).
+   * - 6
+     - Which net of a modified-keeper cell gets a met1 bridge depends on the placement, so the
+       dropped-mcon fault could find no bridge on X.
+     - low
+     - Both OR8 cells have mcons on X today (3 in dom_or8_1, 4 in dom_or8_mk_1). The fault's unit
+       test must assert the bridge in the cell it patches.
+     - Pending: the dropped-mcon fault (ibkeep-fault:mcon_dropped).

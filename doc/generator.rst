@@ -99,7 +99,9 @@ contacts. Device terminals, gate lines and rails name their nets, and so do pin 
 wires, contacts and fills name none, so a wire the router thought it drew on a net counts for
 nothing. It reports an open (a net in two groups), a short (a group with two nets), a coordinate off
 the 5 nm grid, a pin without an li1 label on a track point, and a width that is not a whole number
-of sites.
+of sites. It also checks licon.9 (0.11 um from a poly contact to PSDM) against the PSDM stripes
+written to the .mag, because Magic's rules check a poly contact only against pfet diffusion and the
+kit's KLayout deck does not code licon.9, so the sign-off DRC cannot see this rule.
 
 Writers
 -------
@@ -109,5 +111,12 @@ metal1, nwell, pwell) painted in an order where a contact is painted after the l
 a timestamp of 0 so rebuilt views equal committed ones. Magic writes implants only around devices,
 so the .mag carries mask hints for NSDM, PSDM and HVTP as full-width stripes at hd's heights
 (NSDM to y = 1.015 um, PSDM from 1.355 um, HVTP from 1.25 um), and abutted cells merge their
-implants as hd cells do. The LEF gives the li1 of each signal pin under its PIN and every other li1
-and met1 shape under OBS, with met1 of a pin's net under OBS too because pins are li1 only.
+implants as hd cells do. Gate contacts of the PDN sit well inside that PSDM height, so the PSDM
+stripe is notched up over every poly contact to keep licon.9, as hd does in its flip-flops. A notch
+and the PSDM left between two notches are at least 0.38 um wide (psdm.1, psdm.2), closer notches
+merge, and a notch within 0.38 um of a cell side runs out to it. Poly contacts keep 0.235 um from
+pfet diffusion, so a notch never uncovers psdm.5a.
+
+The LEF gives the li1 of each signal pin under its PIN, VPWR and VGND on their met1 rails, VPB on
+the nwell and VNB on the pwell as hd does, and every other li1 and met1 shape under OBS, with met1 of
+a pin's net under OBS too because pins are li1 only.

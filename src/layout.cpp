@@ -54,13 +54,6 @@ Coord ceil_to_row(Coord y) {
     return j * hd::grid_y + hd::li_wire_half;
 }
 
-struct Terminal {
-    bool nfet;
-    std::string net;
-    Coord contact_x;
-    Coord contact_width_height;  // diffusion height the contacts sit in
-};
-
 }  // namespace
 
 std::vector<Rect> psdm_stripes(const Layout& layout) {

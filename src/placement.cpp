@@ -101,7 +101,6 @@ std::vector<Trail> euler_trails(const std::vector<Finger>& fingers, const std::v
 
     // Hierholzer's walk on each component, then cut at the pairing edges
     std::vector<char> used(boost::num_edges(graph), 0);
-    std::map<std::pair<std::size_t, int>, std::size_t> edge_number;  // (lower vertex, finger or pairing id) not needed
     std::vector<std::tuple<std::size_t, std::size_t, int>> edges;
     std::vector<std::vector<std::pair<std::size_t, std::size_t>>> incident(names.size());  // (edge, other end)
     for (auto [e, end] = boost::edges(graph); e != end; ++e) {

@@ -377,65 +377,6 @@ Coord spread(const Layout& layout, const std::string& net) {
 
 }  // namespace
 
-// A gap under the spacing rule between two shapes of one net is a notch: fill it, as wide as
-// the wider of the two so the joint keeps the width rule.
-void fill_notches(Layout& layout) {
-    for (int pass = 0; pass < 4; ++pass) {
-        std::vector<Shape> fills;
-        for (std::size_t a = 0; a < layout.shapes.size(); ++a)
-            for (std::size_t b = a + 1; b < layout.shapes.size(); ++b) {
-                const auto& sa = layout.shapes[a];
-                const auto& sb = layout.shapes[b];
-                if (sa.layer != sb.layer || sa.net != sb.net || sa.net.empty() ||
-                    (sa.layer != Layer::li && sa.layer != Layer::met1))
-                    continue;
-                Coord space = sa.layer == Layer::li ? hd::li_space : hd::met1_space;
-                Coord gx = gap_x(sa.rect, sb.rect), gy = gap_y(sa.rect, sb.rect);
-                if (connects(sa.rect, sb.rect) || !(gx < space && gy < space))
-                    continue;
-                const Rect &p = sa.rect, &q = sb.rect;
-                Rect fill;
-                if (gx < 0 && gy >= 0) {
-                    fill = {std::min(p.x0, q.x0), std::min(p.y1, q.y1), std::max(p.x1, q.x1), std::max(p.y0, q.y0)};
-                    Coord w = std::max(p.width(), q.width());
-                    Coord lo = std::max(p.x0, q.x0), hi = std::min(p.x1, q.x1);
-                    if (hi - lo < w) {
-                        fill.x0 = std::max(std::min(p.x0, q.x0), hi - w);
-                        fill.x1 = fill.x0 + w;
-                    }
-                } else if (gy < 0 && gx >= 0) {
-                    fill = {std::min(p.x1, q.x1), std::min(p.y0, q.y0), std::max(p.x0, q.x0), std::max(p.y1, q.y1)};
-                    Coord h = std::max(p.height(), q.height());
-                    Coord lo = std::max(p.y0, q.y0), hi = std::min(p.y1, q.y1);
-                    if (hi - lo < h) {
-                        fill.y0 = std::max(std::min(p.y0, q.y0), hi - h);
-                        fill.y1 = fill.y0 + h;
-                    }
-                } else {
-                    // corner to corner: a block over the gap and into both
-                    fill = {std::min(p.x1, q.x1) - space, std::min(p.y1, q.y1) - space, std::max(p.x0, q.x0) + space,
-                            std::max(p.y0, q.y0) + space};
-                }
-                bool clear = true;
-                for (const auto& other : layout.shapes)
-                    if (other.layer == sa.layer && other.net != sa.net && near(fill, other.rect, space))
-                        clear = false;
-                for (const auto& other : fills)
-                    if (other.layer == sa.layer && connects(other.rect, fill))
-                        clear = false;
-                for (const auto& other : layout.shapes)
-                    if (other.layer == sa.layer && other.net == sa.net && other.rect.x0 <= fill.x0 &&
-                        other.rect.y0 <= fill.y0 && other.rect.x1 >= fill.x1 && other.rect.y1 >= fill.y1)
-                        clear = false;
-                if (clear)
-                    fills.push_back({sa.layer, fill, sa.net, false});
-            }
-        if (fills.empty())
-            return;
-        layout.shapes.insert(layout.shapes.end(), fills.begin(), fills.end());
-    }
-}
-
 // Two shapes on one routing layer that neither touch nor keep the spacing rule, whatever their nets.
 bool spacing_clean(const Layout& layout) {
     for (std::size_t a = 0; a < layout.shapes.size(); ++a)

@@ -23,9 +23,5 @@ struct RouteResult {
 // Routes every signal net of the layout in place and labels the pins on li1 track points.
 RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs = {});
 
-// One net on a bare grid, for tests: returns the path length in steps or -1.
-struct GridNode {
-    int k, j, layer;  // layer 0 li1, 1 met1
-};
 
 }  // namespace ibkeep

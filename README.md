@@ -11,7 +11,7 @@ make        # build the generator, then generate and check every cell
 make test   # the above, then ctest, pytest and signoff run signoff/ibkeep.toml
 ```
 
-`make` stops if `ibkeep check` finds an open, a short, an off-grid shape, a pin without an li1 track point or a width that is not a whole number of sites. `make update` copies the built views (.mag, .lef, .cdl) over the committed ones in cells/, and `make clean` removes build/.
+`make` stops if `ibkeep check` finds an open, a short, an off-grid shape, a pin without an li1 track point, a width that is not a whole number of sites or a poly contact within licon.9 of PSDM. `build/cmake/ibkeep spec FILE` reads a spec and prints its devices without drawing, and doc/generator.rst describes how the generator places, routes and checks a cell. `make update` copies the built views (.mag, .lef, .cdl) over the committed ones in cells/, and `make clean` removes build/.
 
 `make test` passes only when the last line of the sign-off run is SIGNOFF PASS or SIGNOFF OPEN and signoff exits with 0. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the run.
 
@@ -41,7 +41,7 @@ make test   # the above, then ctest, pytest and signoff run signoff/ibkeep.toml
 | tests/unit/ | C++ unit tests, run by ctest |
 | tests/ | pytest tests, with tests/cases/ for inputs we wrote, tests/fixtures/ for inputs taken from elsewhere and tests/faults/ for planted faults |
 | signoff/ | ibkeep.toml, the locked ibkeep.limits.toml, and pending |
-| doc/ | the design review table |
+| doc/ | the generator's page and the design review tables |
 | .ci/run | the CI script |
 | build/ | everything that `make` writes, never committed |
 
@@ -55,16 +55,18 @@ signoff/pending holds one row for each item that is not met yet. A row keyed `ib
 
 `.ci/run` installs what is missing, builds with `make` and then runs `make test`. It works with an empty HOME by pointing HOME at a scratch folder under build/. It prints the wall time of each step as it ends and a table of all of them with the total at the end, including when a step fails.
 
-CI must end within 60 minutes on a 2-core machine. The table below holds the times measured on this 8-core machine and the projection for two cores. A step that keeps every core busy is projected at four times its 8-core time, and a serial or network-bound step at its 8-core time.
+CI must end within 60 minutes on a 2-core machine. The table holds the wall times that `.ci/run` printed for a fresh clone with an empty HOME, once on this 8-core machine and once limited to two of its cores with `taskset -c 0,1` (so `nproc` and every `-j` saw 2). No run has been made on a real 2-core machine yet.
 
-| step | measured on 8 cores | projected on 2 cores |
+| step | 8 cores | 2 cores (taskset) |
 |---|---|---|
-| install (apt packages present, venv and pytest) | 15 s | 15 s |
-| build (generator and cells) | not measured yet | not measured yet |
-| tests (ctest and pytest) | not measured yet | not measured yet |
-| signoff run of signoff/ibkeep.toml | not measured yet | not measured yet |
+| install (apt packages present, venv and pytest) | 14 s | 14 s |
+| build (generator, both cells generated and checked) | 29 s | 45 s |
+| tests (ctest and pytest) | 14 s | 18 s |
+| signoff run of signoff/ibkeep.toml | 16 s | 18 s |
+| total | 76 s | 97 s |
 | extract every cell | not built yet | not built yet |
 | characterise every cell at three corners | not built yet | not built yet |
 | inc16 through ORFS | not built yet | not built yet |
 | signoff run of signoff/inc16.toml | not built yet | not built yet |
-| total | not measured yet | not measured yet |
+
+`make test` generates the cells again before its tests, so the build and test rows both include a generation. Generating dom_or8_1 takes about 0.2 s and dom_or8_mk_1 about 1.5 s.

@@ -100,6 +100,8 @@ constexpr Coord pfet_contact_highest = 2385;
 
 constexpr Coord gate_length = 150;
 constexpr Coord split_column_width = 1000;  // nfet plus pfet width under which a column takes two gates
+constexpr Coord pad_shift = 10;             // a gate contact may sit this far off its gate line
+constexpr Coord pad_search_step = 10;       // heights tried for a gate contact
 constexpr Coord contacted_pitch_extra = 270;  // column pitch is L + 0.27 um
 
 // legal sizes of one finger, checked by ngspice at every corner

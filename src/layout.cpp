@@ -297,10 +297,8 @@ Layout draw_devices(const Netlist& netlist, const Placement& placement, int pad_
         Coord lowest = slots[s].nfet ? hd::nfet_diff_bottom + slots[s].nfet->width : 0;
         Coord highest = slots[s].pfet ? hd::pfet_diff_top - slots[s].pfet->width : hd::cell_height;
         std::vector<Choice> feasible;
-        for (Coord cy = lowest; cy <= highest; cy += 10)
-          for (Coord shift : {0, -10, 10}) {
-            if (cy < lowest)
-                continue;
+        for (Coord cy = lowest; cy <= highest; cy += hd::pad_search_step)
+          for (Coord shift : {Coord{0}, -hd::pad_shift, hd::pad_shift}) {
             auto [contact, pad, li_pad, line] = geometry(s, cy, shift, part);
             if (li_pad.y0 < hd::rail_li_half + hd::li_space || li_pad.y1 > hd::cell_height - hd::rail_li_half - hd::li_space)
                 continue;

@@ -9,6 +9,13 @@
 
 namespace ibkeep {
 
+bool better_placement(const Placement& a, const Placement& b) {
+    auto key = [](const Placement& p) {
+        return std::make_tuple(p.width + p.crossings * hd::site_width / 2, p.wire_length, -p.shared);
+    };
+    return key(a) < key(b);
+}
+
 int column_sites(Coord length) {
     return static_cast<int>((length + hd::contacted_pitch_extra + hd::site_width - 1) / hd::site_width);
 }
@@ -204,7 +211,7 @@ std::vector<Placement> place(const Netlist& netlist, int wanted, int spread) {
     for (std::size_t f = 0; f < fingers.size(); ++f)
         (fingers[f].device == Device::nfet_01v8 ? nfets : pfets).push_back(static_cast<int>(f));
 
-    std::vector<std::pair<std::tuple<Coord, int, int, unsigned>, Placement>> found;  // width, wire length, shared
+    std::vector<Placement> found;
     std::set<std::vector<std::string>> signatures;
     std::mt19937 random(1);
     for (unsigned attempt = 0; attempt < 400; ++attempt) {
@@ -414,14 +421,17 @@ std::vector<Placement> place(const Netlist& netlist, int wanted, int spread) {
         int length = 0;
         for (const auto& [net, span] : spans)
             length += span.second - span.first;
-        found.push_back({{placement.width + crossing * hd::site_width / 2, length, -shared, attempt}, placement});
+        placement.crossings = crossing;
+        placement.wire_length = length;
+        placement.shared = shared;
+        found.push_back(placement);
     }
-    std::sort(found.begin(), found.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+    std::stable_sort(found.begin(), found.end(), better_placement);
     std::vector<Placement> result;
-    for (auto& entry : found) {
+    for (auto& placement : found) {
         if (static_cast<int>(result.size()) >= wanted)
             break;
-        result.push_back(std::move(entry.second));
+        result.push_back(std::move(placement));
     }
     return result;
 }

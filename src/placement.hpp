@@ -39,7 +39,14 @@ struct Placement {
     std::vector<Slot> slots;
     Coord width = 0;  // whole sites
     int breaks = 0;
+    int crossings = 0;    // nets between the rows whose terminals share no boundary at a cell end
+    int wire_length = 0;  // span of every signal net's terminals, in half slots
+    int shared = 0;       // columns with one gate over both rows
 };
+
+// The ranking of placements: narrowest first, counting half a site for each crossing, then the
+// shortest wiring, then the most shared columns.
+bool better_placement(const Placement& a, const Placement& b);
 
 int column_sites(Coord length);
 std::vector<Finger> make_fingers(const Netlist& netlist);

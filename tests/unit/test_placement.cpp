@@ -143,4 +143,31 @@ TEST(the_foot_is_drawn_as_two_fingers) {
     CHECK(foot == 2);
 }
 
+TEST(the_narrowest_placement_ranks_first_in_either_order) {
+    Placement narrow, wide;
+    narrow.width = 14 * hd::site_width;
+    wide.width = 15 * hd::site_width;
+    narrow.wire_length = 90;
+    wide.wire_length = 40;
+    CHECK(better_placement(narrow, wide));
+    CHECK(!better_placement(wide, narrow));
+
+    // a crossing costs half a site, so it loses to a placement one site wider by less than that
+    Placement crossed = narrow;
+    crossed.crossings = 3;
+    CHECK(better_placement(wide, crossed));
+    CHECK(!better_placement(crossed, wide));
+
+    // at one width, the shorter wiring wins, then the most shared columns
+    Placement short_wires = wide, long_wires = wide;
+    short_wires.wire_length = 30;
+    CHECK(better_placement(short_wires, long_wires));
+    CHECK(!better_placement(long_wires, short_wires));
+    Placement more_shared = wide, fewer_shared = wide;
+    more_shared.shared = 3;
+    fewer_shared.shared = 1;
+    CHECK(better_placement(more_shared, fewer_shared));
+    CHECK(!better_placement(fewer_shared, more_shared));
+}
+
 UNIT_MAIN()

@@ -1,6 +1,7 @@
 #include <algorithm>
 
 #include "check.hpp"
+#include "or2_spec.hpp"
 #include "checker.hpp"
 #include "generate.hpp"
 #include "router.hpp"
@@ -37,18 +38,8 @@ int count(const Layout& layout, const std::string& net, Layer layer) {
                                           [&](const Shape& s) { return s.net == net && s.layer == layer; }));
 }
 
-const char* or2 = R"(cell dom_or2_unit
-function A0 | A1
-keeper conventional
-size pdn 0.42
-size foot 0.84
-size precharge 0.42
-size keeper 0.42
-size inverter 1.00 0.42
-)";
-
 Layout routed_or2() {
-    Generated generated = generate_layout(build_netlist(parse_spec(or2, "unit.spec")));
+    Generated generated = generate_layout(build_netlist(parse_spec(or2_spec, "unit.spec")));
     CHECK(generated.routed);
     return generated.layout;
 }

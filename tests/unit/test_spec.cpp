@@ -1,4 +1,5 @@
 #include "check.hpp"
+#include "or2_spec.hpp"
 #include "netlist.hpp"
 #include "spec.hpp"
 
@@ -7,16 +8,6 @@ using namespace ibkeep;
 namespace {
 
 const Expression& term(const Expression& e, std::size_t i) { return *e.terms.at(i); }
-
-const char* base = R"(cell dom_or2_unit
-function A0 | A1
-keeper conventional
-size pdn 0.42
-size foot 0.84
-size precharge 0.42
-size keeper 0.42
-size inverter 1.00 0.42
-)";
 
 }  // namespace
 
@@ -67,7 +58,7 @@ TEST(lengths_are_read_exactly_on_the_grid) {
 
 TEST(a_084_um_foot_splits_into_two_fingers_and_keeps_its_width_in_the_cdl) {
     CHECK((split_fingers(Device::nfet_01v8, 840, 150) == std::vector<Coord>{420, 420}));
-    Spec spec = parse_spec(base, "unit.spec");
+    Spec spec = parse_spec(or2_spec, "unit.spec");
     Netlist netlist = build_netlist(spec);
     std::string cdl = write_cdl(netlist, "unit test");
     CHECK(cdl.find("XMN_FOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15") != std::string::npos);
@@ -85,7 +76,7 @@ TEST(fingers_split_only_into_legal_widths) {
 }
 
 TEST(the_reader_names_file_and_line) {
-    std::string text = base;
+    std::string text = or2_spec;
     text.replace(text.find("size pdn 0.42"), 13, "size pdn 0.415");
     bool named = false;
     try {
@@ -97,7 +88,7 @@ TEST(the_reader_names_file_and_line) {
 }
 
 TEST(the_modified_keeper_adds_its_clocked_nfet) {
-    std::string text = base;
+    std::string text = or2_spec;
     text.replace(text.find("keeper conventional"), 19, "keeper modified");
     text.replace(text.find("size keeper 0.42"), 16, "size keeper 0.42 0.42/0.15");
     Netlist netlist = build_netlist(parse_spec(text, "unit.spec"));

@@ -320,7 +320,9 @@ specification, the plan and that page, and worked the cases below.
      - medium
      - The study must draw every point of one sweep in one arrangement and report each point's
        X and K wiring capacitance beside it. It also needs a new W/L 1 point, because the legal
-       table ends at L = 0.40 um (0.42 um fails at ss_100C_1v60).
+       pfet_01v8_hvt has no legal length between 0.25 and 0.65 um (at ss_100C_1v60 the on current of
+       a 0.42 um wide pfet rises with L there, and at 0.42/0.42 um the transient stops with
+       "Timestep too small"). The nearest legal W/L of 1 is 0.65/0.65 um.
      - Pending: the keeper study (ibkeep-study:keeper_sweep).
    * - 4
      - The LEF would lack VPB and VNB, so the block's power grid could not connect them.

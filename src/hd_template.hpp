@@ -114,9 +114,10 @@ struct LegalSize {
 };
 
 // legal sizes begin
-constexpr std::array<LegalSize, 2> legal_sizes{{
-    {Device::nfet_01v8, 420, 650, 150, 400},
-    {Device::pfet_01v8_hvt, 420, 1000, 150, 400},
+constexpr std::array<LegalSize, 3> legal_sizes{{
+    {Device::nfet_01v8, 420, 650, 150, 4000},
+    {Device::pfet_01v8_hvt, 420, 1000, 150, 250},
+    {Device::pfet_01v8_hvt, 420, 1000, 650, 4000},
 }};
 // legal sizes end
 

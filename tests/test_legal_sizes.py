@@ -21,6 +21,11 @@ GRID = 5
 PAST_LIMIT = ("nfet_01v8", 415, 150)
 PAST_LIMIT_MESSAGE = "could not find a valid modelname"
 
+# Near a broken bin ngspice can still run while the on current climbs with L (pfet_01v8_hvt at ss, W = 0.42 um,
+# L from 0.35 to 0.53 um, carries more than four times its current at L = 0.3 um). The slack passes the steps of
+# up to about ten percent where two bins meet.
+SLACK = 1.2
+
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 ROW = re.compile(r"\{\s*Device::(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\}\s*,?")
@@ -204,6 +209,19 @@ def number(block, name, index):
     return value if math.isfinite(value) else None
 
 
+def on_currents(text):
+    """{point index: on current} for every point whose on current was printed as a finite number."""
+    found = {}
+    for index, value in re.findall(r"(?m)^on_current (\d+) (\S+)\s*$", text):
+        try:
+            found[int(index)] = float(value)
+        except ValueError:
+            continue
+        if not math.isfinite(found[int(index)]):
+            del found[int(index)]
+    return found
+
+
 def problems(text, count):
     """{point index: [what is wrong]} for every point of a log, and the lines outside the points under None."""
     found = {}
@@ -225,8 +243,8 @@ def problems(text, count):
             wrong.append("no end line")
         on_current = number(block, "on_current", index)
         peak = number(block, "peak", index)
-        if on_current is None:
-            wrong.append("no on current printed")
+        if on_current is None or on_current <= 0:
+            wrong.append("no positive on current printed")
         if peak is None or peak <= 0:
             wrong.append("no transient peak current printed")
         if wrong:
@@ -294,3 +312,27 @@ def test_size_past_the_model_limit_fails(runs):
         wrong = found.get(len(points) - 1, [])
         assert any(PAST_LIMIT_MESSAGE in line for line in wrong), \
             f"{describe(PAST_LIMIT)} at {name} should fail with '{PAST_LIMIT_MESSAGE}' but gave {wrong or 'no error'}; see {folder}/legal.log"
+
+
+def test_on_current_follows_size(runs):
+    boxes = read_table(template_path())
+    failures = []
+    for name, (corner, points, code, text, found, folder) in runs.items():
+        currents = on_currents(text)
+        position = {point: index for index, point in enumerate(points[:-1])}
+        missing = [point for point, index in position.items() if index not in currents]
+        if missing:
+            failures.append(f"{name}: no on current for {len(missing)} sizes, the first {describe(missing[0])}")
+        for box in boxes:
+            for small in box.points():
+                for large in box.points():
+                    first, second = currents.get(position[small]), currents.get(position[large])
+                    if first is None or second is None:
+                        continue
+                    if small[1] == large[1] and small[2] < large[2] and second > SLACK * first:
+                        failures.append(f"{describe(large)} at {name} carries {second:.3g} A, more than at L = "
+                                        f"{microns(small[2])} um ({first:.3g} A)")
+                    if small[2] == large[2] and small[1] < large[1] and second < first / SLACK:
+                        failures.append(f"{describe(large)} at {name} carries {second:.3g} A, less than at W = "
+                                        f"{microns(small[1])} um ({first:.3g} A)")
+    assert not failures, "\n".join(failures)

@@ -1,19 +1,18 @@
 """The spec reader: accepted specs, refusals with file, line and reason, and views left alone."""
 
 import hashlib
-import re
 import shutil
 from pathlib import Path
 
 import pytest
+
+from legal_table import GRID, MODELS, read_table, template_path
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = Path("tests/cases/spec")
 BASE = CASES / "base.spec"
 CELL = "dom_or2_1"
 VIEWS = {f"{CELL}.{extension}" for extension in ("mag", "lef", "cdl", "json", "check")}
-TEMPLATE = REPOSITORY / "src" / "hd_template.hpp"
-MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8_hvt": "sky130_fd_pr__pfet_01v8_hvt"}
 
 NFET = MODELS["nfet_01v8"]
 PFET = MODELS["pfet_01v8_hvt"]
@@ -83,30 +82,6 @@ CLASHES = {
     "pin_internal_n1": (3, ["pin N1"]),
     "pin_case_repeated": (3, ["a0"]),
 }
-
-# legal sizes table of the template
-TABLE_ROW = re.compile(r"\{\s*Device::(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\}\s*,?")
-TABLE_DECLARATION = re.compile(r"(?:inline\s+)?constexpr\s+std::array<\s*LegalSize\s*,\s*(\d+)\s*>\s+legal_sizes\s*=?\s*\{\{")
-
-
-def legal_sizes():
-    text = TEMPLATE.read_text()
-    begin, end = "// legal sizes begin", "// legal sizes end"
-    assert text.count(begin) == 1 and text.count(end) == 1, f"{TEMPLATE} lacks one '{begin}' ... '{end}' block"
-    declared, rows = None, []
-    for raw in text.split(begin)[1].split(end)[0].splitlines():
-        line = raw.strip()
-        if not line or line == "}};":
-            continue
-        if match := TABLE_DECLARATION.fullmatch(line):
-            declared = int(match[1])
-            continue
-        match = TABLE_ROW.fullmatch(line)
-        assert match, f"unparsed line in the legal sizes table: {raw!r}"
-        rows.append((match[1], *map(int, match.groups()[1:])))
-    assert declared == len(rows) and rows, f"legal sizes table declares {declared} rows, read {len(rows)}"
-    return rows
-
 
 def microns(nanometres):
     return f"{nanometres / 1000:.3f}".rstrip("0").rstrip(".")
@@ -230,22 +205,23 @@ def test_garbled_file(ibkeep, views, tmp_path, byte):
 # keeper length at the top of its device's box in the legal sizes table
 @pytest.mark.parametrize("device", sorted(MODELS))
 def test_keeper_length_limit(ibkeep, views, tmp_path, device):
-    rows = legal_sizes()
-    ours = [row for row in rows if row[0] == device]
+    rows = read_table(template_path())
+    ours = [row for row in rows if row.device == device]
     assert ours, f"no {device} row in the legal sizes table"
-    _, width, _, _, top = max(ours, key=lambda row: row[4])
-    past = top + 5
-    assert not any(row[1] <= width <= row[2] and row[3] <= past <= row[4] for row in ours), \
+    highest = max(ours, key=lambda row: row.length_max)
+    width, top = highest.width_min, highest.length_max
+    past = top + GRID
+    assert not any(row.width_min <= width <= row.width_max and row.length_min <= past <= row.length_max for row in ours), \
         f"the table has a {device} box above L = {microns(top)} um"
 
     # the nfet keeper is the modified keeper's second device
-    pfet = next(row for row in rows if row[0] == "pfet_01v8_hvt")
+    pfet = next(row for row in rows if row.device == "pfet_01v8_hvt")
     def spec(length, name):
         lines = (REPOSITORY / BASE).read_text().splitlines()
         size = f"{microns(width)}/{microns(length)}"
         if device == "nfet_01v8":
             lines[3] = "keeper    modified"
-            size = f"{microns(pfet[1])}/{microns(pfet[3])} {size}"
+            size = f"{microns(pfet.width_min)}/{microns(pfet.length_min)} {size}"
         lines[7] = f"size keeper     {size}"
         path = tmp_path / f"{name}.spec"
         path.write_text("\n".join(lines) + "\n")

@@ -18,7 +18,13 @@ STEP_TIMES := $(BUILD)/step_times
 
 CELL_TARGETS := $(addprefix cell-,$(CELLS))
 
-.PHONY: all generator cells $(CELL_TARGETS) test ctest pytest signoff update clean
+# family of specs beyond the library, as signoff/family.toml lists them
+FAMILY_CONFIG := signoff/family.toml
+FAMILY := $(shell sed -n 's/^ *"\(dom_fam_[A-Za-z0-9_]*\)",*$$/\1/p' $(FAMILY_CONFIG))
+FAMILY_TARGETS := $(addprefix family-,$(FAMILY))
+FAMILY_OUTPUT := $(BUILD)/signoff_family.log
+
+.PHONY: all generator cells $(CELL_TARGETS) family $(FAMILY_TARGETS) test ctest pytest signoff signoff-family update clean
 
 all: cells
 
@@ -34,6 +40,12 @@ cells: $(CELL_TARGETS)
 $(CELL_TARGETS): cell-%: generator
 	$(IBKEEP) gen cells/$*/$*.spec -o $(BUILD)/cells/$*
 	$(IBKEEP) check $(BUILD)/cells/$*
+
+family: $(FAMILY_TARGETS)
+
+$(FAMILY_TARGETS): family-%: generator
+	$(IBKEEP) gen tests/cases/family/$*.spec -o $(BUILD)/family/$*
+	$(IBKEEP) check $(BUILD)/family/$*
 
 # test steps
 CTEST_RUN = ctest --test-dir $(CMAKE_BUILD) --output-on-failure --no-tests=error -j $(NPROC)
@@ -57,6 +69,15 @@ SIGNOFF_RUN = ( status=0; signoff run $(SIGNOFF_CONFIG) 2>&1 | tee $(SIGNOFF_OUT
 	  *) echo "signoff did not pass: $$verdict" >&2; exit 1 ;; \
 	esac )
 
+# The family runs only the drawn checks, so its verdict is SIGNOFF PARTIAL when they all pass.
+FAMILY_RUN = ( status=0; signoff run $(FAMILY_CONFIG) --only drc,abutment,lvs,lef 2>&1 | tee $(FAMILY_OUTPUT) || status=$$?; \
+	verdict=$$(tail -n 1 $(FAMILY_OUTPUT)); \
+	if [ $$status -ne 0 ]; then echo "signoff exited with $$status" >&2; exit 1; fi; \
+	case "$$verdict" in \
+	  "SIGNOFF PARTIAL"*) ;; \
+	  *) echo "family sign-off did not pass: $$verdict" >&2; exit 1 ;; \
+	esac )
+
 # Runs a step, prints its wall time and keeps it in build/step_times,
 # where .ci/run reads it.
 timed = echo "== $(1)"; status=0; $(2) || status=$$?; \
@@ -67,8 +88,10 @@ timed = echo "== $(1)"; status=0; $(2) || status=$$?; \
 # tests
 test: all $(VENV)/bin/pytest
 	@: > $(STEP_TIMES)
+	@$(call timed,family,$(MAKE) --no-print-directory -j $(NPROC) family)
 	@$(call timed,tests,$(TESTS_RUN))
 	@$(call timed,signoff,$(SIGNOFF_RUN))
+	@$(call timed,signoff_family,$(FAMILY_RUN))
 
 ctest:
 	$(CTEST_RUN)
@@ -79,6 +102,9 @@ pytest: $(VENV)/bin/pytest
 signoff:
 	mkdir -p $(BUILD)
 	$(SIGNOFF_RUN)
+
+signoff-family: family
+	$(FAMILY_RUN)
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)

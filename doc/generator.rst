@@ -1,16 +1,203 @@
 The generator
 =============
 
-``ibkeep gen cells/NAME/NAME.spec -o build/cells/NAME`` turns a cell spec into a transistor
-netlist, places the devices in columns on the hd site grid, draws them, routes the cell on li1 and
-met1, checks its connectivity and writes NAME.cdl, NAME.mag, NAME.lef, NAME.json and the check
-report NAME.check. ``ibkeep check build/cells/NAME`` repeats the check on the written JSON and
-exits non-zero on any finding, and ``ibkeep spec FILE`` reads a spec and prints its devices without
-drawing anything. All three refuse a bad spec with ``FILE:LINE: reason`` and exit 2, and ``gen``
-writes its views to a fresh folder that replaces the old one only when every view is written.
+``ibkeep`` draws a footed domino cell from a short text spec. The spec gives the pull-down
+network (PDN) as a series/parallel expression of the input pins, the keeper type and the device
+sizes. From it the generator builds the transistor netlist, splits every device into fingers,
+orders the fingers along Euler trails and places them in columns on the hd site grid, gives every
+column a gate contact, routes the cell on li1 and met1, and rebuilds the connectivity from the
+drawn shapes to check it. The cell is 2.72 um high and a whole number of 0.46 um sites wide, so it
+abuts the kit's hd cells in a row.
 
-This page describes the generator as built. It follows the plan's stages, and the sections below
-say where the drawing differs from the plan and why.
+``ibkeep gen cells/NAME/NAME.spec -o build/cells/NAME`` writes the views below into a fresh folder,
+which replaces the old one only when every view is written. ``ibkeep check build/cells/NAME``
+repeats the check on the written JSON and exits non-zero on any finding, and ``ibkeep spec FILE``
+reads a spec and prints its devices without drawing anything.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - View
+     - Contains
+   * - NAME.cdl
+     - the transistor netlist, for LVS and simulation
+   * - NAME.mag
+     - the Magic layout
+   * - NAME.lef
+     - the abstract, with the signal pins on li1
+   * - NAME.json
+     - every shape and label with its net, which ``ibkeep check`` reads
+   * - NAME.check
+     - the check report
+
+Cell spec
+---------
+
+A spec holds one statement a line, and ``#`` starts a comment. This is dom_or8_mk_1:
+
+.. code-block:: text
+
+   # eight-input domino OR, modified keeper, drive 1
+   cell      dom_or8_mk_1
+   function  A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7
+   keeper    modified
+   size pdn        0.42
+   size foot       0.84
+   size precharge  0.42
+   size keeper     0.42/0.15 0.42/0.15
+   size inverter   1.00 0.42
+
+Every statement may appear once and in any order, and lines may end in LF, CR LF or CR. A size is
+``W`` or ``W/L`` in um on the 0.005 um grid, and L is 0.15 um where it is not given. Every
+statement is needed except the pin sizes and ``size sleep``, which only the sleep keeper needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 8 40
+
+   * - Statement
+     - Form
+     - Units
+     - Limits
+   * - cell
+     - ``cell NAME``
+     -
+     - the name rule below
+   * - function
+     - ``function A0 | (A1 & A2)``, with ``&`` for series and ``|`` for parallel
+     -
+     - at most 16 inputs, parentheses at most 16 deep
+   * - keeper
+     - ``keeper conventional``, ``modified``, ``stacked`` or ``sleep``
+     -
+     -
+   * - size pdn
+     - ``size pdn W``, every PDN device without a size of its own
+     - um
+     - nfet
+   * - size PIN
+     - ``size A1 W``, the PDN device of one pin
+     - um
+     - nfet, a pin of the function
+   * - size foot
+     - ``size foot W``
+     - um
+     - nfet
+   * - size precharge
+     - ``size precharge W``
+     - um
+     - pfet
+   * - size keeper
+     - ``size keeper W/L``, and a second ``W/L`` for the modified keeper's nfet or the stacked
+       keeper's second pfet
+     - um
+     - pfet (nfet for the modified keeper's second device), the only devices that may be longer
+       than 0.15 um
+   * - size inverter
+     - ``size inverter WP WN``, pfet first
+     - um
+     - pfet and nfet
+   * - size sleep
+     - ``size sleep W``
+     - um
+     - nfet, keeper sleep only
+
+The nfets are nfet_01v8 and the pfets pfet_01v8_hvt. A device wider than one finger is split into
+equal fingers (see below), and every finger must fall inside the legal sizes of
+src/hd_template.hpp, which ngspice runs at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Device
+     - W of one finger (um)
+     - L (um)
+   * - nfet_01v8
+     - 0.42 to 0.65
+     - 0.15 to 4
+   * - pfet_01v8_hvt
+     - 0.42 to 1.00
+     - 0.15 to 0.25
+   * - pfet_01v8_hvt
+     - 0.42 to 1.00
+     - 0.65 to 4
+
+The reader also refuses a spec past these limits, which keep the parser's recursion and the
+router's grid small:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Limit
+     - Value
+     - Refused on
+   * - inputs
+     - 16
+     - the function line
+   * - nesting of parentheses
+     - 16
+     - the function line
+   * - name length
+     - 40 characters
+     - the cell or function line
+   * - cell width
+     - 40 sites (18.4 um)
+     - the size line that adds the most sites to the wider row
+
+The width is checked against a lower bound before anything is placed. Every finger takes
+``ceil((L + 0.27) / 0.46)`` sites. The nfet row holds the PDN, the foot, the inverter nfet and any
+keeper or sleep nfet, and the pfet row holds the precharge, the keeper pfets and the inverter pfet.
+Each row needs one more site at each side. When the wider row needs more than 40 sites, the spec
+is refused on the line that adds the most sites to it, or the first of them on a tie. For example,
+``size precharge 42`` on dom_or8_1 gives a pfet row of 46 sites.
+
+Cell and pin names begin with a letter, hold only letters, digits and ``_``, and are at most 40
+characters long. The names below belong to the cell's own nets and are refused for a cell or a pin
+without regard to case, because netgen and ngspice read the CDL that way. For the same reason two
+pins may not differ only in case, and a cell may not share its name with one of its pins. Every
+input pin name of the hd cells except CLK and SLEEP is accepted, S, S0, CLK_N and SLEEP_B among
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Name
+     - Net
+   * - VPWR, VGND, VPB, VNB, VDD, VSS, GND
+     - supplies and bodies
+   * - CLK
+     - clock
+   * - SLEEP
+     - sleep input of the sleep keeper
+   * - X
+     - dynamic node
+   * - Z
+     - output
+   * - FOOT
+     - between the PDN and the foot
+   * - KEEP
+     - between the modified keeper's pfet and nfet
+   * - STACK
+     - between the stacked keeper's two pfets
+   * - SER1, SER2, ... (SER and any digits)
+     - between series devices of the PDN
+   * - PDN, PRECHARGE, KEEPER, INVERTER
+     - none, but ``size`` names these devices, so a pin of that name could get no size of its own
+
+A spec that breaks a rule is refused with one line on stderr and exit status 2, and ``gen`` writes
+nothing. The line gives the file, the line number and the reason. Errors in a function also give
+the column as the file has it, counting from 1 with a tab as one character:
+
+.. code-block:: text
+
+   tests/cases/spec/nesting_17.spec:3: function: parentheses nested deeper than 16 at column 27
+
+A file that cannot be read is refused on line 0 with the system's reason, for example
+``/proc/self/mem:0: cannot be read: Input/output error``.
 
 Rows and columns
 ----------------
@@ -35,17 +222,17 @@ takes the fewest trails). Up to 400 seeded trail orders are tried. Each pfet tra
 where its gates sit over nfet gates of the same net, over empty nfet slots, or over an nfet of the
 modified keeper's pair (see below). Candidates are ranked by width, then by a wire length estimate
 (the span of every signal net's terminals), then by the number of shared gate columns. A net with
-diffusion in both rows (X, Z, K) costs half a site of rank unless its two terminals share a
+diffusion in both rows (X, Z, KEEP) costs half a site of rank unless its two terminals share a
 boundary, and costs nothing where that boundary is a cell end.
 
 Split columns
 -------------
 
-The modified keeper's pfet (gate Z) and nfet (gate CLK) meet at K. When both are narrow (together
-at most 1.00 um) they may share one column, the nfet below and the pfet above, with a gate contact
-each. K is then one boundary in both rows, and the placer puts that boundary at a cell end or next
-to an empty slot, where K runs between the rows on li1 past no gate contact. Without this, every
-path for K crossed the band of gate contacts and the router could not finish dom_or8_mk_1 in its
+The modified keeper's pfet (gate Z) and nfet (gate CLK) meet at KEEP. When both are narrow
+(together at most 1.00 um) they may share one column, the nfet below and the pfet above, with a gate
+contact each. KEEP is then one boundary in both rows, and the placer puts that boundary at a cell end
+or next to an empty slot, where KEEP runs between the rows on li1 past no gate contact. Without this,
+every path for KEEP crossed the band of gate contacts and the router could not finish dom_or8_mk_1 in its
 first width.
 
 Gate contacts
@@ -85,8 +272,14 @@ that failed first and the rest in a seeded new order. The last ten negotiate con
 nets' wires are a cost rather than an obstacle, the cost rises each round where two nets crowd a
 node, and history is kept on the nodes that clashed, until no two nets come too close. A cell that
 fails is tried with the next placement and gate contact plan, then with placements whose gaps are
-one and two sites wider. When nothing routes, ``ibkeep gen`` names the nets of the last attempt and
-writes no views.
+one and two sites wider, up to 144 drawings. A placement wider than 40 sites is never drawn.
+
+The whole search for one cell is bounded by a count, not by time. Every node taken from the A*
+queue is one step, and every grid survey for a net counts one step a node, summed over every
+drawing and round. At 30 million steps (``hd::search_budget``) the generator stops. On this machine
+that is 25 to 45 s, while dom_or8_mk_1 takes 1.3 million steps and dom_or8_1 0.16 million. When
+nothing routes, ``ibkeep gen`` names the nets of the last attempt, the number of drawings and
+steps, and writes no views, so every spec ends with views or a refusal by name.
 
 Pins get a label on li1 over an hd track point (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j). Where no li1
 of the pin's net covers one, a stub is routed to the nearest free track point.
@@ -99,9 +292,8 @@ contacts. Device terminals, gate lines and rails name their nets, and so do pin 
 wires, contacts and fills name none, so a wire the router thought it drew on a net counts for
 nothing. It reports an open (a net in two groups), a short (a group with two nets), a coordinate off
 the 5 nm grid, a pin without an li1 label on a track point, and a width that is not a whole number
-of sites. It also checks licon.9 (0.11 um from a poly contact to PSDM) against the PSDM stripes
-written to the .mag, because Magic's rules check a poly contact only against pfet diffusion and the
-kit's KLayout deck does not code licon.9, so the sign-off DRC cannot see this rule.
+of sites. It also checks the implant and NPC rules described below against the outlines that
+Magic will write from the devices and the .mag's mask hints.
 
 Writers
 -------
@@ -111,12 +303,53 @@ metal1, nwell, pwell) painted in an order where a contact is painted after the l
 a timestamp of 0 so rebuilt views equal committed ones. Magic writes implants only around devices,
 so the .mag carries mask hints for NSDM, PSDM and HVTP as full-width stripes at hd's heights
 (NSDM to y = 1.015 um, PSDM from 1.355 um, HVTP from 1.25 um), and abutted cells merge their
-implants as hd cells do. Gate contacts of the PDN sit well inside that PSDM height, so the PSDM
-stripe is notched up over every poly contact to keep licon.9, as hd does in its flip-flops. A notch
-and the PSDM left between two notches are at least 0.38 um wide (psdm.1, psdm.2), closer notches
-merge, and a notch within 0.38 um of a cell side runs out to it. Poly contacts keep 0.235 um from
-pfet diffusion, so a notch never uncovers psdm.5a.
+implants as hd cells do. The PSDM and NPC hints are shaped per cell, as the next section describes.
 
 The LEF gives the li1 of each signal pin under its PIN, VPWR and VGND on their met1 rails, VPB on
 the nwell and VNB on the pwell as hd does, and every other li1 and met1 shape under OBS, with met1 of
 a pin's net under OBS too because pins are li1 only.
+
+PSDM and NPC
+------------
+
+Magic derives two layers that the generator never draws. It writes PSDM around pfet diffusion
+(grown by psdm.5a, 0.125 um, then closed by growing and shrinking 0.185 um) and adds the .mag's
+PSDM hints on top. It writes NPC around every poly contact (grown by licon.15, 0.1 um), bridges
+and closes nearby squares, cuts it back from diffusion contacts and adds the NPC hints. Magic's own
+rules do not check the result, and the kit's KLayout deck does (psdm.1 and psdm.2 at 0.38 um, npc.1
+and npc.2 at 0.27 um, npc.4 and licon.4 at 0.09 um). licon.9 (0.11 um from a poly contact to PSDM)
+is checked by neither, so the generator must get all of them right by construction.
+
+PSDM is the stripe over the pfet row, notched up over every poly contact by licon.9, as hd does in
+its flip-flops. We treat its bottom edge as a profile across the cell. Each notch sets a floor, and
+the PSDM that Magic derives from the pfet diffusion sets a ceiling, because a notch that rises past
+it leaves a slot between the two (the first writer merged close notches at the deepest one's level
+and left 0.175 um slots this way). Between floor and ceiling, every plateau that is a local high or
+low, and every plateau at a cell side, is made at least 0.38 um wide. A narrow finger of PSDM is
+lifted to the lower of its neighbours, and a narrow notch is widened to one side or both. A drawing
+where neither fits is dropped for the next one.
+
+NPC squares of gate contacts in neighbouring columns are 0.09 um apart in x. At one height Magic
+merges them, but at staggered heights their corners stay closer than npc.2. The generator finds
+every pair of facing edges under the rule and fills the gap between them with a hint at least
+0.27 um across, moved to one side where the centred fill would come within 0.09 um of a diffusion
+contact or a gate, and repeats until no gap is left. A drawing whose fills cannot keep clear is
+dropped.
+
+``ibkeep check`` rebuilds both outlines on a 5 nm bitmap, from the shapes and the hints in the
+JSON, and checks them as the KLayout deck does: pairs of parallel edges facing across the layer or
+across a gap, measured corner to corner. It reports psdm.1, psdm.2, npc.1, npc.2, licon.9, licon.4
+and npc.4. The licon rules and npc.4 are checked with square keep-out zones, which is stricter
+than the deck's Euclidean measure. The NPC model leaves out Magic's bridges between squares and its
+cut around diffusion contacts, and two cells of a wider probe pass the check while the deck finds
+npc.2 in them (signoff/pending, ibkeep-gen:npc_magic_bridge).
+
+Output folder
+-------------
+
+``ibkeep gen`` checks its output folder before it reads the spec. It refuses an empty path, ``.``
+and ``..``, a path that names a file or lies under one, a folder holding anything but the five
+views of one cell, a folder holding the spec, and a folder or parent it cannot write. A refusal is
+one line ``ibkeep: OUTPUT: reason`` with exit status 2, and nothing is changed. The views are
+written to a fresh folder beside the target, which replaces the old views only when all are
+written. On any failure the old views are put back and every staging folder is removed.

@@ -1,4 +1,5 @@
 #include "checker.hpp"
+#include "masks.hpp"
 
 #include <algorithm>
 #include <functional>
@@ -144,16 +145,16 @@ std::vector<Finding> check_layout(const Layout& layout) {
             findings.push_back({"open", net + " is in " + std::to_string(groups.size()) + " pieces: " + list});
         }
 
-    // licon.9 against the PSDM that the .mag's hints draw; neither Magic's rules nor the kit's
-    // KLayout deck check it
-    const auto& psdm = layout.psdm;
-    if (psdm.empty())
-        findings.push_back({"licon.9", "no PSDM stripes to check the poly contacts against"});
-    for (const auto& shape : layout.shapes)
-        if (shape.layer == Layer::polycont)
-            for (const auto& stripe : psdm)
-                if (gap_x(shape.rect, stripe) < hd::polycont_psdm_space && gap_y(shape.rect, stripe) < hd::polycont_psdm_space)
-                    findings.push_back({"licon.9", "poly contact at " + where(shape.rect) + " within 0.11 um of PSDM"});
+    // PSDM and NPC as Magic derives them from the devices and the .mag's hints; Magic's own rules
+    // leave these to the KLayout deck, and licon.9 to nobody
+    if (layout.psdm.empty())
+        findings.push_back({"psdm", "no PSDM hints to check the poly contacts against"});
+    for (const auto& v : implant_violations(layout))
+        if (v.rule != "psdm")
+            findings.push_back({v.rule, "near " + where(v.first) + (v.first.x0 == v.second.x0 && v.first.y0 == v.second.y0 &&
+                                                                    v.first.x1 == v.second.x1 && v.first.y1 == v.second.y1
+                                                                ? ""
+                                                                : " and " + where(v.second))});
 
     // pins on li1 track points
     for (const auto& pin : layout.pins) {

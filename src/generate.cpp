@@ -2,6 +2,7 @@
 
 #include <stdexcept>
 
+#include "masks.hpp"
 #include "placement.hpp"
 
 namespace ibkeep {
@@ -16,15 +17,16 @@ constexpr int pad_plans[] = {1, 2, 0};
 
 Generated generate_layout(const Netlist& netlist) {
     Generated result;
+    SearchBudget budget;
 
     // narrow placements first, then ones with wider gaps between strips
-    auto placements = place(netlist, placements_tried);
-    for (int spread = 1; spread <= widest_spread; ++spread) {
-        auto wider = place(netlist, placements_tried, spread);
-        placements.insert(placements.end(), wider.begin(), wider.end());
-    }
+    std::vector<Placement> placements;
+    for (int spread = 0; spread <= widest_spread; ++spread)
+        for (auto& placement : place(netlist, placements_tried, spread))
+            if (placement.width <= hd::widest_cell_sites * hd::site_width)
+                placements.push_back(std::move(placement));
     if (placements.empty()) {
-        result.trouble = "no placement keeps every column to one gate net";
+        result.trouble = "no placement fits in " + std::to_string(hd::widest_cell_sites) + " sites";
         return result;
     }
 
@@ -34,13 +36,15 @@ Generated generate_layout(const Netlist& netlist) {
             Layout layout;
             try {
                 layout = draw_devices(netlist, placement, plan);
+                layout.psdm = psdm_hints(layout);
+                layout.npc = npc_hints(layout);
             } catch (const std::runtime_error& error) {
                 result.trouble = error.what();
                 continue;
             }
-            auto routed = route(layout, router_rounds);
+            auto routed = route(layout, router_rounds, budget);
+            result.search_steps = budget.used;
             if (routed.routed) {
-                layout.psdm = psdm_stripes(layout);
                 result.routed = true;
                 result.layout = layout;
                 result.rounds = routed.rounds;
@@ -48,6 +52,10 @@ Generated generate_layout(const Netlist& netlist) {
                 return result;
             }
             result.unroutable = routed.unroutable;
+            if (budget.spent()) {
+                result.trouble = "the search budget of " + std::to_string(hd::search_budget) + " steps is spent";
+                return result;
+            }
         }
     return result;
 }

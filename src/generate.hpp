@@ -17,6 +17,7 @@ struct Generated {
     Layout layout;
     int attempts = 0;
     int rounds = 0;
+    long search_steps = 0;               // node expansions and surveyed nodes, every attempt
     std::vector<std::string> unroutable;  // nets of the last failed attempt
     std::string trouble;                  // why the last drawing failed, if it did
 };

@@ -46,7 +46,17 @@ constexpr Coord psdm_top = 2910;
 constexpr Coord hvtp_bottom = 1250;
 constexpr Coord hvtp_top = 2720;
 constexpr Coord polycont_psdm_space = 110;  // licon.9
-constexpr Coord psdm_width = 380;           // psdm.1 and psdm.2
+constexpr Coord psdm_width = 380;           // psdm.2
+constexpr Coord psdm_space = 380;           // psdm.1
+constexpr Coord psdm_diff_enclosure = 125;  // psdm.5a, as Magic bloats pfet diffusion
+constexpr Coord psdm_close = 185;           // Magic's grow and shrink on PSDM
+
+// NPC, which Magic grows around every poly contact
+constexpr Coord npc_polycont_enclosure = 100;  // licon.15
+constexpr Coord npc_width = 270;               // npc.1
+constexpr Coord npc_space = 270;               // npc.2
+constexpr Coord npc_gate_space = 90;           // npc.4
+constexpr Coord npc_diffcont_space = 90;       // licon.4
 
 // device rows: nfet diffusion sits on y = 0.235, pfet diffusion hangs from y = 2.485
 constexpr Coord nfet_diff_bottom = 235;
@@ -103,6 +113,16 @@ constexpr Coord split_column_width = 1000;  // nfet plus pfet width under which 
 constexpr Coord pad_shift = 10;             // a gate contact may sit this far off its gate line
 constexpr Coord pad_search_step = 10;       // heights tried for a gate contact
 constexpr Coord contacted_pitch_extra = 270;  // column pitch is L + 0.27 um
+
+// spec limits: a spec past any of these is refused when it is read
+constexpr int widest_cell_sites = 40;   // 18.4 um, so the router's grid stays small
+constexpr int most_inputs = 16;         // dom_or16, the widest function of the library
+constexpr int deepest_nesting = 16;     // parentheses in a function
+constexpr int longest_name = 40;        // cell and pin names, in characters
+
+// The router's whole search for one cell is bounded by this many node expansions, summed over
+// every placement, gate contact plan and round, so every spec ends with views or a refusal.
+constexpr long search_budget = 30000000;
 
 // legal sizes of one finger, checked by ngspice at every corner
 struct LegalSize {

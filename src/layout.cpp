@@ -56,53 +56,6 @@ Coord ceil_to_row(Coord y) {
 
 }  // namespace
 
-std::vector<Rect> psdm_stripes(const Layout& layout) {
-    struct Notch {
-        Coord x0, x1, bottom;
-    };
-    std::vector<Notch> notches;
-    for (const auto& shape : layout.shapes)
-        if (shape.layer == Layer::polycont && shape.rect.y1 + hd::polycont_psdm_space > hd::psdm_bottom) {
-            Coord bottom = shape.rect.y1 + hd::polycont_psdm_space;
-            notches.push_back({shape.rect.x0 - hd::polycont_psdm_space, shape.rect.x1 + hd::polycont_psdm_space, bottom});
-        }
-    std::sort(notches.begin(), notches.end(), [](const Notch& a, const Notch& b) { return a.x0 < b.x0; });
-
-    // every notch and every finger of PSDM between them keeps psdm.1 and psdm.2
-    std::vector<Notch> merged;
-    for (auto notch : notches) {
-        Coord missing = hd::psdm_width - (notch.x1 - notch.x0);
-        if (missing > 0) {
-            notch.x0 -= missing / 2 / hd::manufacturing_grid * hd::manufacturing_grid;
-            notch.x1 = notch.x0 + hd::psdm_width;
-        }
-        if (!merged.empty() && notch.x0 - merged.back().x1 < hd::psdm_width) {
-            merged.back().x1 = std::max(merged.back().x1, notch.x1);
-            merged.back().bottom = std::max(merged.back().bottom, notch.bottom);
-        } else {
-            merged.push_back(notch);
-        }
-    }
-    for (auto& notch : merged) {
-        if (notch.x0 < hd::psdm_width)
-            notch.x0 = 0;
-        if (layout.width - notch.x1 < hd::psdm_width)
-            notch.x1 = layout.width;
-    }
-
-    std::vector<Rect> stripes;
-    Coord x = 0;
-    for (const auto& notch : merged) {
-        if (notch.x0 > x)
-            stripes.push_back({x, hd::psdm_bottom, notch.x0, hd::psdm_top});
-        stripes.push_back({notch.x0, notch.bottom, notch.x1, hd::psdm_top});
-        x = notch.x1;
-    }
-    if (x < layout.width)
-        stripes.push_back({x, hd::psdm_bottom, layout.width, hd::psdm_top});
-    return stripes;
-}
-
 Layout draw_devices(const Netlist& netlist, const Placement& placement, int pad_plan) {
     Layout layout;
     layout.cell = netlist.cell;
@@ -363,7 +316,7 @@ Layout draw_devices(const Netlist& netlist, const Placement& placement, int pad_
       }
     }
 
-    // depth-first choice; adjacent pads are at most one column apart, so only the last choice can clash
+    // depth-first choice, each pad checked against every pad chosen before it
     std::vector<std::size_t> choice(columns.size(), 0);
     std::vector<Rect> chosen(columns.size()), chosen_li(columns.size()), chosen_line(columns.size());
     long budget = 200000;

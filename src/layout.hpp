@@ -50,12 +50,9 @@ struct Layout {
     std::vector<Shape> shapes;
     std::vector<Label> labels;
     std::vector<std::string> pins;  // signal pins in port order
-    std::vector<Rect> psdm;         // as written to the .mag's mask hints
+    std::vector<Rect> psdm;         // the .mag's PSDM and NPC mask hints
+    std::vector<Rect> npc;
 };
-
-// PSDM as hd draws it: a stripe over the pfet row, notched up over every poly contact that would
-// otherwise come within licon.9 of it. Magic writes it from mask hints.
-std::vector<Rect> psdm_stripes(const Layout& layout);
 
 // Devices, contacts, wells, rails and gate contacts, before routing.
 // The pad level plan picks how high the gate contacts of PDN columns sit.

@@ -51,7 +51,7 @@ struct Builder {
         case Expression::Kind::series: {
             std::string upper = top;
             for (std::size_t i = 0; i < expression.terms.size(); ++i) {
-                std::string lower = i + 1 == expression.terms.size() ? bottom : "N" + std::to_string(++inner);
+                std::string lower = i + 1 == expression.terms.size() ? bottom : "SER" + std::to_string(++inner);
                 pdn(*expression.terms[i], upper, lower);
                 upper = lower;
             }
@@ -75,24 +75,24 @@ Netlist build_netlist(const Spec& spec) {
         netlist.ports.push_back(port);
 
     Builder builder{spec, netlist};
-    builder.pdn(*spec.pdn, "X", "F");
-    builder.add("MN_FOOT", "foot", Device::nfet_01v8, "F", "CLK", "VGND", spec.foot);
+    builder.pdn(*spec.pdn, "X", "FOOT");
+    builder.add("MN_FOOT", "foot", Device::nfet_01v8, "FOOT", "CLK", "VGND", spec.foot);
     builder.add("MP_PRE", "precharge", Device::pfet_01v8_hvt, "X", "CLK", "VPWR", spec.precharge);
     switch (spec.keeper) {
     case Keeper::conventional:
         builder.add("MP_KEEP", "keeper", Device::pfet_01v8_hvt, "X", "Z", "VPWR", spec.keeper_sizes[0]);
         break;
     case Keeper::modified:
-        builder.add("MP_KEEP", "keeper", Device::pfet_01v8_hvt, "K", "Z", "VPWR", spec.keeper_sizes[0]);
-        builder.add("MN_KEEP", "keeper", Device::nfet_01v8, "X", "CLK", "K", spec.keeper_sizes[1]);
+        builder.add("MP_KEEP", "keeper", Device::pfet_01v8_hvt, "KEEP", "Z", "VPWR", spec.keeper_sizes[0]);
+        builder.add("MN_KEEP", "keeper", Device::nfet_01v8, "X", "CLK", "KEEP", spec.keeper_sizes[1]);
         break;
     case Keeper::stacked:
-        builder.add("MP_KEEP", "keeper", Device::pfet_01v8_hvt, "S", "Z", "VPWR", spec.keeper_sizes[0]);
-        builder.add("MP_KEEP2", "keeper", Device::pfet_01v8_hvt, "X", "Z", "S", spec.keeper_sizes[1]);
+        builder.add("MP_KEEP", "keeper", Device::pfet_01v8_hvt, "STACK", "Z", "VPWR", spec.keeper_sizes[0]);
+        builder.add("MP_KEEP2", "keeper", Device::pfet_01v8_hvt, "X", "Z", "STACK", spec.keeper_sizes[1]);
         break;
     case Keeper::sleep:
         builder.add("MP_KEEP", "keeper", Device::pfet_01v8_hvt, "X", "Z", "VPWR", spec.keeper_sizes[0]);
-        builder.add("MN_SLEEP", "sleep", Device::nfet_01v8, "X", "SLEEP", "F", spec.sleep);
+        builder.add("MN_SLEEP", "sleep", Device::nfet_01v8, "X", "SLEEP", "FOOT", spec.sleep);
         break;
     }
     builder.add("MP_INV", "inverter", Device::pfet_01v8_hvt, "Z", "X", "VPWR", spec.inverter_pfet);

@@ -181,11 +181,6 @@ std::vector<Trail> euler_trails(const std::vector<Finger>& fingers, const std::v
 // slots
 namespace {
 
-struct RowPlan {
-    std::vector<std::optional<int>> fingers;  // per slot
-    std::vector<std::pair<int, int>> strips;   // first and last slot of each strip
-};
-
 void orient(std::vector<Finger>& fingers, const Trail& trail, bool reversed) {
     for (std::size_t i = 0; i < trail.fingers.size(); ++i) {
         std::size_t k = reversed ? trail.fingers.size() - 1 - i : i;
@@ -326,7 +321,6 @@ std::vector<Placement> place(const Netlist& netlist, int wanted, int spread) {
 
         Placement placement;
         placement.fingers = work;
-        placement.breaks = static_cast<int>(ntrails.size() + ptrails.size()) - 2;
         Coord x = hd::strip_margin;
         std::vector<std::string> signature;
         for (std::size_t s = 0; s < nrow.size(); ++s) {

@@ -38,7 +38,6 @@ struct Placement {
     std::vector<Finger> fingers;
     std::vector<Slot> slots;
     Coord width = 0;  // whole sites
-    int breaks = 0;
     int crossings = 0;    // nets between the rows whose terminals share no boundary at a cell end
     int wire_length = 0;  // span of every signal net's terminals, in half slots
     int shared = 0;       // columns with one gate over both rows

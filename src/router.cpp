@@ -84,7 +84,8 @@ struct Groups {
 
 class Router {
 public:
-    Router(Layout& layout, const RouteCosts& costs) : layout_(layout), grid_(layout), costs_(costs) {}
+    Router(Layout& layout, const RouteCosts& costs, SearchBudget& budget)
+        : layout_(layout), grid_(layout), costs_(costs), budget_(budget) {}
 
     // shapes of a net on li1, met1 and mcon, grouped by what touches
     std::vector<std::vector<int>> groups(const std::string& net) {
@@ -122,6 +123,7 @@ public:
 
     // For one net: -1 blocked, or the group a node touches (-2 free).
     void survey(const std::string& net, const std::vector<std::vector<int>>& net_groups) {
+        budget_.take(grid_.size());
         status_.assign(grid_.size(), -2);
         landing_ok_.assign(grid_.size(), 1);
         edge_cache_.clear();
@@ -219,6 +221,8 @@ public:
                 open.push({estimate(n), 0, n});
             }
         while (!open.empty()) {
+            if (!budget_.take(1))
+                return {};
             auto [guess, spent, n] = open.top();
             open.pop();
             if (spent > cost[n])
@@ -352,12 +356,12 @@ public:
     // that grows each round where they crowd a node, until no two nets come too close.
     std::vector<int> used_;                  // nodes of the net being routed
     std::vector<int> penalty_;               // extra cost of entering each node
-    const Grid& grid() const { return grid_; }
 
 private:
     Layout& layout_;
     Grid grid_;
     RouteCosts costs_;
+    SearchBudget& budget_;
     std::string net_;
     std::vector<int> status_;
     std::vector<char> mcon_ok_;
@@ -433,7 +437,12 @@ bool crowds(int layer, int dk, int dj) {
     return layer == li ? (dk <= 1 && dj <= 1) : (dk <= 1 && dj <= 2);
 }
 
-RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
+RouteResult route(Layout& layout, int max_rounds) {
+    SearchBudget budget;
+    return route(layout, max_rounds, budget);
+}
+
+RouteResult route(Layout& layout, int max_rounds, SearchBudget& budget, const RouteCosts& costs) {
     std::vector<std::string> nets;
     std::set<std::string> seen;
     for (const auto& shape : layout.shapes)
@@ -457,13 +466,17 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
         for (int round = 1; round <= max_rounds / 2; ++round) {
             layout.shapes = drawn;
             layout.labels.clear();
-            Router router(layout, costs);
+            Router router(layout, costs, budget);
             std::vector<std::string> failed;
             for (const auto& net : order)
                 if (!router.route_net(net)) {
                     failed.push_back(net);
                     break;
                 }
+            if (budget.spent()) {
+                layout.shapes = drawn;
+                return {false, round, {"(search budget spent)"}};
+            }
             if (failed.empty() && spacing_clean(layout)) {
                 for (const auto& pin : layout.pins)
                     if (!router.label_pin(pin, pin == "Z" ? "output" : "input"))
@@ -523,7 +536,7 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
                 }
 
             layout.shapes = drawn;
-            Router router(layout, costs);
+            Router router(layout, costs, budget);
             router.penalty_.assign(nodes, 0);
             for (int n = 0; n < nodes; ++n)
                 router.penalty_[n] = static_cast<int>(std::min<long>((history[n] + static_cast<long>(pressure) * crowd[n]) * costs.li_step, 1 << 20));
@@ -533,6 +546,10 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
             routed_shapes[net].assign(layout.shapes.begin() + static_cast<long>(before), layout.shapes.end());
             if (!ok)
                 failed.push_back(net);
+            if (budget.spent()) {
+                layout.shapes = drawn;
+                return {false, round, {"(search budget spent)"}};
+            }
         }
 
         // nodes where two nets come too close
@@ -569,7 +586,7 @@ RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs) {
                 continue;
             }
             layout.labels.clear();
-            Router router(layout, costs);
+            Router router(layout, costs, budget);
             for (const auto& pin : layout.pins)
                 if (!router.label_pin(pin, pin == "Z" ? "output" : "input"))
                     failed.push_back(pin);

@@ -14,6 +14,18 @@ struct RouteCosts {
     int mcon = 4;
 };
 
+// Node expansions left for a whole cell. A survey of the grid for one net counts one step a node.
+struct SearchBudget {
+    long left = hd::search_budget;
+    long used = 0;
+    bool take(long steps) {
+        left -= steps;
+        used += steps;
+        return left >= 0;
+    }
+    bool spent() const { return left < 0; }
+};
+
 struct RouteResult {
     bool routed = false;
     int rounds = 0;
@@ -21,7 +33,7 @@ struct RouteResult {
 };
 
 // Routes every signal net of the layout in place and labels the pins on li1 track points.
-RouteResult route(Layout& layout, int max_rounds, const RouteCosts& costs = {});
-
+RouteResult route(Layout& layout, int max_rounds, SearchBudget& budget, const RouteCosts& costs = {});
+RouteResult route(Layout& layout, int max_rounds);
 
 }  // namespace ibkeep

@@ -2,10 +2,16 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cerrno>
+#include <cstring>
 #include <filesystem>
-#include <fstream>
 #include <set>
 #include <sstream>
+
+#include <fcntl.h>
+#include <unistd.h>
+
+#include "placement.hpp"
 
 namespace ibkeep {
 
@@ -22,12 +28,52 @@ const char* keeper_name(Keeper keeper) {
     return "?";
 }
 
+// names
+namespace {
+
+std::string upper(const std::string& text) {
+    std::string result;
+    for (char c : text)
+        result += static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return result;
+}
+
+}  // namespace
+
+// Supplies, the clock, the sleep input, the output and the cell's inner nodes. The devices of the
+// size statement are reserved too, so `size pdn` always means the PDN and never a pin named pdn.
+bool reserved_name(const std::string& name) {
+    static const std::set<std::string> names{"VPWR",  "VGND", "VPB",       "VNB",    "VDD",      "VSS",
+                                             "GND",   "CLK",  "SLEEP",     "Z",      "X",        "FOOT",
+                                             "KEEP",  "STACK", "PDN",      "PRECHARGE", "KEEPER", "INVERTER"};
+    std::string upper_name = upper(name);
+    if (names.count(upper_name))
+        return true;
+    return upper_name.size() > 3 && upper_name.compare(0, 3, "SER") == 0 &&
+           std::all_of(upper_name.begin() + 3, upper_name.end(),
+                       [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
+}
+
+std::string name_fault(const std::string& name) {
+    if (name.empty() || !std::isalpha(static_cast<unsigned char>(name[0])))
+        return "must begin with a letter";
+    if (!std::all_of(name.begin(), name.end(),
+                     [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; }))
+        return "may hold only letters, digits and '_'";
+    if (name.size() > static_cast<std::size_t>(hd::longest_name))
+        return "is longer than " + std::to_string(hd::longest_name) + " characters";
+    if (reserved_name(name))
+        return "is named like a supply, the clock, the output or an inner node";
+    return "";
+}
+
 // expression parser
 namespace {
 
 class Parser {
 public:
-    Parser(const std::string& text, std::vector<std::string>& pins) : text_(text), pins_(pins) {}
+    Parser(const std::string& text, std::vector<std::string>& pins, std::size_t start)
+        : text_(text), pins_(pins), position_(start) {}
 
     std::unique_ptr<Expression> parse() {
         auto result = parse_or();
@@ -87,17 +133,21 @@ private:
             fail("expression ends where a pin or '(' is needed");
         char c = text_[position_];
         if (c == '(') {
+            // The depth is checked before going down, so a deep file cannot overflow the stack.
+            if (++depth_ > hd::deepest_nesting)
+                fail("parentheses nested deeper than " + std::to_string(hd::deepest_nesting));
             ++position_;
             auto inner = parse_or();
             skip_space();
             if (position_ >= text_.size() || text_[position_] != ')')
                 fail("unbalanced parentheses: '(' not closed");
             ++position_;
+            --depth_;
             return inner;
         }
         if (c == ')')
             fail("empty group or stray ')'");
-        if (!(std::isalpha(static_cast<unsigned char>(c)) || c == '_'))
+        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_'))
             fail(std::string("unexpected '") + c + "'");
         std::size_t start = position_;
         while (position_ < text_.size() &&
@@ -105,23 +155,35 @@ private:
             ++position_;
         auto node = std::make_unique<Expression>();
         node->pin = text_.substr(start, position_ - start);
-        if (std::find(pins_.begin(), pins_.end(), node->pin) != pins_.end()) {
-            position_ = start;
-            fail("pin " + node->pin + " is used twice");
+        position_ = start;
+
+        std::string fault = name_fault(node->pin);
+        if (!fault.empty())
+            fail("pin " + node->pin + " " + fault);
+        for (const auto& pin : pins_) {
+            if (pin == node->pin)
+                fail("pin " + node->pin + " is used twice");
+            if (upper(pin) == upper(node->pin))
+                fail("pin " + node->pin + " differs from pin " + pin + " only in case");
         }
+        if (pins_.size() >= static_cast<std::size_t>(hd::most_inputs))
+            fail("more than " + std::to_string(hd::most_inputs) + " inputs");
+
+        position_ += node->pin.size();
         pins_.push_back(node->pin);
         return node;
     }
 
     const std::string& text_;
     std::vector<std::string>& pins_;
-    std::size_t position_ = 0;
+    std::size_t position_;
+    int depth_ = 0;
 };
 
 }  // namespace
 
-std::unique_ptr<Expression> parse_expression(const std::string& text, std::vector<std::string>& pins) {
-    return Parser(text, pins).parse();
+std::unique_ptr<Expression> parse_expression(const std::string& text, std::vector<std::string>& pins, std::size_t start) {
+    return Parser(text, pins, start).parse();
 }
 
 std::string expression_text(const Expression& expression) {
@@ -181,19 +243,62 @@ bool legal_finger(Device device, Coord width, Coord length) {
     return false;
 }
 
-std::vector<Coord> split_fingers(Device device, Coord width, Coord length) {
+namespace {
+
+// equal fingers on the manufacturing grid, the first ones one step wider where the width does not divide
+struct FingerSplit {
+    Coord count = 0;
+    Coord narrow = 0;
+    Coord wide = 0;
+    Coord wide_count = 0;
+};
+
+FingerSplit split_of(Device device, Coord width) {
     Coord widest = device == Device::nfet_01v8 ? hd::nfet_widest_finger : hd::pfet_widest_finger;
-    Coord count = (width + widest - 1) / widest;
+    FingerSplit split;
+    split.count = (width + widest - 1) / widest;
+    if (split.count <= 0)
+        return {};
     Coord steps = width / hd::manufacturing_grid;
+    split.narrow = steps / split.count * hd::manufacturing_grid;
+    split.wide_count = steps % split.count;
+    split.wide = split.narrow + (split.wide_count ? hd::manufacturing_grid : 0);
+    return split;
+}
+
+}  // namespace
+
+Coord finger_count(Device device, Coord width, Coord length) {
+    FingerSplit split = split_of(device, width);
+    if (!split.count || !legal_finger(device, split.narrow, length) || !legal_finger(device, split.wide, length))
+        return 0;
+    return split.count;
+}
+
+std::vector<Coord> split_fingers(Device device, Coord width, Coord length) {
+    if (!finger_count(device, width, length))
+        return {};
+    FingerSplit split = split_of(device, width);
     std::vector<Coord> fingers;
-    for (Coord i = 0; i < count; ++i) {
-        Coord share = steps / count + (i < steps % count ? 1 : 0);
-        fingers.push_back(share * hd::manufacturing_grid);
-    }
-    for (Coord finger : fingers)
-        if (!legal_finger(device, finger, length))
-            return {};
+    for (Coord i = 0; i < split.count; ++i)
+        fingers.push_back(i < split.wide_count ? split.wide : split.narrow);
     return fingers;
+}
+
+std::vector<std::string> split_lines(const std::string& text) {
+    std::vector<std::string> lines;
+    std::size_t begin = 0;
+    for (std::size_t i = 0; i < text.size(); ++i) {
+        if (text[i] != '\n' && text[i] != '\r')
+            continue;
+        lines.push_back(text.substr(begin, i - begin));
+        if (text[i] == '\r' && i + 1 < text.size() && text[i + 1] == '\n')
+            ++i;
+        begin = i + 1;
+    }
+    if (begin < text.size())
+        lines.push_back(text.substr(begin));
+    return lines;
 }
 
 // spec reader
@@ -207,29 +312,16 @@ std::vector<std::string> words_of(const std::string& line) {
     return words;
 }
 
-std::string upper(const std::string& text) {
-    std::string result;
-    for (char c : text)
-        result += static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return result;
-}
-
-// supplies, the clock, the output and the cell's inner nodes (X, foot F, keeper K and S, stack N1...)
-bool reserved_pin(const std::string& pin) {
-    static const std::set<std::string> names{"CLK", "VPWR", "VGND", "VPB", "VNB", "VDD", "VSS", "GND",
-                                             "Z",   "X",    "F",    "K",   "S",   "SLEEP"};
-    std::string name = upper(pin);
-    if (names.count(name))
-        return true;
-    return name.size() > 1 && name[0] == 'N' &&
-           std::all_of(name.begin() + 1, name.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
-}
-
 bool identifier(const std::string& name) {
     if (name.empty() || !(std::isalpha(static_cast<unsigned char>(name[0]))))
         return false;
     return std::all_of(name.begin(), name.end(),
                        [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
+}
+
+// Sites that one device takes in its row, one column for each finger.
+Coord device_sites(Device device, const Size& size) {
+    return finger_count(device, size.width, size.length) * column_sites(size.length);
 }
 
 }  // namespace
@@ -240,7 +332,6 @@ Spec parse_spec(const std::string& text, const std::string& file) {
     std::map<std::string, int> seen;
     std::map<std::string, std::pair<Size, int>> pin_size_lines;
     int line_number = 0;
-    std::istringstream in(text);
     bool have_pdn = false, have_foot = false, have_precharge = false, have_keeper_size = false,
          have_inverter = false, have_sleep = false;
     int keeper_line = 0, keeper_size_line = 0;
@@ -267,7 +358,7 @@ Spec parse_spec(const std::string& text, const std::string& file) {
             throw SpecError(file, line_number, role + ": L " + format_um(size.length) + " um is under 0.15 um");
         if (size.length != hd::gate_length && !may_be_long)
             throw SpecError(file, line_number, role + ": only keepers may be longer than 0.15 um");
-        if (split_fingers(device, size.width, size.length).empty())
+        if (!finger_count(device, size.width, size.length))
             throw SpecError(file, line_number,
                             role + ": " + (device == Device::nfet_01v8 ? "nfet_01v8" : "pfet_01v8_hvt") + " W " +
                                 format_um(size.width) + " um L " + format_um(size.length) +
@@ -275,7 +366,14 @@ Spec parse_spec(const std::string& text, const std::string& file) {
         return size;
     };
 
-    for (std::string line; std::getline(in, line);) {
+    // a cell may not share its name with one of its pins, checked on whichever line comes second
+    auto check_cell_against_pins = [&]() {
+        for (const auto& pin : spec.pins)
+            if (upper(pin) == upper(spec.cell))
+                throw SpecError(file, line_number, "cell " + spec.cell + " shares its name with its pin " + pin);
+    };
+
+    for (std::string line : split_lines(text)) {
         ++line_number;
         std::size_t hash = line.find('#');
         if (hash != std::string::npos)
@@ -290,24 +388,22 @@ Spec parse_spec(const std::string& text, const std::string& file) {
         seen[key] = line_number;
 
         if (statement == "cell") {
-            if (words.size() != 2 || !identifier(words[1]))
+            if (words.size() != 2)
                 throw SpecError(file, line_number, "cell needs one name of letters, digits and '_'");
+            std::string fault = name_fault(words[1]);
+            if (!fault.empty())
+                throw SpecError(file, line_number, "cell " + words[1] + " " + fault);
             spec.cell = words[1];
+            check_cell_against_pins();
         } else if (statement == "function") {
-            std::string expression = line.substr(line.find("function") + 8);
+            std::size_t start = line.find("function") + 8;
             try {
-                spec.pdn = parse_expression(expression, spec.pins);
+                spec.pdn = parse_expression(line, spec.pins, start);
             } catch (const std::invalid_argument& error) {
                 throw SpecError(file, line_number, std::string("function: ") + error.what());
             }
-            std::set<std::string> seen_pins;
-            for (const auto& pin : spec.pins) {
-                if (reserved_pin(pin))
-                    throw SpecError(file, line_number, "pin " + pin + " is named like a supply, a clock or an internal node");
-                if (!seen_pins.insert(upper(pin)).second)
-                    throw SpecError(file, line_number, "pin " + pin + " differs from another pin only in case");
-            }
             spec.function = expression_text(*spec.pdn);
+            check_cell_against_pins();
         } else if (statement == "keeper") {
             if (words.size() != 2)
                 throw SpecError(file, line_number, "keeper needs one of conventional, modified, stacked, sleep");
@@ -386,11 +482,10 @@ Spec parse_spec(const std::string& text, const std::string& file) {
                         std::string("a ") + keeper_name(spec.keeper) + " keeper needs " + std::to_string(wanted) +
                             (wanted == 1 ? " size" : " sizes"));
     spec.keeper_sizes.push_back(size_of(keeper_words[0], Device::pfet_01v8_hvt, "keeper pfet", true));
-    if (wanted == 2) {
-        Device second = spec.keeper == Keeper::modified ? Device::nfet_01v8 : Device::pfet_01v8_hvt;
-        spec.keeper_sizes.push_back(size_of(keeper_words[1], second, std::string("keeper ") +
-                                            (second == Device::nfet_01v8 ? "nfet" : "second pfet"), true));
-    }
+    Device second_keeper = spec.keeper == Keeper::modified ? Device::nfet_01v8 : Device::pfet_01v8_hvt;
+    if (wanted == 2)
+        spec.keeper_sizes.push_back(size_of(keeper_words[1], second_keeper, std::string("keeper ") +
+                                            (second_keeper == Device::nfet_01v8 ? "nfet" : "second pfet"), true));
     if (spec.keeper == Keeper::sleep && !have_sleep)
         throw SpecError(file, last, "a sleep keeper needs 'size sleep'");
     if (spec.keeper != Keeper::sleep && have_sleep)
@@ -400,24 +495,87 @@ Spec parse_spec(const std::string& text, const std::string& file) {
             throw SpecError(file, entry.second, "size of pin " + pin + ", which the function does not use");
         spec.pin_sizes[pin] = entry.first;
     }
+
+    // Lower bound of the width. Every finger is a column of its own and a row keeps one site free
+    // at each side. The sites are summed per line, so a refusal can name the line that adds most.
+    std::map<int, Coord> nfet_sites, pfet_sites;
+    for (const auto& pin : spec.pins) {
+        auto found = spec.pin_sizes.find(pin);
+        if (found == spec.pin_sizes.end())
+            nfet_sites[seen["size pdn"]] += device_sites(Device::nfet_01v8, spec.pdn_size);
+        else
+            nfet_sites[pin_size_lines[pin].second] += device_sites(Device::nfet_01v8, found->second);
+    }
+    nfet_sites[seen["size foot"]] += device_sites(Device::nfet_01v8, spec.foot);
+    nfet_sites[seen["size inverter"]] += device_sites(Device::nfet_01v8, spec.inverter_nfet);
+    pfet_sites[seen["size inverter"]] += device_sites(Device::pfet_01v8_hvt, spec.inverter_pfet);
+    pfet_sites[seen["size precharge"]] += device_sites(Device::pfet_01v8_hvt, spec.precharge);
+    pfet_sites[keeper_size_line] += device_sites(Device::pfet_01v8_hvt, spec.keeper_sizes[0]);
+    if (wanted == 2)
+        (second_keeper == Device::nfet_01v8 ? nfet_sites : pfet_sites)[keeper_size_line] +=
+            device_sites(second_keeper, spec.keeper_sizes[1]);
+    if (have_sleep)
+        nfet_sites[seen["size sleep"]] += device_sites(Device::nfet_01v8, spec.sleep);
+
+    auto total = [](const std::map<int, Coord>& sites) {
+        Coord sum = 2 * hd::strip_margin / hd::site_width;
+        for (const auto& entry : sites)
+            sum += entry.second;
+        return sum;
+    };
+    Coord nfet_total = total(nfet_sites), pfet_total = total(pfet_sites);
+    bool nfet_wider = nfet_total >= pfet_total;
+    Coord widest = std::max(nfet_total, pfet_total);
+    if (widest > hd::widest_cell_sites) {
+        const auto& sites = nfet_wider ? nfet_sites : pfet_sites;
+        auto cause = sites.begin();
+        for (auto entry = sites.begin(); entry != sites.end(); ++entry)
+            if (entry->second > cause->second)
+                cause = entry;
+        throw SpecError(file, cause->first,
+                        std::string(nfet_wider ? "nfet" : "pfet") + " row needs at least " + std::to_string(widest) +
+                            " sites, and the widest cell is " + std::to_string(hd::widest_cell_sites) + " sites");
+    }
     return spec;
 }
 
+// The file is read with plain read(2) calls, so a failed read is refused with its reason
+// and is never taken for an empty file.
 Spec read_spec(const std::string& path) {
     std::error_code error;
-    if (!std::filesystem::is_regular_file(path, error))
+    auto status = std::filesystem::status(path, error);
+    if (error)
+        throw SpecError(path, 0, "cannot be read: " + error.message());
+    if (!std::filesystem::is_regular_file(status))
         throw SpecError(path, 0, "cannot be read: not a file");
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw SpecError(path, 0, "cannot be read");
-    std::ostringstream text;
-    text << in.rdbuf();
-    std::string content = text.str();
-    for (std::size_t i = 0; i < content.size(); ++i) {
-        unsigned char c = static_cast<unsigned char>(content[i]);
-        if (c == 0 || (c < 32 && c != '\n' && c != '\r' && c != '\t') || c > 126) {
-            int line = 1 + static_cast<int>(std::count(content.begin(), content.begin() + static_cast<long>(i), '\n'));
-            throw SpecError(path, line, "garbled: a byte that is not printable ASCII");
+
+    int descriptor = ::open(path.c_str(), O_RDONLY | O_CLOEXEC);
+    if (descriptor < 0)
+        throw SpecError(path, 0, std::string("cannot be read: ") + std::strerror(errno));
+    std::string content;
+    char buffer[65536];
+    for (;;) {
+        ssize_t count = ::read(descriptor, buffer, sizeof buffer);
+        if (count < 0 && errno == EINTR)
+            continue;
+        if (count < 0) {
+            int reason = errno;
+            ::close(descriptor);
+            throw SpecError(path, 0, std::string("cannot be read: ") + std::strerror(reason));
+        }
+        if (count == 0)
+            break;
+        content.append(buffer, static_cast<std::size_t>(count));
+    }
+    ::close(descriptor);
+
+    int line_number = 0;
+    for (const auto& line : split_lines(content)) {
+        ++line_number;
+        for (char byte : line) {
+            unsigned char c = static_cast<unsigned char>(byte);
+            if (c == 0 || (c < 32 && c != '\t') || c > 126)
+                throw SpecError(path, line_number, "garbled: a byte that is not printable ASCII");
         }
     }
     return parse_spec(content, path);

@@ -27,9 +27,10 @@ struct Expression {
     std::vector<std::unique_ptr<Expression>> terms;
 };
 
-// Parses "A0 | (A1 & A2)"; pins in order of first use go to pins.
-// Throws std::invalid_argument with the column of the fault.
-std::unique_ptr<Expression> parse_expression(const std::string& text, std::vector<std::string>& pins);
+// Parses "A0 | (A1 & A2)" from text[start] on; pins in order of first use go to pins.
+// Throws std::invalid_argument with the column of the fault, counted from 1 at text[0].
+std::unique_ptr<Expression> parse_expression(const std::string& text, std::vector<std::string>& pins,
+                                             std::size_t start = 0);
 std::string expression_text(const Expression& expression);
 
 enum class Keeper { conventional, modified, stacked, sleep };
@@ -64,9 +65,19 @@ Coord parse_um(const std::string& text);
 std::string format_um(Coord nm);
 
 // Finger widths for a device of total width, or empty when no split gives legal fingers.
+// finger_count gives their number without building the list, and 0 for no legal split.
 std::vector<Coord> split_fingers(Device device, Coord width, Coord length);
+Coord finger_count(Device device, Coord width, Coord length);
 bool legal_finger(Device device, Coord width, Coord length);
 
 const char* keeper_name(Keeper keeper);
+
+// Names of cells and pins: what is wrong with the name ("must begin with a letter"), or empty.
+// Reserved names are compared without regard to case.
+std::string name_fault(const std::string& name);
+bool reserved_name(const std::string& name);
+
+// Lines split at \n, \r\n and \r alike.
+std::vector<std::string> split_lines(const std::string& text);
 
 }  // namespace ibkeep

@@ -61,7 +61,7 @@ std::map<std::string, PortInfo> port_table(const Netlist& netlist) {
 }
 
 // supply labels, as hd places them
-std::vector<Label> supply_labels(const Layout& layout) {
+std::vector<Label> supply_labels() {
     Coord x0 = hd::rail_mcon_offset, x1 = hd::rail_mcon_offset + hd::mcon_size;
     Coord top = hd::cell_height;
     return {
@@ -70,7 +70,6 @@ std::vector<Label> supply_labels(const Layout& layout) {
         {"VPB", Layer::nwell, {x0, top - hd::rail_li_half, x1, top + hd::rail_li_half}, "power", "bidirectional"},
         {"VPWR", Layer::met1, {x0, top - hd::rail_li_half, x1, top + hd::rail_li_half}, "power", "bidirectional"},
     };
-    (void)layout;
 }
 
 }  // namespace
@@ -93,7 +92,7 @@ std::string write_mag(const Layout& layout, const Netlist& netlist, const std::s
     auto ports = port_table(netlist);
     out << "<< labels >>\n";
     std::vector<Label> labels = layout.labels;
-    for (const auto& label : supply_labels(layout))
+    for (const auto& label : supply_labels())
         labels.push_back(label);
     std::stable_sort(labels.begin(), labels.end(),
                      [&](const Label& a, const Label& b) { return ports[a.net].number < ports[b.net].number; });
@@ -113,10 +112,14 @@ std::string write_mag(const Layout& layout, const Netlist& netlist, const std::s
     };
     hint("NSDM", hd::nsdm_bottom, hd::nsdm_top);
     hint("HVTP", hd::hvtp_bottom, hd::hvtp_top);
-    out << "string MASKHINTS_PSDM";
-    for (const auto& stripe : layout.psdm)
-        out << ' ' << rect_text(stripe);
-    out << "\n";
+    for (const auto& [name, rects] : {std::make_pair("NPC", &layout.npc), std::make_pair("PSDM", &layout.psdm)}) {
+        if (rects->empty())
+            continue;
+        out << "string MASKHINTS_" << name;
+        for (const auto& rect : *rects)
+            out << ' ' << rect_text(rect);
+        out << "\n";
+    }
     out << "string LEFclass CORE\nstring LEFsite unithd\nstring LEFsymmetry X Y\n";
     out << "string generator " << made_by << "\n";
     out << "<< end >>\n";
@@ -241,16 +244,20 @@ std::string write_json(const Layout& layout, const Netlist& netlist, const Spec&
         entry.put("direction", label.direction);
         labels.push_back({"", entry});
     }
-    ptree psdm;
-    for (const auto& stripe : layout.psdm) {
-        ptree entry;
-        entry.put("x0", stripe.x0);
-        entry.put("y0", stripe.y0);
-        entry.put("x1", stripe.x1);
-        entry.put("y1", stripe.y1);
-        psdm.push_back({"", entry});
-    }
-    root.add_child("psdm_nm", psdm);
+    auto hint_tree = [](const std::vector<Rect>& rects) {
+        ptree list;
+        for (const auto& rect : rects) {
+            ptree entry;
+            entry.put("x0", rect.x0);
+            entry.put("y0", rect.y0);
+            entry.put("x1", rect.x1);
+            entry.put("y1", rect.y1);
+            list.push_back({"", entry});
+        }
+        return list;
+    };
+    root.add_child("psdm_nm", hint_tree(layout.psdm));
+    root.add_child("npc_nm", hint_tree(layout.npc));
     root.add_child("pins", pins);
     root.add_child("ports", ports);
     root.add_child("devices", devices);
@@ -293,6 +300,8 @@ Layout read_json_layout(const std::string& path) {
                                      entry.get<int>("anchor") != 0});
         for (const auto& [key, entry] : root.get_child("psdm_nm"))
             layout.psdm.push_back({entry.get<Coord>("x0"), entry.get<Coord>("y0"), entry.get<Coord>("x1"), entry.get<Coord>("y1")});
+        for (const auto& [key, entry] : root.get_child("npc_nm"))
+            layout.npc.push_back({entry.get<Coord>("x0"), entry.get<Coord>("y0"), entry.get<Coord>("x1"), entry.get<Coord>("y1")});
         for (const auto& [key, entry] : root.get_child("labels_nm"))
             layout.labels.push_back({entry.get<std::string>("net"), layer_of(entry.get<std::string>("layer")),
                                      {entry.get<Coord>("x0"), entry.get<Coord>("y0"), entry.get<Coord>("x1"), entry.get<Coord>("y1")},

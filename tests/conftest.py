@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-BINARY = REPOSITORY / "build" / "cmake" / "ibkeep"
+BINARY = Path(os.environ.get("IBKEEP_BINARY", REPOSITORY / "build" / "cmake" / "ibkeep"))
 
 
 @pytest.fixture(scope="session")

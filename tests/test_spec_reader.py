@@ -1,7 +1,10 @@
 """The spec reader: accepted specs, refusals with file, line and reason, and views left alone."""
 
 import hashlib
+import os
+import re
 import shutil
+import time
 from pathlib import Path
 
 import pytest
@@ -33,16 +36,28 @@ ACCEPTED = {
     # PDN devices carry their own prefix, so a pin may share a name with another device
     "pin_device_inv": [f"MN_PDN_INV {NFET} w=0.42 l=0.15 fingers 0.42",
                        f"MN_INV {NFET} w=0.42 l=0.15 fingers 0.42"],
-    "pin_device_foot": [f"MN_PDN_FOOT {NFET} w=0.42 l=0.15 fingers 0.42",
-                        f"MN_FOOT {NFET} w=0.84 l=0.15 fingers 0.42 0.42"],
+    "nesting_16": [f"{CELL}: A0 | A1, conventional keeper"],
+    "inputs_16": [f"MN_PDN_A15 {NFET} w=0.42 l=0.15 fingers 0.42"],
+    # 36 precharge fingers with the keeper and inverter take 38 sites, and a margin site at each side
+    "width_precharge_36": [f"MP_PRE {PFET} w=36 l=0.15 fingers " + " ".join(["1"] * 36)],
+    # two PDN fingers, 35 foot fingers and the inverter nfet, the same 40 sites
+    "width_foot_2275": [f"MN_FOOT {NFET} w=22.75 l=0.15 fingers " + " ".join(["0.65"] * 35)],
+    "pin_name_40": [f"MN_PDN_P012345678901234567890123456789012345678 {NFET} w=0.42 l=0.15 fingers 0.42"],
+    "cell_name_40": ["dom_or2_xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx: A0 | A1, conventional keeper"],
+    # names the netlist once took for inner nodes
+    "pin_f": [f"MN_PDN_F {NFET} w=0.42 l=0.15 fingers 0.42"],
+    "pin_n1": [f"{CELL}: (A0 & A1) | N1, conventional keeper"],
+    "pin_s": [f"MN_PDN_S {NFET} w=0.42 l=0.15 fingers 0.42"],
+    "pin_k": [f"MN_PDN_K {NFET} w=0.42 l=0.15 fingers 0.42"],
 }
 
 # specs the reader refuses: line of the refusal and words of its reason
 REFUSED = {
-    "paren_open": (3, ["unbalanced parentheses", "not closed"]),
-    "paren_close": (3, ["unbalanced parentheses", "without '('"]),
-    "empty_group": (3, ["empty group"]),
-    "pin_repeated": (3, ["pin A0", "twice"]),
+    "paren_open": (3, ["unbalanced parentheses", "not closed", "at column 21"]),
+    "paren_close": (3, ["unbalanced parentheses", "without '('", "at column 18"]),
+    "function_tab": (3, ["without '('", "at column 17"]),
+    "empty_group": (3, ["empty group", "at column 17"]),
+    "pin_repeated": (3, ["pin A0", "twice", "at column 16"]),
     "pin_vpwr": (3, ["pin VPWR", "named like"]),
     "pin_vgnd": (3, ["pin vgnd", "named like"]),
     "pin_vdd": (3, ["pin Vdd", "named like"]),
@@ -73,15 +88,38 @@ REFUSED = {
     "sleep_keeper_without_size": (10, ["sleep keeper", "'size sleep'"]),
     "pin_size_unused": (10, ["pin A2", "does not use"]),
     "empty": (1, ["no cell"]),
+    "nesting_17": (3, ["nested deeper than 16", "at column 27"]),
+    "inputs_17": (3, ["more than 16 inputs", "at column 97"]),
+    "inputs_64": (3, ["more than 16 inputs", "at column 97"]),
+    "width_precharge_36005": (7, ["pfet row needs at least 41 sites", "widest cell is 40 sites"]),
+    "width_foot_22755": (6, ["nfet row needs at least 41 sites", "widest cell is 40 sites"]),
+    "width_pdn_9999995": (5, ["nfet row needs at least 30775 sites"]),
+    "pin_underscore": (3, ["pin _ ", "begin with a letter"]),
+    "pin_underscore_a": (3, ["pin _A ", "begin with a letter"]),
+    "pin_name_41": (3, ["pin P0123456789012345678901234567890123456789 ", "longer than 40 characters"]),
+    "cell_name_41": (2, ["cell dom_or2_", "longer than 40 characters"]),
+    "cell_name_250": (2, ["cell aaaa", "longer than 40 characters"]),
+    "cell_underscore": (2, ["cell _dom_or2_1 ", "begin with a letter"]),
+    "cell_vpwr": (2, ["cell VPWR ", "named like"]),
+    "cell_x": (2, ["cell x ", "named like"]),
+    "cell_a0": (3, ["cell A0 ", "pin A0"]),
+    "cell_a1_case": (3, ["cell a1 ", "pin A1"]),
 }
 
 # Pins that clash with the cell's own nets. ngspice and netgen read the CDL without regard to
-# case, so a0 is A0 and f is the foot node F there.
+# case, so a0 is A0 and keep is the modified keeper's node KEEP there.
 CLASHES = {
-    "pin_internal_f": (3, ["pin F"]),
-    "pin_internal_n1": (3, ["pin N1"]),
+    "pin_foot": (3, ["pin FOOT ", "named like"]),
+    "pin_keep": (3, ["pin keep ", "named like"]),
+    "pin_pdn": (3, ["pin pdn ", "named like"]),
+    "pin_inverter": (3, ["pin Inverter ", "named like"]),
+    "pin_stack": (3, ["pin Stack ", "named like"]),
+    "pin_ser1": (3, ["pin SER1 ", "named like"]),
     "pin_case_repeated": (3, ["a0"]),
 }
+
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+OR8 = Path("cells/dom_or8_1/dom_or8_1.spec")
 
 def microns(nanometres):
     return f"{nanometres / 1000:.3f}".rstrip("0").rstrip(".")
@@ -231,3 +269,110 @@ def test_keeper_length_limit(ibkeep, views, tmp_path, device):
     assert_accepted(ibkeep, spec(top, "keeper_top"),
                     [f"{instance} {MODELS[device]} w={microns(width)} l={microns(top)} fingers {microns(width)}"])
     assert_refused(ibkeep, spec(past, "keeper_past"), 8, [f"L {microns(past)} um", "no fingers"], views)
+
+
+# limits on specs written at run time
+def with_line(source, number, text, path):
+    lines = (REPOSITORY / source).read_text().splitlines()
+    lines[number - 1] = text
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_deep_nesting_is_refused_without_a_crash(ibkeep, views, tmp_path):
+    deep = with_line(BASE, 3, "function  " + "(" * 40000 + "A0" + ")" * 40000 + " | A1", tmp_path / "deep.spec")
+    assert_refused(ibkeep, deep, 3, ["nested deeper than 16", "at column 27"], views)
+
+
+@pytest.mark.parametrize("number, text, line, words", [
+    (7, "size precharge  42", 7, ["pfet row needs at least 46 sites"]),
+    (5, "size pdn        9999.995", 5, ["nfet row needs at least 123085 sites"]),
+    (3, "function  " + " | ".join(f"A{i}" for i in range(64)), 3, ["more than 16 inputs"]),
+], ids=["precharge_42", "pdn_9999995", "inputs_64"])
+def test_or8_past_the_limits(ibkeep, views, tmp_path, number, text, line, words):
+    assert (REPOSITORY / OR8).read_text().splitlines()[number - 1].split()[:2] == text.split()[:2]
+    spec = with_line(OR8, number, text, tmp_path / "or8.spec")
+    start = time.monotonic()
+    assert_refused(ibkeep, spec, line, words, views)
+    assert time.monotonic() - start < 5, f"{spec} took {time.monotonic() - start:.1f} s to refuse"
+
+
+# line ends
+@pytest.mark.parametrize("end", ["\n", "\r\n", "\r"], ids=["lf", "crlf", "cr"])
+def test_line_ends(ibkeep, views, tmp_path, end):
+    def converted(name):
+        path = tmp_path / f"{name}.spec"
+        path.write_bytes(end.join((REPOSITORY / case(name)).read_text().splitlines()).encode() + end.encode())
+        return path
+
+    assert_accepted(ibkeep, converted("base"), ACCEPTED["base"])
+    assert_refused(ibkeep, converted("width_pdn_0415"), *REFUSED["width_pdn_0415"], views)
+    assert_refused(ibkeep, converted("paren_close"), *REFUSED["paren_close"], views)
+
+
+def test_mixed_line_ends(ibkeep, views, tmp_path):
+    lines = (REPOSITORY / case("width_precharge_0415")).read_text().splitlines()
+    mixed = tmp_path / "mixed.spec"
+    mixed.write_bytes(b"".join(line.encode() + end for line, end in zip(lines, [b"\r", b"\r\n", b"\n"] * 4)))
+    assert_refused(ibkeep, mixed, *REFUSED["width_precharge_0415"], views)
+
+
+# A read that fails must never pass for an empty file. /proc/self/mem is a regular file, and a
+# read at offset 0 fails with EIO because nothing is mapped there.
+def test_failed_read(ibkeep, views):
+    unreadable = Path("/proc/self/mem")
+    assert unreadable.is_file(), f"{unreadable} is not a regular file on this machine"
+    assert_refused(ibkeep, unreadable, 0, ["cannot be read: Input/output error"], views)
+
+
+# names
+def kit_input_pins():
+    if not KIT_LEF.is_file():
+        pytest.fail(f"{KIT_LEF} does not exist")
+    pins, pin = set(), None
+    for line in KIT_LEF.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"] and len(words) > 1:
+            pin = words[1]
+        elif words[:2] == ["DIRECTION", "INPUT"] and pin:
+            pins.add(pin)
+        elif words[:1] == ["END"] and words[1:2] == [pin]:
+            pin = None
+    if not pins:
+        pytest.fail(f"{KIT_LEF} has no input pins")
+    return sorted(pins)
+
+
+def test_every_kit_input_pin_is_accepted(ibkeep, views, tmp_path):
+    pins = kit_input_pins()
+    assert {"S", "S0", "S1", "D1", "C1", "CLK_N", "SLEEP_B", "CLK", "SLEEP"} <= set(pins), pins
+    for pin in pins:
+        spec = with_line(BASE, 3, f"function  {pin}", tmp_path / f"pin_{pin}.spec")
+        if pin in ("CLK", "SLEEP"):
+            assert_refused(ibkeep, spec, 3, [f"pin {pin} ", "named like"], views)
+        else:
+            assert_accepted(ibkeep, spec, [f"MN_PDN_{pin} {NFET} w=0.42 l=0.15 fingers 0.42"])
+
+
+def test_inner_nodes_apart_from_pins(ibkeep, tmp_path):
+    """Pins named like the old inner nodes F, K, S and N1 draw as nets of their own."""
+    spec = with_line(BASE, 3, "function  (S & K) | (F & N1)", tmp_path / "inner.spec")
+    lines = spec.read_text().splitlines()
+    lines[3], lines[7] = "keeper    modified", "size keeper     0.42 0.42"
+    spec.write_text("\n".join(lines) + "\n")
+    folder = tmp_path / "views" / CELL
+    result = ibkeep("gen", spec, "-o", folder)
+    assert result.returncode == 0, result.stderr
+
+    cdl = (folder / f"{CELL}.cdl").read_text().splitlines()
+    assert cdl[1].split() == [".SUBCKT", CELL, "S", "K", "F", "N1", "CLK", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    nets = {net for line in cdl if line.startswith("X") for net in line.split()[1:5]}
+    assert nets == {"S", "K", "F", "N1", "SER1", "SER2", "X", "Z", "FOOT", "KEEP", "CLK", "VPWR", "VGND", "VPB",
+                    "VNB"}, nets
+    for pin in ("S", "K", "F", "N1"):
+        gates = [line.split()[0] for line in cdl if line.startswith("X") and line.split()[2] == pin]
+        assert gates == [f"XMN_PDN_{pin}"], f"{pin} drives {gates}"
+        assert not any(pin in (line.split()[1], line.split()[3]) for line in cdl if line.startswith("X"))
+
+    check = ibkeep("check", folder)
+    assert check.returncode == 0, check.stdout + check.stderr

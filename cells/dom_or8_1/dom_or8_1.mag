@@ -353,7 +353,8 @@ port 14 nsew signal output
 string FIXED_BBOX 0 0 1472 544
 string MASKHINTS_NSDM 0 -38 1472 203
 string MASKHINTS_HVTP 0 250 1472 544
-string MASKHINTS_PSDM 0 271 101 582 101 387 179 582 179 271 423 582 423 396 1327 582 1327 271 1472 582
+string MASKHINTS_NPC 387 150 441 268 157 185 211 258 480 196 580 218 480 218 625 268 663 218 809 276 847 218 993 276 1031 218 1177 276 1215 218 1269 276 103 258 265 312 387 268 625 270 425 270 625 276 425 276 1325 322 157 312 211 385 480 322 1325 330 480 330 717 333 755 330 901 388 939 330 1085 388 1123 330 1269 388 480 333 534 394 571 333 717 388 571 388 671 394
+string MASKHINTS_PSDM 0 271 101 582 101 387 179 582 179 271 423 582 423 272 513 582 513 396 591 582 591 294 697 582 697 390 775 582 775 294 881 582 881 390 959 582 959 294 1065 582 1065 390 1143 582 1143 294 1249 582 1249 390 1327 582 1327 271 1472 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

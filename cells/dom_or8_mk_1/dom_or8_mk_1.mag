@@ -358,7 +358,8 @@ port 14 nsew signal output
 string FIXED_BBOX 0 0 1472 544
 string MASKHINTS_NSDM 0 -38 1472 203
 string MASKHINTS_HVTP 0 250 1472 544
-string MASKHINTS_PSDM 0 271 101 582 101 388 179 582 179 271 559 582 559 458 1373 582 1373 271 1472 582
+string MASKHINTS_NPC 617 286 763 344 801 286 947 344 985 286 1131 344 1169 286 1315 344 561 344 1371 398 617 398 671 456 709 398 855 456 893 398 1039 456 1077 398 1223 456 1261 398 1315 456
+string MASKHINTS_PSDM 0 271 101 582 101 388 179 582 179 271 559 582 559 362 651 582 651 458 729 582 729 362 835 582 835 458 913 582 913 362 1019 582 1019 458 1097 582 1097 362 1203 582 1203 458 1281 582 1281 362 1373 582 1373 271 1472 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -8,12 +8,15 @@ The first two cells are dom_or8_mk_1, an 8-input OR with the modified keeper (a 
 
 ```
 make        # build the generator, then generate and check every cell
-make test   # the above, then ctest, pytest and signoff run signoff/ibkeep.toml
+make test   # the above and the family, then ctest, pytest, signoff run signoff/ibkeep.toml
+            # and signoff run signoff/family.toml --only drc,abutment,lvs,lef
 ```
 
-`make` stops if `ibkeep check` finds an open, a short, an off-grid shape, a pin without an li1 track point, a width that is not a whole number of sites or a poly contact within licon.9 of PSDM. `build/cmake/ibkeep spec FILE` reads a spec and prints its devices without drawing, and doc/generator.rst describes how the generator places, routes and checks a cell. `make update` copies the built views (.mag, .lef, .cdl) over the committed ones in cells/, and `make clean` removes build/.
+`make` stops if `ibkeep check` finds an open, a short, an off-grid shape, a pin without an li1 track point, a width that is not a whole number of sites, or a break of the PSDM and NPC rules that Magic's own rules leave out (psdm.1, psdm.2, npc.1, npc.2, npc.4, licon.4 and licon.9). `build/cmake/ibkeep spec FILE` reads a spec and prints its devices without drawing, and doc/generator.rst describes how the generator places, routes and checks a cell. `make update` copies the built views (.mag, .lef, .cdl) over the committed ones in cells/, and `make clean` removes build/.
 
-`make test` passes only when the last line of the sign-off run is SIGNOFF PASS or SIGNOFF OPEN and signoff exits with 0. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the run.
+`make test` passes only when the last line of the library's sign-off run is SIGNOFF PASS or SIGNOFF OPEN and signoff exits with 0. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the run.
+
+The family (signoff/family.toml) holds the generator to more than its own cells. It draws twelve specs from tests/cases/family/ (AND4, AO21, AO22, AO31, OR2 to OR8, split fingers in the foot, precharge and inverter, series stacks of up to three, keepers of L 0.21 and 0.65 um, both keeper types) and runs signoff's drc, abutment, lvs and lef on them. With `--only` the best verdict is SIGNOFF PARTIAL, and `make test` fails on any other. Specs in tests/cases/family/ that the generator cannot draw yet are refused by name, and tests/test_family.py keeps each of them as a listed miss with its row in signoff/pending.
 
 ## Tools
 
@@ -39,17 +42,17 @@ make test   # the above, then ctest, pytest and signoff run signoff/ibkeep.toml
 | src/ | the generator, with every layout number in src/hd_template.hpp |
 | cells/NAME/ | NAME.spec and the committed views NAME.cdl, NAME.mag and NAME.lef |
 | tests/unit/ | C++ unit tests, run by ctest |
-| tests/ | pytest tests, with tests/cases/ for inputs we wrote, tests/fixtures/ for inputs taken from elsewhere and tests/faults/ for planted faults |
-| signoff/ | ibkeep.toml, the locked ibkeep.limits.toml, and pending |
+| tests/ | pytest tests, with tests/cases/ for inputs we wrote (specs, the family and the fuzz seeds) |
+| signoff/ | ibkeep.toml, family.toml, the locked ibkeep.limits.toml, and pending |
 | doc/ | the generator's page and the design review tables |
 | .ci/run | the CI script |
 | build/ | everything that `make` writes, never committed |
 
-The characteriser (char/), Liberty (lib/), the benches (benches/), the keeper study (study/) and the block (block/) get their folders when they are built.
+The characteriser (char/), Liberty (lib/), the benches (benches/), the keeper study (study/), the block (block/), the planted faults (tests/faults/) and inputs taken from elsewhere (tests/fixtures/) get their folders when they are built.
 
 ## Pending items
 
-signoff/pending holds one row for each item that is not met yet. A row keyed `ibkeep:CHECK` is one of signoff's own items for signoff/ibkeep.toml (for example `ibkeep:liberty` until the characteriser exists). A row keyed `ibkeep-PART:ITEM` is on the project's own list of what is not built yet, such as a cell, bench, spec row, study, block, planted fault, budget row or review case. signoff reads only the first kind, and a row of that kind must be removed when nothing fails under it.
+signoff/pending holds one row for each item that is not met yet. A row keyed `ibkeep:CHECK` is one of signoff's own items for signoff/ibkeep.toml (for example `ibkeep:liberty` until the characteriser exists). A row keyed `ibkeep-PART:ITEM` is on the project's own list of what is not built yet, such as a cell, a generator class (`ibkeep-gen`), bench, spec row, study, block, planted fault, budget row or review case. signoff reads only the first kind, and a row of that kind must be removed when nothing fails under it.
 
 ## CI
 

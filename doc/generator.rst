@@ -276,10 +276,13 @@ one and two sites wider, up to 144 drawings. A placement wider than 40 sites is 
 
 The whole search for one cell is bounded by a count, not by time. Every node taken from the A*
 queue is one step, and every grid survey for a net counts one step a node, summed over every
-drawing and round. At 30 million steps (``hd::search_budget``) the generator stops. On this machine
-that is 25 to 45 s, while dom_or8_mk_1 takes 1.3 million steps and dom_or8_1 0.16 million. When
-nothing routes, ``ibkeep gen`` names the nets of the last attempt, the number of drawings and
-steps, and writes no views, so every spec ends with views or a refusal by name.
+drawing and round. The generator stops once 30 million steps (``hd::search_budget``) are spent,
+which it can pass by at most the survey under way (one step a grid node). dom_or8_mk_1 takes
+1.3 million steps and dom_or8_1 0.16 million. Of the family specs that do not route, the three
+that reach the router stop after 16 to 21 million steps and 15 to 22 s on this 8-core machine,
+having tried all 144 drawings. When nothing routes, ``ibkeep gen`` names the nets of the last
+attempt, the number of drawings and steps, and writes no views, so every spec ends with views or a
+refusal by name.
 
 Pins get a label on li1 over an hd track point (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j). Where no li1
 of the pin's net covers one, a stub is routed to the nearest free track point.

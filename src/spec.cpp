@@ -63,7 +63,7 @@ std::string name_fault(const std::string& name) {
     if (name.size() > static_cast<std::size_t>(hd::longest_name))
         return "is longer than " + std::to_string(hd::longest_name) + " characters";
     if (reserved_name(name))
-        return "is named like a supply, the clock, the output or an inner node";
+        return "is named like a supply, the clock, the output, an inner node or a sized device";
     return "";
 }
 

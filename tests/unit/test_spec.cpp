@@ -187,7 +187,8 @@ TEST(the_name_rule) {
     CHECK(name_fault("S").empty());
     CHECK(name_fault("CLK_N").empty());
     CHECK(name_fault("SER").empty());
-    CHECK(name_fault("KEEPER").empty());
+    CHECK(name_fault("KEEPERS").empty());
+    CHECK(name_fault("PDN1").empty());
     CHECK(name_fault(longest).empty());
     CHECK(contains(name_fault(longest + "a"), "longer than 40"));
     CHECK(contains(name_fault("_"), "letter"));
@@ -196,7 +197,7 @@ TEST(the_name_rule) {
     CHECK(contains(name_fault(""), "letter"));
     CHECK(contains(name_fault("A-B"), "only letters"));
     for (const char* name : {"VPWR", "vgnd", "Vpb", "VNB", "VDD", "VSS", "GND", "clk", "SLEEP", "z", "X", "FOOT",
-                             "keep", "Stack", "SER1", "ser12", "SER0"})
+                             "keep", "Stack", "SER1", "ser12", "SER0", "KEEPER", "pdn", "Precharge", "INVERTER"})
         CHECK(reserved_name(name) && contains(name_fault(name), "named like"));
     for (const char* name : {"F", "K", "S", "N1", "SER", "SERA", "SER1A", "XA", "Z0", "CLKB", "SLEEP_B"})
         CHECK(!reserved_name(name));

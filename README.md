@@ -26,6 +26,7 @@ The family (signoff/family.toml) holds the generator to more than its own cells.
 | CMake | building the generator, ctest | Debian package cmake |
 | Boost Graph | the Euler walk over the PDN graph | Debian package libboost-graph-dev |
 | Python 3 with pytest | the pytest harness | Debian packages python3 and python3-venv, and `make test` installs pytest with pip into build/venv |
+| setpriv | output folder tests that drop root to an unprivileged user | Debian package util-linux |
 | Magic | layout, extraction and DRC inside signoff | installed on the machine image (Debian 13 serves no magic package) |
 | netgen | LVS inside signoff | installed on the machine image |
 | ngspice | simulation in tests and inside signoff | installed on the machine image (ngspice 45) |

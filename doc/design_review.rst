@@ -299,13 +299,16 @@ specification, the plan and that page, and worked the cases below.
        see it. We confirmed it on the GDS that Magic wrote from the first committed views: 10 of
        the 13 poly contacts of each OR8 cell lay inside PSDM.
      - high
-     - The PSDM hint is notched over every poly contact, as hd does, with notches and the PSDM
-       between them at least 0.38 um wide. ``ibkeep check`` checks licon.9 against the stripes the
-       .mag carries, and a pending row with a reason starting 'tool:' records that signoff's drc
-       cannot see this rule.
-     - Unit tests ``poly_contacts_keep_licon9_from_the_psdm_written`` and
-       ``a_notch_keeps_psdm_1_and_psdm_2``. A KLayout probe of the GDS that signoff writes found
-       no poly contact within 0.11 um of PSDM after the fix.
+     - The PSDM hint is notched over every poly contact, as hd does, and never rises over the
+       PSDM that Magic derives from the pfet diffusion, with every notch and every PSDM finger at
+       least 0.38 um wide. ``ibkeep check`` checks licon.9, psdm.1 and psdm.2 against the outline
+       that Magic derives from the diffusion and the .mag's hints, and a pending row with a reason
+       starting 'tool:' records that signoff's drc cannot see licon.9.
+     - Unit tests ``poly_contacts_keep_licon9_from_the_psdm_written``,
+       ``a_poly_contact_inside_psdm_breaks_licon_9``,
+       ``a_notch_never_rises_over_the_psdm_of_the_pfet_beside_it`` and
+       ``a_finger_of_psdm_between_two_notches_is_lifted``. A KLayout probe of the GDS that
+       signoff writes found no poly contact within 0.11 um of PSDM after the first fix.
    * - 2
      - The plan's CI budget: characterisation is 45 CPU minutes, at least 22.5 minutes on two
        cores, which takes CI over 60 minutes, and per-pin jobs that each load the models add
@@ -319,7 +322,7 @@ specification, the plan and that page, and worked the cases below.
        change of keeper size with a change of layout.
      - medium
      - The study must draw every point of one sweep in one arrangement and report each point's
-       X and K wiring capacitance beside it. It also needs a new W/L 1 point, because the legal
+       X and KEEP wiring capacitance beside it. It also needs a new W/L 1 point, because the legal
        pfet_01v8_hvt has no legal length between 0.25 and 0.65 um (at ss_100C_1v60 the on current of
        a 0.42 um wide pfet rises with L there, and at 0.42/0.42 um the transient stops with
        "Timestep too small"). The nearest legal W/L of 1 is 0.65/0.65 um.

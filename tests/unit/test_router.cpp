@@ -92,6 +92,36 @@ TEST(a_routed_cell_checks_clean) {
     CHECK(findings.empty());
 }
 
+TEST(the_search_stops_at_its_budget) {
+    auto pads = [] {
+        Layout layout = bare(10 * hd::site_width);
+        layout.shapes.push_back({Layer::li, square(2, 8), "N", true});
+        layout.shapes.push_back({Layer::li, square(8, 8), "N", true});
+        return layout;
+    };
+
+    // the steps one routing takes, then exactly that many, then one fewer
+    Layout first = pads();
+    SearchBudget plenty;
+    CHECK(route(first, router_rounds, plenty).routed);
+    long needed = plenty.used;
+    CHECK(needed > 0);
+
+    Layout enough = pads();
+    SearchBudget exact;
+    exact.left = needed;
+    CHECK(route(enough, router_rounds, exact).routed);
+    CHECK(!exact.spent());
+
+    Layout short_of = pads();
+    SearchBudget one_less;
+    one_less.left = needed - 1;
+    auto result = route(short_of, router_rounds, one_less);
+    CHECK(!result.routed);
+    CHECK(one_less.spent());
+    CHECK(result.unroutable.size() == 1 && result.unroutable.front() == "(search budget spent)");
+}
+
 TEST(the_check_finds_a_planted_open) {
     Layout layout = routed_or2();
     auto before = layout.shapes.size();

@@ -445,6 +445,16 @@ def gen_runs(gen_subset, mutants, tmp_path_factory):
     return list(zip(gen_subset, folders, runs))
 
 
+def refused_gen_problems(ibkeep, tmp_path, spec, refused):
+    """gen must refuse a spec that `spec` refused, with the same line, and write nothing."""
+    views = output_folder(tmp_path, "out")
+    generated = ibkeep("gen", spec, "-o", views)
+    problems = [f"gen: {problem}" for problem in exit_problems(generated) + untouched_problems(views)]
+    if generated.stderr != refused.stderr:
+        problems.append(f"gen refused otherwise: {generated.stderr[:300]!r}")
+    return problems
+
+
 # mutants through `ibkeep spec`, and refused ones through `ibkeep gen` too
 @pytest.mark.parametrize("index", range(COUNT), ids=mutant_id)
 def test_spec_mutant(ibkeep, mutants, spec_runs, tmp_path, index):
@@ -453,12 +463,7 @@ def test_spec_mutant(ibkeep, mutants, spec_runs, tmp_path, index):
     problems = exit_problems(result)
     if not problems and result.returncode != 0:
         problems += refusal_problems(result, spec, data)
-
-        views = output_folder(tmp_path, "out")
-        generated = ibkeep("gen", spec, "-o", views)
-        problems += [f"gen: {problem}" for problem in exit_problems(generated) + untouched_problems(views)]
-        if generated.stderr != result.stderr:
-            problems.append(f"gen refused otherwise: {generated.stderr[:300]!r}")
+        problems += refused_gen_problems(ibkeep, tmp_path, spec, result)
     if not problems and result.returncode == 0 and result.stderr:
         problems.append("accepted with a message on stderr")
     assert not problems, f"{kind} of {source}, {spec}: " + "; ".join(problems) + "\n" + shown(result)
@@ -522,9 +527,7 @@ def test_case_file(ibkeep, tmp_path, name):
     problems = exit_problems(result)
     if not problems and result.returncode != 0:
         problems += refusal_problems(result, spec, data)
-        views = output_folder(tmp_path, "out")
-        generated = ibkeep("gen", spec, "-o", views)
-        problems += [f"gen: {problem}" for problem in exit_problems(generated) + untouched_problems(views)]
+        problems += refused_gen_problems(ibkeep, tmp_path, spec, result)
     if name in SAME_AS_BASE:
         base = ibkeep("spec", BASE)
         if result.stdout != base.stdout or result.returncode != 0:

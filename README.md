@@ -63,14 +63,18 @@ CI must end within 60 minutes on a 2-core machine. The table holds the wall time
 
 | step | 8 cores | 2 cores (taskset) |
 |---|---|---|
-| install (apt packages present, venv and pytest) | 14 s | 14 s |
-| build (generator, both cells generated and checked) | 29 s | 45 s |
-| tests (ctest and pytest) | 14 s | 18 s |
-| signoff run of signoff/ibkeep.toml | 16 s | 18 s |
-| total | 76 s | 97 s |
+| install (apt packages present, venv and pytest) | 7 s | 8 s |
+| build (generator, both cells generated and checked) | 17 s | 29 s |
+| family (twelve specs generated and checked) | 9 s | 12 s |
+| tests (ctest, then pytest with the fuzz and the undrawn family specs) | 148 s | 222 s |
+| signoff run of signoff/ibkeep.toml | 9 s | 8 s |
+| signoff run of signoff/family.toml, drc, abutment, lvs and lef | 17 s | 24 s |
+| total | 209 s | 305 s |
 | extract every cell | not built yet | not built yet |
 | characterise every cell at three corners | not built yet | not built yet |
 | inc16 through ORFS | not built yet | not built yet |
 | signoff run of signoff/inc16.toml | not built yet | not built yet |
 
-`make test` generates the cells again before its tests, so the build and test rows both include a generation. Generating dom_or8_1 takes about 0.2 s and dom_or8_mk_1 about 1.5 s.
+The figures are from the two runs of `.ci/run` on fresh clones of commit bb76532. Most of the test time is pytest. The fuzz (461 cases, 30 of them through `gen`, four at a time) takes about 60 to 70 s on 8 cores, and the four family specs that do not route take 15 to 22 s each, because each runs through all 144 drawings before it is refused.
+
+`make test` generates the cells again before its tests, so the build and test rows both include a generation. Generating dom_or8_1 takes about 0.2 s and dom_or8_mk_1 about 1 to 2 s.

@@ -344,8 +344,10 @@ JSON, and checks them as the KLayout deck does: pairs of parallel edges facing a
 across a gap, measured corner to corner. It reports psdm.1, psdm.2, npc.1, npc.2, licon.9, licon.4
 and npc.4. The licon rules and npc.4 are checked with square keep-out zones, which is stricter
 than the deck's Euclidean measure. The NPC model leaves out Magic's bridges between squares and its
-cut around diffusion contacts, and two cells of a wider probe pass the check while the deck finds
-npc.2 in them (signoff/pending, ibkeep-gen:npc_magic_bridge).
+cut around diffusion contacts. In a probe of 98 legal specs, the NPC that Magic wrote for 41 of the
+88 drawn cells reached outside the modelled outline, mostly by small bridges at staggered corners
+that merge with the hints, and in two cells the deck found npc.2 where the check found nothing
+(signoff/pending, ibkeep-gen:npc_magic_bridge).
 
 Output folder
 -------------

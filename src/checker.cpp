@@ -150,11 +150,7 @@ std::vector<Finding> check_layout(const Layout& layout) {
     if (layout.psdm.empty())
         findings.push_back({"psdm", "no PSDM hints to check the poly contacts against"});
     for (const auto& v : implant_violations(layout))
-        if (v.rule != "psdm")
-            findings.push_back({v.rule, "near " + where(v.first) + (v.first.x0 == v.second.x0 && v.first.y0 == v.second.y0 &&
-                                                                    v.first.x1 == v.second.x1 && v.first.y1 == v.second.y1
-                                                                ? ""
-                                                                : " and " + where(v.second))});
+        findings.push_back({v.rule, "near " + where(v.first) + (v.first == v.second ? "" : " and " + where(v.second))});
 
     // pins on li1 track points
     for (const auto& pin : layout.pins) {

@@ -51,12 +51,11 @@ Generated generate_layout(const Netlist& netlist) {
                 result.unroutable.clear();
                 return result;
             }
-            if (!budget.spent())
-                result.unroutable = routed.unroutable;
             if (budget.spent()) {
                 result.trouble = "the search budget of " + std::to_string(hd::search_budget) + " steps is spent";
                 return result;
             }
+            result.unroutable = routed.unroutable;
         }
     return result;
 }

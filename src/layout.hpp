@@ -17,6 +17,9 @@ struct Rect {
     Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;
     Coord width() const { return x1 - x0; }
     Coord height() const { return y1 - y0; }
+    bool operator==(const Rect& other) const {
+        return x0 == other.x0 && y0 == other.y0 && x1 == other.x1 && y1 == other.y1;
+    }
 };
 
 // Gap between two rectangles in x and in y; negative where they overlap.

@@ -223,6 +223,18 @@ Raster derived_psdm(const Layout& layout) {
     return region;
 }
 
+// zones NPC must stay out of: licon.4 around diffusion contacts, npc.4 around gates
+std::vector<Violation> npc_keep_outs(const Layout& layout) {
+    std::vector<Violation> zones;
+    for (const auto& shape : layout.shapes) {
+        if (shape.layer == Layer::ndiffc || shape.layer == Layer::pdiffc)
+            zones.push_back({"licon.4", grow(shape.rect, hd::npc_diffcont_space), shape.rect});
+        if (shape.layer == Layer::nfet || shape.layer == Layer::pfet)
+            zones.push_back({"npc.4", grow(shape.rect, hd::npc_gate_space), shape.rect});
+    }
+    return zones;
+}
+
 }  // namespace
 
 Raster psdm_region(const Layout& layout, const std::vector<Rect>& hints) {
@@ -244,8 +256,6 @@ Raster npc_region(const Layout& layout, const std::vector<Rect>& hints) {
 
 std::vector<Violation> implant_violations(const Layout& layout) {
     std::vector<Violation> found;
-    if (layout.psdm.empty())
-        found.push_back({"psdm", {}, {}});
 
     // PSDM and the poly contacts under it
     Raster psdm = psdm_region(layout, layout.psdm);
@@ -259,13 +269,9 @@ std::vector<Violation> implant_violations(const Layout& layout) {
     Raster npc = npc_region(layout, layout.npc);
     for (auto& v : width_and_space(npc, hd::npc_width, "npc.1", hd::npc_space, "npc.2"))
         found.push_back(v);
-    for (const auto& shape : layout.shapes) {
-        if ((shape.layer == Layer::ndiffc || shape.layer == Layer::pdiffc) &&
-            npc.any_inside(grow(shape.rect, hd::npc_diffcont_space)))
-            found.push_back({"licon.4", shape.rect, shape.rect});
-        if ((shape.layer == Layer::nfet || shape.layer == Layer::pfet) && npc.any_inside(grow(shape.rect, hd::npc_gate_space)))
-            found.push_back({"npc.4", shape.rect, shape.rect});
-    }
+    for (const auto& zone : npc_keep_outs(layout))
+        if (npc.any_inside(zone.first))
+            found.push_back({zone.rule, zone.second, zone.second});
     return found;
 }
 
@@ -395,23 +401,20 @@ std::vector<Rect> npc_hints(const Layout& layout) {
             squares.push_back(grow(shape.rect, hd::npc_polycont_enclosure));
 
     // fills are kept clear of diffusion contacts and gates where a side allows it
+    auto keep_outs = npc_keep_outs(layout);
     auto clear_of_devices = [&](const Rect& box) {
-        for (const auto& shape : layout.shapes) {
-            bool contact = shape.layer == Layer::ndiffc || shape.layer == Layer::pdiffc;
-            bool gate = shape.layer == Layer::nfet || shape.layer == Layer::pfet;
-            if ((contact && overlaps(box, grow(shape.rect, hd::npc_diffcont_space))) ||
-                (gate && overlaps(box, grow(shape.rect, hd::npc_gate_space))))
-                return false;
-        }
-        return true;
+        return std::none_of(keep_outs.begin(), keep_outs.end(), [&](const Violation& zone) { return overlaps(box, zone.first); });
     };
     std::vector<Rect> hints;
 
-    for (int round = 0; round < 64; ++round) {
+    constexpr int rounds = 64;
+    for (int round = 0;; ++round) {
         Raster region = npc_region(layout, hints);
         auto found = width_and_space(region, hd::npc_width, "npc.1", hd::npc_space, "npc.2");
         if (found.empty())
             break;
+        if (round == rounds)
+            throw std::runtime_error("npc.2: NPC gaps stay under the rule after filling");
         // A diagonal gap also shows as a width pair, so gaps are filled first and a narrow part
         // refuses the drawing only when no gap is left.
         bool gaps = std::any_of(found.begin(), found.end(), [](const Violation& v) { return v.rule == "npc.2"; });
@@ -441,9 +444,7 @@ std::vector<Rect> npc_hints(const Layout& layout) {
                 if (clear_of_devices(fill))
                     break;
             }
-            if (std::find_if(hints.begin(), hints.end(), [&](const Rect& r) {
-                    return r.x0 == chosen.x0 && r.y0 == chosen.y0 && r.x1 == chosen.x1 && r.y1 == chosen.y1;
-                }) == hints.end()) {
+            if (std::find(hints.begin(), hints.end(), chosen) == hints.end()) {
                 hints.push_back(chosen);
                 filled = true;
             }
@@ -454,18 +455,13 @@ std::vector<Rect> npc_hints(const Layout& layout) {
 
     // the filled NPC must keep clear of diffusion contacts and gates
     Raster region = npc_region(layout, hints);
-    if (!width_and_space(region, hd::npc_width, "npc.1", hd::npc_space, "npc.2").empty())
-        throw std::runtime_error("npc.2: NPC gaps stay under the rule after filling");
-    for (const auto& shape : layout.shapes) {
-        if ((shape.layer == Layer::ndiffc || shape.layer == Layer::pdiffc) &&
-            region.any_inside(grow(shape.rect, hd::npc_diffcont_space)))
-            throw std::runtime_error("licon.4: NPC reaches a diffusion contact at " + where(shape.rect));
-        if ((shape.layer == Layer::nfet || shape.layer == Layer::pfet) && region.any_inside(grow(shape.rect, hd::npc_gate_space)))
-            throw std::runtime_error("npc.4: NPC reaches a gate at " + where(shape.rect));
-    }
+    for (const auto& zone : keep_outs)
+        if (region.any_inside(zone.first))
+            throw std::runtime_error(zone.rule + ": NPC reaches a " + (zone.rule == "npc.4" ? "gate" : "diffusion contact") +
+                                     " at " + where(zone.second));
 
     // the union, written as rectangles in a fixed order, leaving out what the squares give already
-    Raster only_hints(-frame_margin, -frame_margin, layout.width + frame_margin, hd::cell_height + frame_margin);
+    Raster only_hints = cell_frame(layout);
     for (const auto& hint : hints)
         only_hints.paint(hint);
     return only_hints.rectangles();

@@ -12,6 +12,7 @@ CONFIG = REPOSITORY / "signoff" / "family.toml"
 # Specs of classes the generator does not draw yet. Each stays a listed miss in signoff/pending
 # until it routes, and then moves into signoff/family.toml.
 UNDRAWN = {
+    "dom_fam_and4_foot160": "ibkeep-gen:uneven_fingers",
     "dom_fam_oa22": "ibkeep-gen:oa22_unroutable",
     "dom_fam_or2_mk_invn084": "ibkeep-gen:split_inverter_nfet",
     "dom_fam_or2_mk_invn130": "ibkeep-gen:adjacent_gate_pads",

@@ -75,6 +75,6 @@ CI must end within 60 minutes on a 2-core machine. The table holds the wall time
 | inc16 through ORFS | not built yet | not built yet |
 | signoff run of signoff/inc16.toml | not built yet | not built yet |
 
-The figures are from the two runs of `.ci/run` on fresh clones of commit bb76532. Most of the test time is pytest. The fuzz (461 cases, 30 of them through `gen`, four at a time) takes about 60 to 70 s on 8 cores, and three of the four family specs that do not route take 15 to 22 s each, because each runs through all 144 drawings before it is refused.
+The figures are from the two runs of `.ci/run` on fresh clones of commit bb76532. Most of the test time is pytest. The fuzz (461 cases, 30 of them through `gen`, four at a time) takes about 60 to 70 s on 8 cores, and three of the five family specs that do not route take 15 to 22 s each, because each runs through all 144 drawings before it is refused.
 
 `make test` generates the cells again before its tests, so the build and test rows both include a generation. Generating dom_or8_1 takes about 0.2 s and dom_or8_mk_1 about 1 to 2 s.

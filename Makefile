@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CELLS := dom_or8_mk_1 dom_or8_1
-VIEWS := mag lef cdl
+VIEWS := mag lef cdl v
 
 NPROC := $(shell nproc)
 BUILD := build
@@ -24,9 +24,10 @@ FAMILY := $(shell sed -n 's/^ *"\(dom_fam_[A-Za-z0-9_]*\)",*$$/\1/p' $(FAMILY_CO
 FAMILY_TARGETS := $(addprefix family-,$(FAMILY))
 FAMILY_OUTPUT := $(BUILD)/signoff_family.log
 
-.PHONY: all generator cells $(CELL_TARGETS) family $(FAMILY_TARGETS) test ctest pytest signoff signoff-family update clean
+.PHONY: all generator cells $(CELL_TARGETS) extract characterise family $(FAMILY_TARGETS) test ctest pytest signoff \
+	signoff-family update clean
 
-all: cells
+all: characterise
 
 # generator
 generator:
@@ -40,6 +41,13 @@ cells: $(CELL_TARGETS)
 $(CELL_TARGETS): cell-%: generator
 	$(IBKEEP) gen cells/$*/$*.spec -o $(BUILD)/cells/$*
 	$(IBKEEP) check $(BUILD)/cells/$*
+
+# extraction and characterisation, on the netlist that signoff extract writes
+extract: cells
+	signoff extract $(SIGNOFF_CONFIG) $(CELLS)
+
+characterise: extract
+	$(PYTHON) -m char $(CELLS) --build $(BUILD) --jobs $(NPROC)
 
 family: $(FAMILY_TARGETS)
 
@@ -85,8 +93,8 @@ timed = echo "== $(1)"; status=0; $(2) || status=$$?; \
 	echo "== $(1) took $$SECONDS s"; \
 	exit $$status
 
-# tests
-test: all $(VENV)/bin/pytest
+# tests, on what make has built, so the cells are not characterised twice
+test: $(VENV)/bin/pytest
 	@: > $(STEP_TIMES)
 	@$(call timed,family,$(MAKE) --no-print-directory -j $(NPROC) family)
 	@$(call timed,tests,$(TESTS_RUN))
@@ -117,6 +125,8 @@ update: all
 	    cp $(BUILD)/cells/$$cell/$$cell.$$view cells/$$cell/$$cell.$$view; \
 	  done; \
 	done
+	mkdir -p lib
+	cp $(BUILD)/lib/ibkeep__*.lib lib/
 
 clean:
 	rm -rf $(BUILD)

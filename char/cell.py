@@ -1,0 +1,154 @@
+"""What the characteriser reads of a cell: the generator's JSON and the extracted netlist."""
+
+import itertools
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .spice import SimulationError
+
+CLOCK = "CLK"
+OUTPUT = "Z"
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass
+class Device:
+    name: str
+    role: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+    length: float
+    fingers: int
+
+
+@dataclass
+class Cell:
+    name: str
+    function: str
+    keeper: str
+    width_um: float
+    height_um: float
+    inputs: list
+    ports: list
+    devices: list
+    netlist: Path
+    paths: list
+
+    @property
+    def area(self):
+        return round(self.width_um * self.height_um, 4)
+
+    def true_of(self, state):
+        """The PDN conducts for this input state ({pin: 0 or 1})."""
+        return any(all(state[pin] for pin in path) for path in self.paths)
+
+
+# function
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([&|()]))")
+
+
+def parse_function(text):
+    """Series-parallel PDN expression to its conducting paths, each a tuple of pins in series.
+
+    An OR of paths is their union and an AND is every pairing of its operands' paths, so the result lists
+    every way X can reach the foot with the fewest inputs high.
+    """
+    tokens = []
+    position = 0
+    text = text.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            raise SimulationError(f"function {text!r}: cannot read {text[position:]!r}")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+
+    def expression(index):
+        paths, index = term(index)
+        while index < len(tokens) and tokens[index] == "|":
+            more, index = term(index + 1)
+            paths = paths + more
+        return paths, index
+
+    def term(index):
+        paths, index = factor(index)
+        while index < len(tokens) and tokens[index] == "&":
+            more, index = factor(index + 1)
+            paths = [left + right for left, right in itertools.product(paths, more)]
+        return paths, index
+
+    def factor(index):
+        if index >= len(tokens):
+            raise SimulationError(f"function {text!r} ends early")
+        token = tokens[index]
+        if token == "(":
+            paths, index = expression(index + 1)
+            if index >= len(tokens) or tokens[index] != ")":
+                raise SimulationError(f"function {text!r}: unbalanced parentheses")
+            return paths, index + 1
+        if token in "&|)":
+            raise SimulationError(f"function {text!r}: {token!r} where a pin was expected")
+        return [(token,)], index + 1
+
+    paths, index = expression(0)
+    if index != len(tokens):
+        raise SimulationError(f"function {text!r}: {tokens[index]!r} after the end")
+    return paths
+
+
+# files
+
+def subckt_ports(netlist, name):
+    """Port order of the netlist's .subckt NAME line, with continuation lines."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{netlist}: cannot be read: {error}") from None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return ports
+    raise SimulationError(f"{netlist}: no .subckt {name}")
+
+
+def read_cell(json_path, netlist):
+    json_path = Path(json_path)
+    try:
+        data = json.loads(json_path.read_text())
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{json_path}: cannot be read: {error}") from None
+
+    try:
+        name = data["cell"]
+        inputs = [pin["name"] for pin in data["pins"] if pin["direction"] == "input" and pin["name"] != CLOCK]
+        devices = [Device(device["name"], device["role"], device["model"], device["drain"], device["gate"],
+                          device["source"], float(device["w"]), float(device["l"]), int(device["fingers"]))
+                   for device in data["devices"]]
+        cell = Cell(name, data["function"], data["keeper"], float(data["width_um"]), float(data["height_um"]),
+                    inputs, list(data["ports"]), devices, Path(netlist), parse_function(data["function"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"{json_path}: missing or unreadable field {error}") from None
+
+    ports = subckt_ports(netlist, name)
+    if sorted(ports) != sorted(cell.ports):
+        raise SimulationError(f"{netlist}: ports {' '.join(ports)} differ from {json_path}'s {' '.join(cell.ports)}")
+    cell.ports = ports
+    for needed in (CLOCK, OUTPUT, *SUPPLIES):
+        if needed not in ports:
+            raise SimulationError(f"{netlist}: .subckt {name} has no port {needed}")
+    used = {pin for path in cell.paths for pin in path}
+    if used != set(inputs):
+        raise SimulationError(f"{json_path}: function pins {' '.join(sorted(used))} differ from the inputs "
+                              f"{' '.join(sorted(inputs))}")
+    return cell

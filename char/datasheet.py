@@ -1,0 +1,301 @@
+"""One-page datasheet of a cell in reStructuredText, from its results at every corner."""
+
+import math
+import re
+
+from .cell import CLOCK, OUTPUT
+from .liberty import sleep_level
+from .measure import CONSTRAINT_SLEWS, LOADS, MIDDLE, SLEWS
+from .spice import SimulationError
+
+SITE = 0.46
+MODEL_PREFIX = "sky130_fd_pr__"
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
+CAPACITANCES = ("rise_capacitance", "fall_capacitance")
+CHECKS = ("setup_fall", "setup_rise", "hold_rise", "hold_fall")
+
+
+# input checks
+
+def check(cell, corner, result):
+    """Everything the page reads of one corner's result, so a gap names the corner instead of a key."""
+    where = f"{cell.name} at {corner}"
+
+    def fail(text):
+        raise SimulationError(f"{where}: {text}")
+
+    def get(container, key, path):
+        if not isinstance(container, dict) or key not in container:
+            fail(f"result has no {path}")
+        return container[key]
+
+    def number(value, path):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            fail(f"{path} is {value!r}, not a number")
+
+    def row(value, length, path):
+        if not isinstance(value, list) or len(value) != length:
+            fail(f"{path} does not hold {length} values")
+        for item in value:
+            number(item, path)
+
+    def grid(value, rows, columns, path):
+        if not isinstance(value, list) or len(value) != rows:
+            fail(f"{path} is not {rows} by {columns}")
+        for line in value:
+            row(line, columns, path)
+
+    def state(value, path):
+        if not isinstance(value, dict) or sorted(value) != sorted(cell.inputs) or \
+                any(level not in (0, 1) for level in value.values()):
+            fail(f"{path} is not a state of the inputs {' '.join(cell.inputs)}")
+
+    if not isinstance(result, dict):
+        fail("result is not a table")
+    for key in ("vdd", "switching_point"):
+        number(get(result, key, key), key)
+
+    leakage = get(result, "leakage", "leakage")
+    if not isinstance(leakage, list) or not leakage:
+        fail("leakage holds no states")
+    for index, entry in enumerate(leakage):
+        path = f"leakage[{index}]"
+        if get(entry, "clk", f"{path}.clk") not in (0, 1):
+            fail(f"{path}.clk is {entry['clk']!r}, not 0 or 1")
+        state(get(entry, "state", f"{path}.state"), f"{path}.state")
+        number(get(entry, "nw", f"{path}.nw"), f"{path}.nw")
+    for level in (0, 1):
+        if not any(entry["clk"] == level for entry in leakage):
+            fail(f"leakage has no state with CLK {'high' if level else 'low'}")
+
+    tables = get(result, "tables", "tables")
+    for key in TABLES:
+        grid(get(tables, key, f"tables.{key}"), len(SLEWS), len(LOADS), f"tables.{key}")
+    for key in ("rise_state", "fall_state"):
+        state(get(tables, key, f"tables.{key}"), f"tables.{key}")
+
+    widths = get(result, "pulse_widths", "pulse_widths")
+    for key in ("high", "low"):
+        number(get(widths, key, f"pulse_widths.{key}"), f"pulse_widths.{key}")
+
+    pins = get(result, "pins", "pins")
+    for pin in (CLOCK, *cell.inputs):
+        measured = get(pins, pin, f"pins.{pin}")
+        for key in CAPACITANCES:
+            row(get(measured, key, f"pins.{pin}.{key}"), len(SLEWS), f"pins.{pin}.{key}")
+
+    constraints = get(result, "constraints", "constraints")
+    for pin in cell.inputs:
+        measured = get(constraints, pin, f"constraints.{pin}")
+        for key in CHECKS:
+            grid(get(measured, key, f"constraints.{pin}.{key}"), len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS),
+                 f"constraints.{pin}.{key}")
+
+
+# numbers
+
+def fixed(value, decimals):
+    text = f"{value:.{decimals}f}"
+    return text.lstrip("-") if float(text) == 0 else text
+
+
+def ps(nanoseconds):
+    return fixed(nanoseconds * 1e3, 1)
+
+
+def femto(pico):
+    return fixed(pico * 1e3, 2)
+
+
+def significant(value, digits=3):
+    """Three significant digits without an exponent, as leakage spans 0.01 nW to hundreds."""
+    value = float(f"{value:.{digits - 1}e}")
+    if value == 0:
+        return "0"
+    return fixed(value, max(digits - 1 - math.floor(math.log10(abs(value))), 0))
+
+
+def um(value):
+    text = f"{value:.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+# layout of the page
+
+def heading(text, mark):
+    return ["", text, mark * len(text), ""]
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for cells in [header, *rows]:
+        for position, text in enumerate(cells):
+            lead = "   * -" if position == 0 else "     -"
+            lines.append(f"{lead} {text}" if text != "" else lead)
+    return lines
+
+
+def high_inputs(cell, state):
+    high = [pin for pin in cell.inputs if state[pin]]
+    if not high:
+        return "none"
+    if len(high) == len(cell.inputs) and len(high) > 1:
+        return "all"
+    return ", ".join(high)
+
+
+def per_corner(cell, corners, states):
+    """One phrase for the input state of an arc, split by corner only where the corners differ."""
+    phrases = [f"{'every input' if names == 'all' else names} high" for names in
+               (high_inputs(cell, state) for state in states)]
+    if len(set(phrases)) == 1:
+        return phrases[0]
+    return ", ".join(f"{phrase} at {corner}" for phrase, corner in zip(phrases, corners))
+
+
+def leakage_key(cell, entry):
+    return entry["clk"], tuple(entry["state"][pin] for pin in cell.inputs)
+
+
+# page
+
+def datasheet(cell, results, command):
+    """reStructuredText of the cell's datasheet. results maps each corner name to its result, in corner order."""
+    if not results:
+        raise SimulationError(f"{cell.name}: no corner results")
+    corners = list(results)
+    for corner in corners:
+        check(cell, corner, results[corner])
+    every = [results[corner] for corner in corners]
+
+    leakage = []
+    for corner, result in zip(corners, every):
+        found = {leakage_key(cell, entry): entry["nw"] for entry in result["leakage"]}
+        if leakage and found.keys() != leakage[0].keys():
+            raise SimulationError(f"{cell.name} at {corner}: leakage states differ from those at {corners[0]}")
+        leakage.append(found)
+
+    sleep = [sleep_level(result["leakage"]) for result in every]
+
+    lines = [f".. written by {command}", ""]
+    lines += [cell.name, "=" * len(cell.name), ""]
+
+    drive = re.search(r"_(\d+)$", cell.name)
+    strength = f" and drive strength {drive.group(1)}" if drive else ""
+    lines += [f"{cell.name} is a footed domino cell with a {cell.keeper} keeper{strength}. While {CLOCK} is low "
+              f"the foot is off and the dynamic node X is precharged high, so {OUTPUT} is low, and while {CLOCK} is "
+              f"high {OUTPUT} evaluates the function below."]
+
+    # function
+    lines += heading("Function", "-")
+    lines += [".. code-block:: text", "", f"   {OUTPUT} = {CLOCK} & ({' '.join(cell.function.split())})", ""]
+    lines += [f"Inputs change while {CLOCK} is low. They must be set up before {CLOCK} rises and held as the table "
+              f"below gives, because X does not recover from a discharge until the next precharge. An input that "
+              f"rises while {CLOCK} is high still makes {OUTPUT} rise, and Liberty gives that arc too."]
+
+    # pins
+    lines += heading("Pins", "-")
+    lines += [f"Input capacitance is in fF, the larger of the rise and fall values at the fastest input slew "
+              f"({SLEWS[0]:g} ns), as in the Liberty files. VPWR, VGND, VPB and VNB are the supply and body "
+              f"pins, as in the hd cells.", ""]
+    rows = []
+    for pin in (*cell.inputs, CLOCK):
+        direction = "input (clock)" if pin == CLOCK else "input"
+        rows.append([pin, direction, *[femto(max(result["pins"][pin][key][0] for key in CAPACITANCES))
+                                        for result in every]])
+    rows.append([OUTPUT, "output", *[""] * len(corners)])
+    lines += list_table(["Pin", "Direction", *corners], rows)
+
+    # size and devices
+    lines += heading("Size and devices", "-")
+    sites = round(cell.width_um / SITE)
+    lines += [f"The cell is {cell.width_um:.2f} um wide ({sites} sites of {SITE} um) and {cell.height_um:.2f} um "
+              f"high, an area of {cell.area:g} um2. W is the total width of a device over all its fingers.", ""]
+    rows = [[device.name, device.role, device.model.removeprefix(MODEL_PREFIX), um(device.width), um(device.length),
+             str(device.fingers)] for device in cell.devices]
+    lines += list_table(["Device", "Role", "Model", "W (um)", "L (um)", "Fingers"], rows, (20, 16, 28, 12, 12, 12))
+
+    # timing and energy
+    lines += heading("Timing and energy", "-")
+    lines += [f"Delays, transitions and energy are given at a {CLOCK} slew of {SLEWS[MIDDLE]:.4f} ns and a load of "
+              f"{LOADS[MIDDLE]:.4f} pF, which is index {MIDDLE} of both axes of the 7 by 7 Liberty tables. Delays are "
+              f"taken from 50 % of {CLOCK} to 50 % of {OUTPUT}, and transitions from 20 % to 80 % of VDD. The "
+              f"evaluate arc is measured with "
+              f"{per_corner(cell, corners, [result['tables']['rise_state'] for result in every])} and the precharge "
+              f"arc with {per_corner(cell, corners, [result['tables']['fall_state'] for result in every])}, the "
+              f"slowest input state of each.", ""]
+    lines += [f"Energy per cycle is the internal energy of one evaluate and one precharge with {OUTPUT} switching "
+              f"(rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. "
+              f"The minimum pulse widths are found with the fastest {CLOCK} edge ({SLEWS[0]:g} ns) at the same "
+              f"load.", ""]
+
+    def middle(key, scale):
+        return [scale(result["tables"][key][MIDDLE][MIDDLE]) for result in every]
+
+    rows = [[f"{CLOCK} rise to {OUTPUT} rise (evaluate)", "ps", *middle("cell_rise", ps)],
+            [f"{OUTPUT} rise transition", "ps", *middle("rise_transition", ps)],
+            [f"{CLOCK} fall to {OUTPUT} fall (precharge)", "ps", *middle("cell_fall", ps)],
+            [f"{OUTPUT} fall transition", "ps", *middle("fall_transition", ps)],
+            ["Energy per cycle", "fJ", *[femto(result["tables"]["rise_energy"][MIDDLE][MIDDLE] +
+                                               result["tables"]["fall_energy"][MIDDLE][MIDDLE]) for result in every]],
+            [f"Minimum {CLOCK} pulse width high", "ps", *[ps(result["pulse_widths"]["high"]) for result in every]],
+            [f"Minimum {CLOCK} pulse width low", "ps", *[ps(result["pulse_widths"]["low"]) for result in every]]]
+    lines += list_table(["Quantity", "Unit", *corners], rows)
+
+    # setup and hold
+    lines += heading("Setup and hold", "-")
+    slews = " and ".join(f"{slew:g}" for slew in CONSTRAINT_SLEWS)
+    lines += [f"Each value is in ps and is the largest of its 2 by 2 table, over {CLOCK} and data slews of {slews} ns, "
+              f"at the same load. A negative setup lets the input change after {CLOCK} rises, and a negative hold "
+              f"lets it change before the {CLOCK} edge.", ""]
+    lines += ["- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.",
+              "- Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at "
+              "most.",
+              "- Hold after CLK rise: how long after CLK rises a falling input must stay high for Z to still reach "
+              "90 % of VDD.",
+              "- Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and "
+              "X precharges.", ""]
+    rows = []
+    for pin in cell.inputs:
+        for position, (corner, result) in enumerate(zip(corners, every)):
+            measured = result["constraints"][pin]
+            worst = [ps(max(max(line) for line in measured[key])) for key in CHECKS]
+            rows.append([pin if position == 0 else "", corner, *worst])
+    lines += list_table(["Pin", "Corner", "Setup, data falls", "Setup, data rises", "Hold after CLK rise",
+                         "Hold after CLK fall"], rows, (8, 20, 18, 18, 18, 18))
+
+    # leakage
+    lines += heading("Leakage", "-")
+    lines += [f"Leakage is in nW, for every listed input state with {CLOCK} held low and held high.", ""]
+    rows = []
+    for entry in every[0]["leakage"]:
+        key = leakage_key(cell, entry)
+        rows.append(["high" if entry["clk"] else "low", high_inputs(cell, entry["state"]),
+                     *[significant(found[key]) for found in leakage]])
+    lines += list_table([CLOCK, "High inputs", *corners], rows)
+    lines += ["", f"The clock should be stopped in the sleep state, the {CLOCK} level whose worst state leaks less. "
+              f"A tie goes to {CLOCK} low.", ""]
+    rows = [[corner, significant(worst[0]), significant(worst[1]),
+             f"{CLOCK} {'high' if level else 'low'}"]
+            for corner, (level, worst) in zip(corners, sleep)]
+    lines += list_table(["Corner", f"Worst, {CLOCK} low (nW)", f"Worst, {CLOCK} high (nW)", "Sleep state"], rows)
+
+    # switching point
+    lines += heading("Output inverter", "-")
+    lines += [f"The switching point is the level of X at which the output inverter's output equals its input, "
+              f"with {CLOCK} low.", ""]
+    rows = [["Switching point (V)", *[fixed(result["switching_point"], 3) for result in every]],
+            ["Share of VDD (%)", *[fixed(100 * result["switching_point"] / result["vdd"], 1) for result in every]]]
+    lines += list_table(["Quantity", *corners], rows)
+
+    # benches still to come
+    lines += heading("Hold time and noise margin", "-")
+    lines += [f"The hold time (how long X stays above the switching point with {CLOCK} high and the PDN off) and "
+              f"the noise margin (the input level at unity noise gain) are not measured yet. The hold and noise "
+              f"benches will fill this section."]
+
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,551 @@
+.. written by python3 -m char dom_or8_mk_1 dom_or8_1
+
+dom_or8_1
+=========
+
+dom_or8_1 is a footed domino cell with a conventional keeper and drive strength 1. While CLK is low the foot is off and the dynamic node X is precharged high, so Z is low, and while CLK is high Z evaluates the function below.
+
+Function
+--------
+
+.. code-block:: text
+
+   Z = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)
+
+Inputs change while CLK is low. They must be set up before CLK rises and held as the table below gives, because X does not recover from a discharge until the next precharge. An input that rises while CLK is high still makes Z rise, and Liberty gives that arc too.
+
+Pins
+----
+
+Input capacitance is in fF, the larger of the rise and fall values at the fastest input slew (0.01 ns), as in the Liberty files. VPWR, VGND, VPB and VNB are the supply and body pins, as in the hd cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - A0
+     - input
+     - 0.66
+     - 0.66
+     - 0.67
+   * - A1
+     - input
+     - 0.69
+     - 0.69
+     - 0.70
+   * - A2
+     - input
+     - 0.65
+     - 0.65
+     - 0.66
+   * - A3
+     - input
+     - 0.74
+     - 0.74
+     - 0.75
+   * - A4
+     - input
+     - 0.74
+     - 0.74
+     - 0.75
+   * - A5
+     - input
+     - 0.63
+     - 0.62
+     - 0.63
+   * - A6
+     - input
+     - 0.73
+     - 0.73
+     - 0.74
+   * - A7
+     - input
+     - 0.77
+     - 0.77
+     - 0.78
+   * - CLK
+     - input (clock)
+     - 3.59
+     - 3.52
+     - 3.64
+   * - Z
+     - output
+     -
+     -
+     -
+
+Size and devices
+----------------
+
+The cell is 7.36 um wide (16 sites of 0.46 um) and 2.72 um high, an area of 20.0192 um2. W is the total width of a device over all its fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 28 12 12 12
+
+   * - Device
+     - Role
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MN_PDN_A0
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A1
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A2
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A3
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A4
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A5
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A6
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A7
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_FOOT
+     - foot
+     - nfet_01v8
+     - 0.84
+     - 0.15
+     - 2
+   * - MP_PRE
+     - precharge
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - 1
+   * - MP_KEEP
+     - keeper
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - 1
+   * - MP_INV
+     - inverter
+     - pfet_01v8_hvt
+     - 1.00
+     - 0.15
+     - 1
+   * - MN_INV
+     - inverter
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+
+Timing and energy
+-----------------
+
+Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A4 high at tt_025C_1v80, A6 high at ss_100C_1v60, A3 high at ff_n40C_1v95 and the precharge arc with every input high, the slowest input state of each.
+
+Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. The minimum pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Unit
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - CLK rise to Z rise (evaluate)
+     - ps
+     - 275.1
+     - 459.1
+     - 195.0
+   * - Z rise transition
+     - ps
+     - 135.4
+     - 194.1
+     - 115.6
+   * - CLK fall to Z fall (precharge)
+     - ps
+     - 461.0
+     - 741.4
+     - 332.7
+   * - Z fall transition
+     - ps
+     - 113.5
+     - 185.3
+     - 83.3
+   * - Energy per cycle
+     - fJ
+     - 60.85
+     - 49.19
+     - 70.25
+   * - Minimum CLK pulse width high
+     - ps
+     - 241.0
+     - 407.3
+     - 182.2
+   * - Minimum CLK pulse width low
+     - ps
+     - 368.7
+     - 628.4
+     - 248.0
+
+Setup and hold
+--------------
+
+Each value is in ps and is the largest of its 2 by 2 table, over CLK and data slews of 0.01 and 0.5 ns, at the same load. A negative setup lets the input change after CLK rises, and a negative hold lets it change before the CLK edge.
+
+- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.
+- Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at most.
+- Hold after CLK rise: how long after CLK rises a falling input must stay high for Z to still reach 90 % of VDD.
+- Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and X precharges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 18 18 18 18
+
+   * - Pin
+     - Corner
+     - Setup, data falls
+     - Setup, data rises
+     - Hold after CLK rise
+     - Hold after CLK fall
+   * - A0
+     - tt_025C_1v80
+     - -121.0
+     - 260.0
+     - 492.0
+     - -97.0
+   * -
+     - ss_100C_1v60
+     - -225.0
+     - 218.0
+     - 698.0
+     - -186.0
+   * -
+     - ff_n40C_1v95
+     - -76.0
+     - 269.0
+     - 353.0
+     - -59.0
+   * - A1
+     - tt_025C_1v80
+     - -121.0
+     - 260.0
+     - 492.0
+     - -97.0
+   * -
+     - ss_100C_1v60
+     - -225.0
+     - 218.0
+     - 698.0
+     - -186.0
+   * -
+     - ff_n40C_1v95
+     - -76.0
+     - 269.0
+     - 353.0
+     - -59.0
+   * - A2
+     - tt_025C_1v80
+     - -121.0
+     - 260.0
+     - 492.0
+     - -97.0
+   * -
+     - ss_100C_1v60
+     - -225.0
+     - 217.5
+     - 698.0
+     - -186.0
+   * -
+     - ff_n40C_1v95
+     - -76.0
+     - 269.0
+     - 353.0
+     - -59.0
+   * - A3
+     - tt_025C_1v80
+     - -122.0
+     - 259.5
+     - 493.0
+     - -96.0
+   * -
+     - ss_100C_1v60
+     - -227.0
+     - 219.0
+     - 695.0
+     - -185.0
+   * -
+     - ff_n40C_1v95
+     - -76.0
+     - 269.0
+     - 354.0
+     - -59.0
+   * - A4
+     - tt_025C_1v80
+     - -122.0
+     - 260.0
+     - 493.0
+     - -97.0
+   * -
+     - ss_100C_1v60
+     - -225.0
+     - 219.0
+     - 695.0
+     - -185.0
+   * -
+     - ff_n40C_1v95
+     - -76.0
+     - 269.0
+     - 354.0
+     - -59.0
+   * - A5
+     - tt_025C_1v80
+     - -122.0
+     - 259.5
+     - 493.0
+     - -96.0
+   * -
+     - ss_100C_1v60
+     - -227.0
+     - 219.0
+     - 695.0
+     - -185.0
+   * -
+     - ff_n40C_1v95
+     - -76.0
+     - 269.0
+     - 354.0
+     - -59.0
+   * - A6
+     - tt_025C_1v80
+     - -122.0
+     - 260.0
+     - 493.0
+     - -97.0
+   * -
+     - ss_100C_1v60
+     - -225.0
+     - 219.0
+     - 695.0
+     - -185.0
+   * -
+     - ff_n40C_1v95
+     - -76.0
+     - 269.0
+     - 354.0
+     - -59.0
+   * - A7
+     - tt_025C_1v80
+     - -121.0
+     - 260.0
+     - 492.0
+     - -97.0
+   * -
+     - ss_100C_1v60
+     - -225.0
+     - 218.0
+     - 698.0
+     - -186.0
+   * -
+     - ff_n40C_1v95
+     - -76.0
+     - 269.0
+     - 353.0
+     - -59.0
+
+Leakage
+-------
+
+Leakage is in nW, for every listed input state with CLK held low and held high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK
+     - High inputs
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - low
+     - none
+     - 0.0321
+     - 0.0330
+     - 0.0437
+   * - low
+     - A0
+     - 0.0558
+     - 0.0571
+     - 0.0716
+   * - low
+     - A1
+     - 0.0558
+     - 0.0571
+     - 0.0716
+   * - low
+     - A2
+     - 0.0558
+     - 0.0571
+     - 0.0716
+   * - low
+     - A3
+     - 0.0558
+     - 0.0571
+     - 0.0716
+   * - low
+     - A4
+     - 0.0558
+     - 0.0571
+     - 0.0716
+   * - low
+     - A5
+     - 0.0558
+     - 0.0571
+     - 0.0716
+   * - low
+     - A6
+     - 0.0558
+     - 0.0571
+     - 0.0716
+   * - low
+     - A7
+     - 0.0558
+     - 0.0571
+     - 0.0716
+   * - low
+     - all
+     - 0.0568
+     - 0.0581
+     - 0.0726
+   * - high
+     - none
+     - 0.0323
+     - 0.0332
+     - 0.0437
+   * - high
+     - A0
+     - 0.0179
+     - 0.0126
+     - 0.0300
+   * - high
+     - A1
+     - 0.0179
+     - 0.0126
+     - 0.0300
+   * - high
+     - A2
+     - 0.0179
+     - 0.0126
+     - 0.0300
+   * - high
+     - A3
+     - 0.0179
+     - 0.0126
+     - 0.0300
+   * - high
+     - A4
+     - 0.0179
+     - 0.0126
+     - 0.0300
+   * - high
+     - A5
+     - 0.0179
+     - 0.0126
+     - 0.0300
+   * - high
+     - A6
+     - 0.0179
+     - 0.0126
+     - 0.0300
+   * - high
+     - A7
+     - 0.0179
+     - 0.0126
+     - 0.0300
+   * - high
+     - all
+     - 0.0179
+     - 0.0126
+     - 0.0300
+
+The clock should be stopped in the sleep state, the CLK level whose worst state leaks less. A tie goes to CLK low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst, CLK low (nW)
+     - Worst, CLK high (nW)
+     - Sleep state
+   * - tt_025C_1v80
+     - 0.0568
+     - 0.0323
+     - CLK high
+   * - ss_100C_1v60
+     - 0.0581
+     - 0.0332
+     - CLK high
+   * - ff_n40C_1v95
+     - 0.0726
+     - 0.0437
+     - CLK high
+
+Output inverter
+---------------
+
+The switching point is the level of X at which the output inverter's output equals its input, with CLK low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - Switching point (V)
+     - 0.820
+     - 0.769
+     - 0.861
+   * - Share of VDD (%)
+     - 45.6
+     - 48.0
+     - 44.2
+
+Hold time and noise margin
+--------------------------
+
+The hold time (how long X stays above the switching point with CLK high and the PDN off) and the noise margin (the input level at unity noise gain) are not measured yet. The hold and noise benches will fill this section.

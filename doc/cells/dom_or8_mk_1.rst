@@ -1,0 +1,557 @@
+.. written by python3 -m char dom_or8_mk_1 dom_or8_1
+
+dom_or8_mk_1
+============
+
+dom_or8_mk_1 is a footed domino cell with a modified keeper and drive strength 1. While CLK is low the foot is off and the dynamic node X is precharged high, so Z is low, and while CLK is high Z evaluates the function below.
+
+Function
+--------
+
+.. code-block:: text
+
+   Z = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)
+
+Inputs change while CLK is low. They must be set up before CLK rises and held as the table below gives, because X does not recover from a discharge until the next precharge. An input that rises while CLK is high still makes Z rise, and Liberty gives that arc too.
+
+Pins
+----
+
+Input capacitance is in fF, the larger of the rise and fall values at the fastest input slew (0.01 ns), as in the Liberty files. VPWR, VGND, VPB and VNB are the supply and body pins, as in the hd cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - A0
+     - input
+     - 0.68
+     - 0.68
+     - 0.69
+   * - A1
+     - input
+     - 0.69
+     - 0.68
+     - 0.69
+   * - A2
+     - input
+     - 0.69
+     - 0.68
+     - 0.69
+   * - A3
+     - input
+     - 0.78
+     - 0.78
+     - 0.79
+   * - A4
+     - input
+     - 0.68
+     - 0.68
+     - 0.69
+   * - A5
+     - input
+     - 0.78
+     - 0.78
+     - 0.79
+   * - A6
+     - input
+     - 0.78
+     - 0.78
+     - 0.79
+   * - A7
+     - input
+     - 0.78
+     - 0.78
+     - 0.79
+   * - CLK
+     - input (clock)
+     - 3.80
+     - 3.74
+     - 3.85
+   * - Z
+     - output
+     -
+     -
+     -
+
+Size and devices
+----------------
+
+The cell is 7.36 um wide (16 sites of 0.46 um) and 2.72 um high, an area of 20.0192 um2. W is the total width of a device over all its fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 28 12 12 12
+
+   * - Device
+     - Role
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MN_PDN_A0
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A1
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A2
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A3
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A4
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A5
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A6
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_PDN_A7
+     - pdn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_FOOT
+     - foot
+     - nfet_01v8
+     - 0.84
+     - 0.15
+     - 2
+   * - MP_PRE
+     - precharge
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - 1
+   * - MP_KEEP
+     - keeper
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_KEEP
+     - keeper
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MP_INV
+     - inverter
+     - pfet_01v8_hvt
+     - 1.00
+     - 0.15
+     - 1
+   * - MN_INV
+     - inverter
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+
+Timing and energy
+-----------------
+
+Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A0 high at tt_025C_1v80, A2 high at ss_100C_1v60, A4 high at ff_n40C_1v95 and the precharge arc with every input high, the slowest input state of each.
+
+Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. The minimum pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Unit
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - CLK rise to Z rise (evaluate)
+     - ps
+     - 266.0
+     - 431.7
+     - 186.9
+   * - Z rise transition
+     - ps
+     - 134.5
+     - 196.6
+     - 113.4
+   * - CLK fall to Z fall (precharge)
+     - ps
+     - 478.0
+     - 775.5
+     - 342.7
+   * - Z fall transition
+     - ps
+     - 111.0
+     - 180.1
+     - 81.9
+   * - Energy per cycle
+     - fJ
+     - 57.54
+     - 45.63
+     - 65.67
+   * - Minimum CLK pulse width high
+     - ps
+     - 216.8
+     - 344.2
+     - 162.0
+   * - Minimum CLK pulse width low
+     - ps
+     - 384.0
+     - 660.3
+     - 260.3
+
+Setup and hold
+--------------
+
+Each value is in ps and is the largest of its 2 by 2 table, over CLK and data slews of 0.01 and 0.5 ns, at the same load. A negative setup lets the input change after CLK rises, and a negative hold lets it change before the CLK edge.
+
+- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.
+- Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at most.
+- Hold after CLK rise: how long after CLK rises a falling input must stay high for Z to still reach 90 % of VDD.
+- Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and X precharges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 18 18 18 18
+
+   * - Pin
+     - Corner
+     - Setup, data falls
+     - Setup, data rises
+     - Hold after CLK rise
+     - Hold after CLK fall
+   * - A0
+     - tt_025C_1v80
+     - -103.0
+     - 235.0
+     - 370.0
+     - -65.0
+   * -
+     - ss_100C_1v60
+     - -144.0
+     - 197.0
+     - 603.0
+     - -117.0
+   * -
+     - ff_n40C_1v95
+     - -72.0
+     - 245.0
+     - 251.0
+     - -42.0
+   * - A1
+     - tt_025C_1v80
+     - -103.0
+     - 235.0
+     - 370.0
+     - -65.0
+   * -
+     - ss_100C_1v60
+     - -144.0
+     - 197.0
+     - 601.0
+     - -116.0
+   * -
+     - ff_n40C_1v95
+     - -72.0
+     - 245.0
+     - 251.0
+     - -42.0
+   * - A2
+     - tt_025C_1v80
+     - -103.0
+     - 235.0
+     - 370.0
+     - -65.0
+   * -
+     - ss_100C_1v60
+     - -144.0
+     - 197.0
+     - 601.0
+     - -116.0
+   * -
+     - ff_n40C_1v95
+     - -72.0
+     - 245.0
+     - 251.0
+     - -42.0
+   * - A3
+     - tt_025C_1v80
+     - -103.0
+     - 235.0
+     - 370.0
+     - -65.0
+   * -
+     - ss_100C_1v60
+     - -143.0
+     - 197.0
+     - 603.0
+     - -117.0
+   * -
+     - ff_n40C_1v95
+     - -72.0
+     - 245.0
+     - 250.0
+     - -42.0
+   * - A4
+     - tt_025C_1v80
+     - -103.0
+     - 235.0
+     - 370.0
+     - -65.0
+   * -
+     - ss_100C_1v60
+     - -144.0
+     - 197.0
+     - 603.0
+     - -117.0
+   * -
+     - ff_n40C_1v95
+     - -72.0
+     - 245.0
+     - 251.0
+     - -42.0
+   * - A5
+     - tt_025C_1v80
+     - -102.0
+     - 235.0
+     - 370.0
+     - -65.5
+   * -
+     - ss_100C_1v60
+     - -143.0
+     - 198.0
+     - 603.0
+     - -117.0
+   * -
+     - ff_n40C_1v95
+     - -71.0
+     - 246.0
+     - 250.0
+     - -42.0
+   * - A6
+     - tt_025C_1v80
+     - -103.0
+     - 235.0
+     - 370.0
+     - -65.0
+   * -
+     - ss_100C_1v60
+     - -143.0
+     - 197.0
+     - 603.0
+     - -117.0
+   * -
+     - ff_n40C_1v95
+     - -72.0
+     - 245.0
+     - 250.0
+     - -42.0
+   * - A7
+     - tt_025C_1v80
+     - -103.0
+     - 235.0
+     - 370.0
+     - -65.5
+   * -
+     - ss_100C_1v60
+     - -143.0
+     - 198.0
+     - 603.0
+     - -117.0
+   * -
+     - ff_n40C_1v95
+     - -72.0
+     - 246.0
+     - 250.0
+     - -42.0
+
+Leakage
+-------
+
+Leakage is in nW, for every listed input state with CLK held low and held high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK
+     - High inputs
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - low
+     - none
+     - 0.0386
+     - 0.0413
+     - 0.0513
+   * - low
+     - A0
+     - 0.0623
+     - 0.0654
+     - 0.0793
+   * - low
+     - A1
+     - 0.0623
+     - 0.0654
+     - 0.0793
+   * - low
+     - A2
+     - 0.0623
+     - 0.0654
+     - 0.0793
+   * - low
+     - A3
+     - 0.0623
+     - 0.0654
+     - 0.0793
+   * - low
+     - A4
+     - 0.0623
+     - 0.0654
+     - 0.0793
+   * - low
+     - A5
+     - 0.0623
+     - 0.0654
+     - 0.0793
+   * - low
+     - A6
+     - 0.0623
+     - 0.0654
+     - 0.0793
+   * - low
+     - A7
+     - 0.0623
+     - 0.0654
+     - 0.0793
+   * - low
+     - all
+     - 0.0633
+     - 0.0664
+     - 0.0802
+   * - high
+     - none
+     - 5.97
+     - 16.5
+     - 5.51
+   * - high
+     - A0
+     - 0.0179
+     - 0.0150
+     - 0.0300
+   * - high
+     - A1
+     - 0.0179
+     - 0.0150
+     - 0.0300
+   * - high
+     - A2
+     - 0.0179
+     - 0.0150
+     - 0.0300
+   * - high
+     - A3
+     - 0.0179
+     - 0.0150
+     - 0.0300
+   * - high
+     - A4
+     - 0.0179
+     - 0.0150
+     - 0.0300
+   * - high
+     - A5
+     - 0.0179
+     - 0.0150
+     - 0.0300
+   * - high
+     - A6
+     - 0.0179
+     - 0.0150
+     - 0.0300
+   * - high
+     - A7
+     - 0.0179
+     - 0.0150
+     - 0.0300
+   * - high
+     - all
+     - 0.0179
+     - 0.0150
+     - 0.0300
+
+The clock should be stopped in the sleep state, the CLK level whose worst state leaks less. A tie goes to CLK low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst, CLK low (nW)
+     - Worst, CLK high (nW)
+     - Sleep state
+   * - tt_025C_1v80
+     - 0.0633
+     - 5.97
+     - CLK low
+   * - ss_100C_1v60
+     - 0.0664
+     - 16.5
+     - CLK low
+   * - ff_n40C_1v95
+     - 0.0802
+     - 5.51
+     - CLK low
+
+Output inverter
+---------------
+
+The switching point is the level of X at which the output inverter's output equals its input, with CLK low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - Switching point (V)
+     - 0.820
+     - 0.769
+     - 0.861
+   * - Share of VDD (%)
+     - 45.6
+     - 48.0
+     - 44.2
+
+Hold time and noise margin
+--------------------------
+
+The hold time (how long X stays above the switching point with CLK high and the PDN off) and the noise margin (the input level at unity noise gain) are not measured yet. The hold and noise benches will fill this section.

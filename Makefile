@@ -125,8 +125,9 @@ update: all
 	    cp $(BUILD)/cells/$$cell/$$cell.$$view cells/$$cell/$$cell.$$view; \
 	  done; \
 	done
-	mkdir -p lib
+	mkdir -p lib doc/cells
 	cp $(BUILD)/lib/ibkeep__*.lib lib/
+	for cell in $(CELLS); do cp $(BUILD)/doc/cells/$$cell.rst doc/cells/$$cell.rst; done
 
 clean:
 	rm -rf $(BUILD)

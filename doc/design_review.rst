@@ -165,7 +165,10 @@ on ``signoff/pending`` under ``ibkeep-review`` until its part lands.
        the CLK-to-Z delay, and write it as rise_constraint. The block's
        timing check fails if any domino input is launched by a rising clock
        edge.
-     - Not built yet (characteriser, block).
+     - Half done. The characteriser writes setup_rising rise_constraint
+       for every input, the latest a rising input may arrive and slow CLK
+       to Z by 10 % at most (*Characterisation*, Timing model). The
+       block's check is not built yet.
    * - 2
      - The noise bench puts one DC level on every input. In dom_and4_mk_1
        and dom_a21o_mk_1 that leaves several weak nfets in series, which is
@@ -212,7 +215,9 @@ on ``signoff/pending`` under ``ibkeep-review`` until its part lands.
        2-core total, installs included, is under 50 minutes. Model loads are
        counted per ngspice process actually started. The rising-input setup
        of case 1 is counted in.
-     - Not built yet (characteriser). The arithmetic is below.
+     - Open, measured over. The characteriser of the two OR8 cells ran
+       1,795 s of ngspice work, which scales to about 137 CPU minutes for
+       the nine cells. The arithmetic is below.
 
 Characterisation budget
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -271,9 +276,14 @@ equivalent inputs (15 classes over the nine cells, counting each series
 position of dom_and4_mk_1 and dom_a21o_mk_1 and the SLEEP pin as its own) and
 to start each bisection from its neighbouring grid point. If a seeded search
 needs 4 steps, a search averages 5 instead of 8, and that gives 15 x 3 x 4 x 4 x 5 = 3,600
-transients, 7.2 CPU minutes. signoff's arcs check still simulates every
-pin's setup and hold at one grid point, so a class whose pins differ is
-caught there. These are planning figures until the characteriser is measured.
+transients, 7.2 CPU minutes. These were planning figures. Two of them did not
+hold once the characteriser ran. signoff's arcs check does not simulate setup
+and hold for a cell with ``precharge = "!CLK"`` (it notes that no allowed
+input sequence shows them), so a class whose pins differ would not be caught
+there. And each search of the characteriser as built takes about 12 runs, not
+5, because it searches coarse and then fine to keep 1 ps or 1 % of the value.
+On the two OR8 cells at three corners it ran 13,683 transients and operating
+points, 1,795 s of single-thread ngspice work, or 232 s on eight workers.
 
 Review of the generator as built
 --------------------------------

@@ -2,17 +2,18 @@
 
 ibkeep is a library of footed domino standard cells for SKY130 with low-leakage keepers, and the generator that draws them. Each cell is written as a short text spec (the PDN as a series/parallel expression, the keeper type and the device sizes). The C++17 program `ibkeep` turns the spec into a CDL netlist, places the devices in columns on the sky130_fd_sc_hd site grid, routes the cell on li1 and met1, rebuilds its connectivity from the shapes and writes Magic layout and LEF. The cells are 2.72 um high on the 0.46 um unithd site, so they abut the kit's hd cells in a row.
 
-The first two cells are dom_or8_mk_1, an 8-input OR with the modified keeper (a clock-gated nfet in series with the output-gated pfet), and dom_or8_1, the same OR with the conventional keeper as a baseline. The characteriser, the other seven cells and a 16-bit incrementer block come later.
+The first two cells are dom_or8_mk_1, an 8-input OR with the modified keeper (a clock-gated nfet in series with the output-gated pfet), and dom_or8_1, the same OR with the conventional keeper as a baseline. The characteriser (char/) simulates each cell's extracted netlist with ngspice at the three locked corners and writes one Liberty file per corner (lib/), a Verilog model for each cell and a datasheet (doc/cells/). doc/characterisation.rst describes how each figure is measured. The other seven cells and a 16-bit incrementer block come later.
 
 ## Getting started
 
 ```
-make        # build the generator, then generate and check every cell
-make test   # the above and the family, then ctest, pytest, signoff run signoff/ibkeep.toml
+make        # build the generator, generate and check every cell, extract it with
+            # signoff extract and characterise it at three corners
+make test   # on what make built: the family, ctest, pytest, signoff run signoff/ibkeep.toml
             # and signoff run signoff/family.toml --only drc,abutment,lvs,lef
 ```
 
-`make` stops if `ibkeep check` finds an open, a short, an off-grid shape, a pin without an li1 track point, a width that is not a whole number of sites, or a break of the PSDM and NPC rules that Magic's own rules leave out (psdm.1, psdm.2, npc.1, npc.2, npc.4, licon.4 and licon.9). `build/cmake/ibkeep spec FILE` reads a spec and prints its devices without drawing, and doc/generator.rst describes how the generator places, routes and checks a cell. `make update` copies the built views (.mag, .lef, .cdl) over the committed ones in cells/, and `make clean` removes build/.
+`make` stops if `ibkeep check` finds an open, a short, an off-grid shape, a pin without an li1 track point, a width that is not a whole number of sites, or a break of the PSDM and NPC rules that Magic's own rules leave out (psdm.1, psdm.2, npc.1, npc.2, npc.4, licon.4 and licon.9). `build/cmake/ibkeep spec FILE` reads a spec and prints its devices without drawing, and doc/generator.rst describes how the generator places, routes and checks a cell. `make update` copies the built views (.mag, .lef, .cdl, .v) over the committed ones in cells/, the Liberty files over lib/ and the datasheets over doc/cells/, and `make clean` removes build/.
 
 `make test` passes only when the last line of the library's sign-off run is SIGNOFF PASS or SIGNOFF OPEN and signoff exits with 0. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the run.
 
@@ -29,7 +30,8 @@ The family (signoff/family.toml) holds the generator to more than its own cells.
 | setpriv | output folder tests that drop root to an unprivileged user | Debian package util-linux |
 | Magic | layout, extraction and DRC inside signoff | installed on the machine image (Debian 13 serves no magic package) |
 | netgen | LVS inside signoff | installed on the machine image |
-| ngspice | simulation in tests and inside signoff | installed on the machine image (ngspice 45) |
+| ngspice | characterisation, simulation in tests and inside signoff | installed on the machine image (ngspice 45) |
+| stdbuf | line-buffered ngspice output for the characteriser | Debian package coreutils |
 | KLayout | the kit's DRC deck inside signoff | installed on the machine image (KLayout 0.30.8, newer than Debian's own) |
 | `signoff` | the project's sign-off command | installed on the machine, on PATH |
 | SKY130 PDK | device models, rules and the hd cells | `$PDK_ROOT/sky130A` on the machine |
@@ -41,11 +43,13 @@ The family (signoff/family.toml) holds the generator to more than its own cells.
 | path | holds |
 |---|---|
 | src/ | the generator, with every layout number in src/hd_template.hpp |
-| cells/NAME/ | NAME.spec and the committed views NAME.cdl, NAME.mag and NAME.lef |
+| cells/NAME/ | NAME.spec and the committed views NAME.cdl, NAME.mag, NAME.lef and NAME.v |
+| char/ | the characteriser, with the Liberty, Verilog and datasheet writers (`python3 -m char CELL ...`) |
+| lib/ | the committed Liberty, ibkeep__CORNER.lib for each locked corner |
 | tests/unit/ | C++ unit tests, run by ctest |
 | tests/ | pytest tests, with tests/cases/ for inputs we wrote (specs, the family and the fuzz seeds) |
 | signoff/ | ibkeep.toml, family.toml, the locked ibkeep.limits.toml, and pending |
-| doc/ | the generator's page and the design review tables |
+| doc/ | the generator's and the characteriser's pages, the design review tables, and the datasheets in doc/cells/ |
 | .ci/run | the CI script |
 | build/ | everything that `make` writes, never committed |
 

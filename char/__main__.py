@@ -95,7 +95,10 @@ def main(arguments=None):
     for name, corners_seen in summary.items():
         for corner_name, (runs, seconds) in corners_seen.items():
             print(f"{name} {corner_name}: {runs} runs, {seconds:.1f} s of ngspice work")
-    print(f"characterised {len(cells)} cells at {len(corners)} corners in {time.monotonic() - started:.1f} s")
+    if options.reuse:
+        print(f"wrote the views of {len(cells)} cells from the stored results")
+    else:
+        print(f"characterised {len(cells)} cells at {len(corners)} corners in {time.monotonic() - started:.1f} s")
     return 0
 
 

@@ -55,7 +55,8 @@ CLK rises.
      - input rise to Z rise while CLK is high, with the rest of the input's path on, CLK having
        risen 0.3 ns earlier
    * - ``setup_rising``, ``fall_constraint``
-     - the latest a falling input may change before CLK rises and keep Z within 10 % of VDD
+     - the latest a falling input may change before CLK rises with Z staying below 10 % of
+       VDD through the evaluation
    * - ``setup_rising``, ``rise_constraint``
      - the latest a rising input may arrive before CLK rises and slow CLK to Z by 10 % at most
    * - ``hold_rising``, ``fall_constraint``

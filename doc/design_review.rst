@@ -358,3 +358,86 @@ specification, the plan and that page, and worked the cases below.
      - Both OR8 cells have mcons on X today (3 in dom_or8_1, 4 in dom_or8_mk_1). The fault's unit
        test must assert the bridge in the cell it patches.
      - Pending: the dropped-mcon fault (ibkeep-fault:mcon_dropped).
+
+Review of the characteriser
+---------------------------
+
+The characteriser as built changes the plan's timing model: Z also has a
+combinational arc from each input, the CLK arcs carry a ``when`` naming the
+input state they were measured in, and an input's energy is measured with the
+foot node already charged. One fresh reviewer read the specification, the plan
+and *Characterisation*, and worked the cases with a schematic OR8 of their own
+in ngspice and a small Liberty in OpenSTA. Six faults came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 34 8 35 20
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - The measured cost of the two OR8 cells scales to about 140 CPU
+       minutes for the nine cells, about 70 minutes on two cores.
+     - high
+     - Not fixed yet. One pin of each class of equivalent inputs, a smaller
+       input-to-Z table and fewer search runs. The reviewer's count of a
+       model load for every input job does not apply: a worker keeps its
+       ngspice process for a cell and corner across that cell's jobs.
+     - ``ibkeep-review:char_budget`` and ``ibkeep-budget:characterise``
+       on signoff/pending, and the README's budget table.
+   * - 2
+     - At ff_n40C_1v95 the reviewer's schematic OR8 solved to the evaluated
+       state (X 0.38 V) from the ``.nodeset``, so the rest-state check would
+       stop characterisation.
+     - high
+     - None needed for the two cells built. Their extracted netlists rest at
+       X = 1.438 V (dom_or8_mk_1) and 1.95 V (dom_or8_1) with CLK high and
+       every input low at ff, above the switching point of 0.861 V, in the
+       run for this change. A cell that lands low fails the run by name
+       rather than writing a wrong figure.
+     - The rest-state check in every characterisation run, and
+       ``test_clk_high_rest_state_from_zero_is_caught``.
+   * - 3
+     - After an evaluation with the function false, the first input to rise
+       in precharge charges the foot node (12.2 fJ at tt in the reviewer's
+       schematic). Neither the precharge energy of Z nor the input's energy
+       holds it.
+     - medium
+     - Not fixed yet. The charge belongs on the CLK groups, measured from a
+       discharged foot node.
+     - ``ibkeep-char:foot_energy`` on signoff/pending.
+   * - 4
+     - The setup definition for a falling input read "keep Z within 10 % of
+       VDD", which can be read as Z near VDD.
+     - low
+     - *Characterisation* now says Z stays below 10 % of VDD. The code
+       always tested Z against 10 % of VDD from ground.
+     - ``test_constraint_holds_at_its_value_and_breaks_short_of_it``.
+   * - 5
+     - OpenSTA's hold check at a falling-edge flip-flop that captures Z takes
+       the smallest CLK-fall delay, and the one listed arc is the slowest
+       state. For dom_or8_mk_1 at tt the state with every input high gives
+       478 ps and one path gives 410 ps, so the hold slack reads 68 ps high.
+     - low
+     - Not fixed yet. Add a CLK-fall arc for the fastest state.
+     - ``ibkeep-char:fastest_precharge`` on signoff/pending.
+   * - 6
+     - For dom_or8_ss_1 the worst-state rule nearly ties between the CLK
+       levels, while the plan fixes its sleep state at CLK high with SLEEP
+       high. In that state Z is high, so the output nfet does see VDS.
+     - low
+     - Not fixed yet. The cell is not built. Its sleep state will come from
+       its keeper, and the plan's sentence on the output nfet is wrong.
+     - ``ibkeep-cells:dom_or8_ss_1`` on signoff/pending.
+
+Checked and held, by the reviewer's runs: OpenSTA times a falling-edge
+launch to CLK rise as a half cycle and checks hold_falling against the same
+falling edge; conditional CLK arcs with no default arc are used; the
+input-to-Z arcs are timed to the next falling edge; the modified keeper rests
+X at 1.33 V (tt) and 1.13 V (ss) with the PDN off; the worst-state rule picks
+CLK low for the modified keeper; subtracting C VDD\ :sup:`2` on the rise of
+Z keeps the energy of a cycle.
+

@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CELLS := dom_or8_mk_1 dom_or8_1
-VIEWS := mag lef cdl v
+VIEWS := mag lef cdl
 
 NPROC := $(shell nproc)
 BUILD := build
@@ -44,10 +44,10 @@ $(CELL_TARGETS): cell-%: generator
 
 # extraction and characterisation, on the netlist that signoff extract writes
 extract: cells
-	signoff extract $(SIGNOFF_CONFIG) $(CELLS)
+	@$(call timed,extract,signoff extract $(SIGNOFF_CONFIG) $(CELLS))
 
 characterise: extract
-	$(PYTHON) -m char $(CELLS) --build $(BUILD) --jobs $(NPROC)
+	@$(call timed,characterise,$(PYTHON) -m char $(CELLS) --build $(BUILD) --jobs $(NPROC))
 
 family: $(FAMILY_TARGETS)
 
@@ -95,7 +95,6 @@ timed = echo "== $(1)"; status=0; $(2) || status=$$?; \
 
 # tests, on what make has built, so the cells are not characterised twice
 test: $(VENV)/bin/pytest
-	@: > $(STEP_TIMES)
 	@$(call timed,family,$(MAKE) --no-print-directory -j $(NPROC) family)
 	@$(call timed,tests,$(TESTS_RUN))
 	@$(call timed,signoff,$(SIGNOFF_RUN))
@@ -127,7 +126,10 @@ update: all
 	done
 	mkdir -p lib doc/cells
 	cp $(BUILD)/lib/ibkeep__*.lib lib/
-	for cell in $(CELLS); do cp $(BUILD)/doc/cells/$$cell.rst doc/cells/$$cell.rst; done
+	for cell in $(CELLS); do \
+	  cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; \
+	  cp $(BUILD)/doc/cells/$$cell.rst doc/cells/$$cell.rst; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -12,6 +12,7 @@ from pathlib import Path
 from .cell import read_cell
 from .datasheet import datasheet
 from .liberty import library
+from .results import check_result
 from .run import characterise
 from .spice import SimulationError, read_corners
 from .verilog import model
@@ -37,7 +38,7 @@ def read_results(build, names, corners):
             path = build / "char" / name / f"{corner.name}.json"
             try:
                 results[(name, corner.name)] = json.loads(path.read_text())
-            except (OSError, json.JSONDecodeError) as error:
+            except (OSError, ValueError) as error:
                 raise SimulationError(f"{path}: cannot be read: {error}") from None
     return results
 
@@ -65,6 +66,10 @@ def main(arguments=None):
             results = characterise([(str(a), str(b)) for a, b in paths], corners, build / "char" / "work",
                                    build / "char", options.jobs)
 
+        for cell in cells:
+            for corner in corners:
+                check_result(cell, corner.name, results[(cell.name, corner.name)])
+
         # every view is written to a staging folder first, and moved into place only when all are written
         staging = Path(tempfile.mkdtemp(prefix=".char.", dir=build))
         try:
@@ -75,7 +80,7 @@ def main(arguments=None):
                                 text))
             for cell in cells:
                 text = model(cell, results[(cell.name, TYPICAL)], TYPICAL, command)
-                written.append((staging / f"{cell.name}.v", build / "cells" / cell.name / f"{cell.name}.v", text))
+                written.append((staging / f"{cell.name}.v", build / "verilog" / f"{cell.name}.v", text))
                 text = datasheet(cell, {corner.name: results[(cell.name, corner.name)] for corner in corners}, command)
                 written.append((staging / f"{cell.name}.rst", build / "doc" / "cells" / f"{cell.name}.rst", text))
             for staged, _, text in written:

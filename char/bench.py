@@ -2,20 +2,15 @@
 
 import re
 
-from . import waves
+from .waves import SLEW_LOWER, SLEW_UPPER
 from .cell import CLOCK, OUTPUT
 from .spice import Session, SimulationError, model_library, read_waves
 
 STEP = 10e-12
 FAR = 1.0
 
-# Liberty thresholds, as fractions of VDD
-SLEW_LOWER = 0.2
-SLEW_UPPER = 0.8
 RAMP_PER_SLEW = 1 / (SLEW_UPPER - SLEW_LOWER)
 
-# CLK is a piecewise-linear wave with three edges after its starting level
-CLOCK_PARAMETERS = ("c0", "t1", "r1", "c1", "t2", "r2", "c2", "t3", "r3", "c3")
 
 
 def ramp(slew):
@@ -116,10 +111,10 @@ class Bench:
                 raise SimulationError(f"{self.cell.name} at {self.corner.name}: {probe} = {matches[0]!r}") from None
         return found
 
-    def sweep_forced(self, clock_high, step=0.002):
-        """DC sweep of X through the switch, returning (x, z) samples."""
+    def sweep_forced(self, step=0.002):
+        """DC sweep of X through the switch with CLK low, returning (x, z) samples."""
         self.runs += 1
-        lines = self.set({"clk_c0": 1 if clock_high else 0, "force": 1}) + [
+        lines = self.set({"force": 1}) + [
             "reset", f"dc vxforce 0 {self.vdd:g} {step:g}", "wrdata sweep.txt v(xdut.x) v(z)", "destroy all"]
         self.session.command(lines)
         table = read_waves(self.folder / "sweep.txt", ["v(xdut.x)", "v(z)"], scale="v-sweep")

@@ -6,92 +6,11 @@ import re
 from .cell import CLOCK, OUTPUT
 from .liberty import sleep_level
 from .measure import CONSTRAINT_SLEWS, LOADS, MIDDLE, SLEWS
+from .results import CHECKS, check_result
 from .spice import SimulationError
 
 SITE = 0.46
 MODEL_PREFIX = "sky130_fd_pr__"
-
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
-CAPACITANCES = ("rise_capacitance", "fall_capacitance")
-CHECKS = ("setup_fall", "setup_rise", "hold_rise", "hold_fall")
-
-
-# input checks
-
-def check(cell, corner, result):
-    """Everything the page reads of one corner's result, so a gap names the corner instead of a key."""
-    where = f"{cell.name} at {corner}"
-
-    def fail(text):
-        raise SimulationError(f"{where}: {text}")
-
-    def get(container, key, path):
-        if not isinstance(container, dict) or key not in container:
-            fail(f"result has no {path}")
-        return container[key]
-
-    def number(value, path):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            fail(f"{path} is {value!r}, not a number")
-
-    def row(value, length, path):
-        if not isinstance(value, list) or len(value) != length:
-            fail(f"{path} does not hold {length} values")
-        for item in value:
-            number(item, path)
-
-    def grid(value, rows, columns, path):
-        if not isinstance(value, list) or len(value) != rows:
-            fail(f"{path} is not {rows} by {columns}")
-        for line in value:
-            row(line, columns, path)
-
-    def state(value, path):
-        if not isinstance(value, dict) or sorted(value) != sorted(cell.inputs) or \
-                any(level not in (0, 1) for level in value.values()):
-            fail(f"{path} is not a state of the inputs {' '.join(cell.inputs)}")
-
-    if not isinstance(result, dict):
-        fail("result is not a table")
-    for key in ("vdd", "switching_point"):
-        number(get(result, key, key), key)
-
-    leakage = get(result, "leakage", "leakage")
-    if not isinstance(leakage, list) or not leakage:
-        fail("leakage holds no states")
-    for index, entry in enumerate(leakage):
-        path = f"leakage[{index}]"
-        if get(entry, "clk", f"{path}.clk") not in (0, 1):
-            fail(f"{path}.clk is {entry['clk']!r}, not 0 or 1")
-        state(get(entry, "state", f"{path}.state"), f"{path}.state")
-        number(get(entry, "nw", f"{path}.nw"), f"{path}.nw")
-    for level in (0, 1):
-        if not any(entry["clk"] == level for entry in leakage):
-            fail(f"leakage has no state with CLK {'high' if level else 'low'}")
-
-    tables = get(result, "tables", "tables")
-    for key in TABLES:
-        grid(get(tables, key, f"tables.{key}"), len(SLEWS), len(LOADS), f"tables.{key}")
-    for key in ("rise_state", "fall_state"):
-        state(get(tables, key, f"tables.{key}"), f"tables.{key}")
-
-    widths = get(result, "pulse_widths", "pulse_widths")
-    for key in ("high", "low"):
-        number(get(widths, key, f"pulse_widths.{key}"), f"pulse_widths.{key}")
-
-    pins = get(result, "pins", "pins")
-    for pin in (CLOCK, *cell.inputs):
-        measured = get(pins, pin, f"pins.{pin}")
-        for key in CAPACITANCES:
-            row(get(measured, key, f"pins.{pin}.{key}"), len(SLEWS), f"pins.{pin}.{key}")
-
-    constraints = get(result, "constraints", "constraints")
-    for pin in cell.inputs:
-        measured = get(constraints, pin, f"constraints.{pin}")
-        for key in CHECKS:
-            grid(get(measured, key, f"constraints.{pin}.{key}"), len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS),
-                 f"constraints.{pin}.{key}")
-
 
 # numbers
 
@@ -169,7 +88,7 @@ def datasheet(cell, results, command):
         raise SimulationError(f"{cell.name}: no corner results")
     corners = list(results)
     for corner in corners:
-        check(cell, corner, results[corner])
+        check_result(cell, corner, results[corner])
     every = [results[corner] for corner in corners]
 
     leakage = []
@@ -205,7 +124,7 @@ def datasheet(cell, results, command):
     rows = []
     for pin in (*cell.inputs, CLOCK):
         direction = "input (clock)" if pin == CLOCK else "input"
-        rows.append([pin, direction, *[femto(max(result["pins"][pin][key][0] for key in CAPACITANCES))
+        rows.append([pin, direction, *[femto(max(result["pins"][pin][key][0] for key in ("rise_capacitance", "fall_capacitance")))
                                         for result in every]])
     rows.append([OUTPUT, "output", *[""] * len(corners)])
     lines += list_table(["Pin", "Direction", *corners], rows)

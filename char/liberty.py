@@ -13,8 +13,9 @@ def table(name, template, rows, index_1, index_2=None, indent="                "
     lines = [f"{indent}{name} (\"{template}\") {{", f"{indent}    index_1 (\"{numbers(index_1)}\");"]
     if index_2 is not None:
         lines.append(f"{indent}    index_2 (\"{numbers(index_2)}\");")
-        body = [f"\"{numbers(row)}\"" for row in rows]
-        lines.append(f"{indent}    values ({(', ' + chr(92) + chr(10) + indent + '        ').join(body)});")
+        rows = [f"\"{numbers(row)}\"" for row in rows]
+        separator = ", \\\n" + indent + "        "
+        lines.append(f"{indent}    values ({separator.join(rows)});")
     else:
         lines.append(f"{indent}    values (\"{numbers(rows)}\");")
     lines.append(f"{indent}}}")

@@ -1,7 +1,7 @@
 """Characterisation runs on one bench: arcs, energy, capacitance, leakage, pulse widths and constraints."""
 
 from . import waves
-from .bench import ramp, switching_point
+from .bench import FAR, ramp, switching_point
 from .spice import SimulationError
 
 NANO = 1e-9
@@ -26,11 +26,10 @@ LEAD = 0.3 * NANO
 
 # stimulus
 
-def clock(edges, start_high=False):
-    """CLK parameters for up to three edges, each (time of the 50 % point, slew), alternating in sense."""
-    level = 1 if start_high else 0
+def clock(edges):
+    """CLK parameters for up to three edges, each (time of the 50 % point, slew), starting low."""
+    level = 0
     values = {"clk_c0": level}
-    far = 1.0
     for number in (1, 2, 3):
         if number <= len(edges):
             at, slew = edges[number - 1]
@@ -38,7 +37,7 @@ def clock(edges, start_high=False):
             level = 1 - level
             values |= {f"clk_t{number}": at - full / 2, f"clk_r{number}": full, f"clk_c{number}": level}
         else:
-            values |= {f"clk_t{number}": far + number, f"clk_r{number}": 1e-11, f"clk_c{number}": level}
+            values |= {f"clk_t{number}": FAR + number, f"clk_r{number}": 1e-11, f"clk_c{number}": level}
     return values
 
 
@@ -65,13 +64,6 @@ def dip(pin, fall, rise, slew):
     return edge(pin, 1, 0, fall, slew) | {f"{name}_v2": 1, f"{name}_t2": rise - full / 2, f"{name}_r2": full}
 
 
-def pulse(pin, rise, fall, slew):
-    """A high pulse on one input, with 50 % points at rise and fall."""
-    full = ramp(slew * NANO)
-    name = pin.lower()
-    return edge(pin, 0, 1, rise, slew) | {f"{name}_v2": 0, f"{name}_t2": fall - full / 2, f"{name}_r2": full}
-
-
 def states_of(cell, paths):
     return [{pin: int(any(pin in path for path in chosen)) for pin in cell.inputs} for chosen in paths]
 
@@ -81,9 +73,9 @@ def label(state):
     return "&".join(high) if high else "none"
 
 
-def path_states(cell):
-    """One state per conducting path, with that path's pins high and the rest low."""
-    return states_of(cell, [[path] for path in cell.paths])
+def path_states(cell, pin=None):
+    """One state per conducting path (through pin, if given), with that path's pins high and the rest low."""
+    return states_of(cell, [[path] for path in cell.paths if pin is None or pin in path])
 
 
 def leakage_states(cell):
@@ -106,24 +98,6 @@ def slowest(candidates, delay_of):
     if best is None:
         raise SimulationError("no side state to choose from")
     return best
-
-
-def search(passes, good, bad, steps=CONSTRAINT_STEPS, what="search"):
-    """Bisection between a value that passes and one that fails. Returns the passing end after the steps.
-
-    Both ends are tried first, so a bracket that does not hold fails instead of converging on nothing.
-    """
-    if not passes(good):
-        raise SimulationError(f"{what}: {good / PICO:.1f} ps does not pass, so the search has no bracket")
-    if passes(bad):
-        raise SimulationError(f"{what}: {bad / PICO:.1f} ps passes, so the search has no bracket")
-    for _ in range(steps):
-        middle = (good + bad) / 2
-        if passes(middle):
-            good = middle
-        else:
-            bad = middle
-    return good
 
 
 def boundary(passes, guess, lowest, highest, what, first_step=20 * PICO, resolution=1 * PICO,
@@ -176,6 +150,13 @@ def boundary(passes, guess, lowest, highest, what, first_step=20 * PICO, resolut
     return good
 
 
+def least_passing(passes, guess, lowest, highest, what):
+    """A coarse search to 8 ps from the guess and a fine one from its result, so the bisection never has
+    to span a wide bracket within its step count."""
+    coarse = boundary(passes, guess, lowest, highest, what + ", coarse", resolution=8 * PICO, relative=0.0)
+    return boundary(passes, coarse, lowest, highest, what, first_step=4 * PICO)
+
+
 class Runs:
     """Every measurement of one cell at one corner, on one bench."""
 
@@ -197,7 +178,8 @@ class Runs:
         state = path_states(self.cell)[0]
         found = []
         for load in (LOADS[0], LOADS[-1]):
-            window = 4 * NANO + 100 * NANO * load / 1.0
+            # 100 ns a pF is longer than the weakest output stage needs
+            window = 4 * NANO + 100 * NANO * load
             rise = LEAD + ramp(SLEWS[-1] * NANO)
             fall = rise + window
             wave = self.bench.transient(held(state) | clock([(rise, SLEWS[-1]), (fall, SLEWS[-1])]) |
@@ -220,7 +202,7 @@ class Runs:
     # operating points
 
     def switching_point(self):
-        x, z = self.bench.sweep_forced(clock_high=False)
+        x, z = self.bench.sweep_forced()
         return switching_point(x, z, f"{self.cell.name} output inverter")
 
     def leakage(self, switching):
@@ -244,32 +226,32 @@ class Runs:
     def evaluate(self, state, slew_ns, load_pf, leak_high=0.0, leak_low=0.0):
         """One CLK pulse with the inputs held: the rising (evaluate) and falling (precharge) arcs of Z."""
         length = self.phase(load_pf, slew_ns)
-        rise = LEAD + ramp(slew_ns * NANO) / 2
+        full = ramp(slew_ns * NANO)
+        rise = LEAD + full / 2
         fall = rise + length
         stop = fall + length
         wave = self.bench.transient(held(state) | clock([(rise, slew_ns), (fall, slew_ns)]) |
                                     {"load": load_pf * 1e-12}, stop)
         time, z, supply = wave["time"], wave["v(z)"], wave["i(vpwr)"]
         vdd = self.vdd
+        start_high, start_low = rise - full / 2, fall - full / 2
 
-        level_high = waves.value_at(time, z, fall - ramp(slew_ns * NANO) / 2, "Z")
+        level_high = waves.value_at(time, z, start_low, "Z")
         if level_high < (1 - 0.02) * vdd:
             raise SimulationError(f"{self.cell.name}: Z reaches only {level_high:.4g} V before CLK falls "
                                   f"({label(state)} high, slew {slew_ns} ns, load {load_pf} pF)")
         if z[-1] > 0.02 * vdd:
             raise SimulationError(f"{self.cell.name}: Z is still {z[-1]:.4g} V at the end of precharge")
 
-        up = waves.crossing(time, z, vdd / 2, True, rise - ramp(slew_ns * NANO), "Z rising")
-        down = waves.crossing(time, z, vdd / 2, False, fall - ramp(slew_ns * NANO), "Z falling")
-        start_high = rise - ramp(slew_ns * NANO) / 2
-        start_low = fall - ramp(slew_ns * NANO) / 2
+        up = waves.crossing(time, z, vdd / 2, True, start_high, "Z rising")
+        down = waves.crossing(time, z, vdd / 2, False, start_low, "Z falling")
         drawn_high = -waves.charge(time, supply, start_high, start_low, "VPWR current") * vdd
         drawn_low = -waves.charge(time, supply, start_low, stop, "VPWR current") * vdd
         return {
             "rise_delay": up - rise,
-            "rise_slew": waves.transition(time, z, vdd, True, rise - ramp(slew_ns * NANO), what="Z rising"),
+            "rise_slew": waves.transition(time, z, vdd, True, start_high, what="Z rising"),
             "fall_delay": down - fall,
-            "fall_slew": waves.transition(time, z, vdd, False, fall - ramp(slew_ns * NANO), what="Z falling"),
+            "fall_slew": waves.transition(time, z, vdd, False, start_low, what="Z falling"),
             "rise_energy": drawn_high - leak_high * (start_low - start_high) - load_pf * 1e-12 * vdd * vdd,
             "fall_energy": drawn_low - leak_low * (stop - start_low),
         }
@@ -314,8 +296,9 @@ class Runs:
                 tables["fall_transition"][row][column] = result["fall_slew"] / NANO
                 tables["fall_energy"][row][column] = result["fall_energy"] / PICO
         return {"rise_state": rise_state, "fall_state": fall_state,
-                "candidates": {key: value["rise_delay"] / NANO for key, value in measured.items()},
-                "fall_candidates": {key: value["fall_delay"] / NANO for key, value in measured.items()}} | tables
+                "rise_candidates": {label(state): measured[label(state)]["rise_delay"] / NANO for state in paths},
+                "fall_candidates": {label(state): measured[label(state)]["fall_delay"] / NANO
+                                    for state in fall_candidates}} | tables
 
     # pins
 
@@ -361,8 +344,7 @@ class Runs:
 
         CLK rises first with the input low, so X starts from its precharged level as it does in a cycle.
         """
-        paths = [path for path in self.cell.paths if pin in path]
-        states = states_of(self.cell, [[path] for path in paths])
+        states = path_states(self.cell, pin)
         tables = {"cell_rise": [], "rise_transition": []}
         clock_rise = LEAD + ramp(SLEWS[0] * NANO) / 2
         arrive = clock_rise + ramp(SLEWS[0] * NANO) + 0.3 * NANO
@@ -370,18 +352,17 @@ class Runs:
             delays, slews = [], []
             for load in LOADS:
                 worst = None
+                at = arrive + ramp(slew * NANO) / 2
                 for state in states:
-                    values = held(state) | edge(pin, 0, 1, arrive + ramp(slew * NANO) / 2, slew) | \
-                        clock([(clock_rise, SLEWS[0])]) | {"load": load * 1e-12}
-                    at = arrive + ramp(slew * NANO) / 2
+                    values = held(state) | edge(pin, 0, 1, at, slew) | clock([(clock_rise, SLEWS[0])]) | \
+                        {"load": load * 1e-12}
                     wave = self.bench.transient(values, at + self.phase(load, slew))
                     time, z = wave["time"], wave["v(z)"]
                     if z[-1] < (1 - 0.02) * self.vdd:
                         raise SimulationError(f"{self.cell.name}: Z reaches only {z[-1]:.4g} V after {pin} rises")
-                    delay = waves.crossing(time, z, self.vdd / 2, True, at - ramp(slew * NANO), "Z rising") - at
+                    delay = waves.crossing(time, z, self.vdd / 2, True, arrive, "Z rising") - at
                     if worst is None or delay > worst[0]:
-                        worst = (delay, waves.transition(time, z, self.vdd, True, at - ramp(slew * NANO),
-                                                         what="Z rising"))
+                        worst = (delay, waves.transition(time, z, self.vdd, True, arrive, what="Z rising"))
                 delays.append(worst[0] / NANO)
                 slews.append(worst[1] / NANO)
             tables["cell_rise"].append(delays)
@@ -422,8 +403,10 @@ class Runs:
         tests = self.pulse_width_tests(rise_state, switching)
         # below one full ramp the two edges of a pulse would overlap
         shortest = ramp(tests["slew"] * NANO) + PICO
-        high = search(tests["high"], tests["length"], shortest, what=f"{self.cell.name} min_pulse_width_high")
-        low = search(tests["low"], tests["length"], shortest, what=f"{self.cell.name} min_pulse_width_low")
+        high = least_passing(tests["high"], tests["length"], shortest, tests["length"],
+                             f"{self.cell.name} min_pulse_width_high")
+        low = least_passing(tests["low"], tests["length"], shortest, tests["length"],
+                            f"{self.cell.name} min_pulse_width_low")
         return {"high": high / NANO, "low": low / NANO}
 
     # constraints
@@ -435,8 +418,7 @@ class Runs:
         three runs before the bisection.
         """
         load = LOADS[MIDDLE]
-        paths = [path for path in self.cell.paths if pin in path]
-        states = states_of(self.cell, [[path] for path in paths])
+        states = path_states(self.cell, pin)
         found = {}
         for kind in ("setup_fall", "setup_rise", "hold_rise", "hold_fall"):
             table = [[None, None], [None, None]]
@@ -453,15 +435,10 @@ class Runs:
         return found
 
     def constraint(self, kind, pin, state, clock_slew, data_slew, load, switching, guess):
-        """The least value of one constraint that still passes. Every kind passes more easily as it grows.
-
-        A coarse search to 8 ps from the guess is followed by a fine one from its result, so the bisection
-        never has to span a wide bracket within its step count.
-        """
+        """The least value of one constraint that still passes. Every kind passes more easily as it grows."""
         passes, lowest, highest, what = self.constraint_test(kind, pin, state, clock_slew, data_slew, load,
                                                              switching)
-        coarse = boundary(passes, guess, lowest, highest, what + ", coarse", resolution=8 * PICO, relative=0.0)
-        return boundary(passes, coarse, lowest, highest, what, first_step=4 * PICO)
+        return least_passing(passes, guess, lowest, highest, what)
 
     def constraint_test(self, kind, pin, state, clock_slew, data_slew, load, switching):
         """The pass test of one constraint, with the range its value may take."""
@@ -481,7 +458,7 @@ class Runs:
                 return rise, self.bench.transient(values, max(rise, rise - setup + data_half) + length)
 
             if kind == "setup_fall":
-                # Z must stay within 10 % of ground
+                # Z must stay below 10 % of VDD
                 def passes(setup):
                     return max(run(setup)[1]["v(z)"]) <= SETTLED * vdd
             else:

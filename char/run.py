@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .bench import Bench
 from .cell import read_cell
-from .measure import Runs, leakage_states
+from .measure import Runs
 from .spice import SimulationError
 
 # one bench kept open per worker process
@@ -98,5 +98,3 @@ def characterise(cells, corners, work, output, jobs):
         (folder / f"{corner_name}.json").write_text(json.dumps(merged, indent=1) + "\n")
     return results
 
-
-__all__ = ["characterise", "job", "leakage_states"]

@@ -1,6 +1,10 @@
-"""Measurements on sampled waveforms: crossings, slews, extremes and charge."""
+"""Measurements on sampled waveforms: crossings, slews and charge."""
 
 from .spice import SimulationError
+
+# Liberty's slew thresholds, as shares of VDD
+SLEW_LOWER = 0.2
+SLEW_UPPER = 0.8
 
 
 def crossing(time, values, level, rising, start=0.0, what="signal"):
@@ -18,7 +22,7 @@ def crossing(time, values, level, rising, start=0.0, what="signal"):
     raise SimulationError(f"{what} does not {sense} through {level:.4g} V after {start * 1e9:.4g} ns")
 
 
-def transition(time, values, vdd, rising, start, lower=0.2, upper=0.8, what="signal"):
+def transition(time, values, vdd, rising, start, lower=SLEW_LOWER, upper=SLEW_UPPER, what="signal"):
     """Time from the lower to the upper threshold (or the reverse when falling), after start."""
     if rising:
         first = crossing(time, values, lower * vdd, True, start, what)
@@ -42,14 +46,6 @@ def value_at(time, values, when, what="signal"):
             fraction = (when - time[index - 1]) / span
             return values[index - 1] + fraction * (values[index] - values[index - 1])
     return values[-1]
-
-
-def extreme(time, values, start, stop, highest=True, what="signal"):
-    """Highest (or lowest) sample between start and stop."""
-    window = [value for moment, value in zip(time, values) if start <= moment <= stop]
-    if not window:
-        raise SimulationError(f"{what} has no sample between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
-    return max(window) if highest else min(window)
 
 
 def charge(time, current, start, stop, what="current"):

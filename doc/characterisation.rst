@@ -17,8 +17,9 @@ committed ones.
      - Contains
    * - build/lib/ibkeep__CORNER.lib
      - every cell at one corner, in the kit's hd units and thresholds
-   * - build/cells/NAME/NAME.v
-     - the functional model, with delays and checks from the typical Liberty
+   * - build/verilog/NAME.v
+     - the functional model, with delays and checks from the typical Liberty (kept apart from
+       build/cells/NAME/, which ``ibkeep gen`` owns)
    * - build/doc/cells/NAME.rst
      - the datasheet
    * - build/char/NAME/CORNER.json
@@ -78,7 +79,7 @@ Constraints are found on a 2 by 2 grid of CLK and data slews (0.01 and 0.5 ns). 
 widens from the value at the previous grid point until the outcome changes, then bisects in at
 most 8 steps, first to 8 ps and then to 1 ps or 1 % of the value. The value given is the passing
 end of the last bracket. A search that finds no bracket, or does not narrow in its steps, fails
-the run.
+the run. The pulse widths are searched the same way, down from one CLK phase.
 
 The inputs of an input's energy start high, fall and rise again, so its PDN device finds the
 foot node already charged. The charge that the first input to rise after an evaluation puts on

@@ -206,3 +206,23 @@ def test_clk_high_rest_state_from_zero_is_caught(cell, corner, tmp_path):
             runs.leakage(runs.switching_point())
     finally:
         bench.close()
+
+
+def test_views_leave_the_generator_folder_alone(cell, tmp_path):
+    # ibkeep gen refuses a folder that holds files it did not write, so no view may land in build/cells
+    for name, source in ((f"cells/{CELL}/{CELL}.json", BUILD / f"cells/{CELL}/{CELL}.json"),
+                         (f"extracted/{CELL}.spice", cell.netlist)):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_bytes(source.read_bytes())
+    for corner in read_corners(REPOSITORY / "signoff/ibkeep.limits.toml"):
+        target = tmp_path / f"char/{CELL}/{corner.name}.json"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes(built(BUILD / f"char/{CELL}/{corner.name}.json").read_bytes())
+
+    done = subprocess.run([sys.executable, "-m", "char", CELL, "--reuse", "--build", str(tmp_path)], cwd=REPOSITORY,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in (tmp_path / f"cells/{CELL}").iterdir()) == [f"{CELL}.json"]
+    assert (tmp_path / f"verilog/{CELL}.v").is_file()
+    assert (tmp_path / f"doc/cells/{CELL}.rst").is_file()
+    assert len(list((tmp_path / "lib").glob("ibkeep__*.lib"))) == 3

@@ -53,7 +53,8 @@ def make_result(low=LOW_LEAKAGE, high=HIGH_LEAKAGE):
                        "rise_state": {"A": 1, "B": 0}, "fall_state": {"A": 1, "B": 1}},
             "pulse_widths": {"high": 0.2168, "low": 0.384},
             "pins": {"CLK": pin, "A": pin, "B": pin},
-            "constraints": {"A": constraint, "B": constraint}}
+            "constraints": {"A": constraint, "B": constraint},
+            "input_arcs": {pin: {"cell_rise": grid(0.15), "rise_transition": grid(0.1)} for pin in ("A", "B")}}
 
 
 def results(**leakage):
@@ -144,7 +145,8 @@ def shorten(result):
 
 
 @pytest.mark.parametrize("change", [drop("pulse_widths"), drop("tables", "cell_fall"), drop("pins", "B"),
-                                    drop("constraints", "A", "hold_fall"), drop("switching_point"), shorten])
+                                    drop("constraints", "A", "hold_fall"), drop("switching_point"),
+                                    drop("input_arcs", "B"), shorten])
 def test_a_broken_result_names_its_corner(change):
     broken = results()
     change(broken["ss_100C_1v60"])

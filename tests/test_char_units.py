@@ -138,12 +138,12 @@ def test_read_corners_keeps_the_file_order(tmp_path):
 @pytest.mark.parametrize("text, message", [
     (None, "cannot be read"),
     (CORNERS.replace("vdd = 1.60\n", ""), "ss_100C_1v60 has no vdd"),
-    (CORNERS.replace('process = "ss"', 'process = "sf"'), "process 'sf'"),
+    (CORNERS.replace('process = "ss"', 'process = "sx"'), "process 'sx'"),
     (CORNERS.replace('process = "tt"', 'process = "TT"'), "process 'TT'"),
     (CORNERS.replace("[[corner]]", "[[corner]", 1), "cannot be read"),
     ('kit = "sky130"\n', "no [[corner]] tables"),
     ("", "no [[corner]] tables"),
-], ids=["missing", "no_vdd", "process_sf", "process_upper_case", "garbled", "no_corners", "empty"])
+], ids=["missing", "no_vdd", "process_sx", "process_upper_case", "garbled", "no_corners", "empty"])
 def test_read_corners_refuses(tmp_path, text, message):
     path = tmp_path / "limits.toml"
     if text is not None:
@@ -258,24 +258,6 @@ def test_value_at_forgives_a_rounding_error_past_the_end_only():
         waves.value_at(time, rise, 10 * NANO + 1e-14)
     with pytest.raises(SimulationError):
         waves.value_at(time, rise, -1e-14)
-
-
-# waves.extreme
-
-@pytest.mark.parametrize("values", [[0.2, 1.5, 0.9, 0.1], [0.1, 0.9, 1.5, 0.2]])
-def test_extreme_finds_either_end_whatever_the_order(values):
-    time = [0.0, 1.0, 2.0, 3.0]
-    assert waves.extreme(time, values, 0.0, 3.0) == 1.5
-    assert waves.extreme(time, values, 0.0, 3.0, highest=False) == 0.1
-
-
-def test_extreme_looks_only_inside_the_window():
-    time = [0.0, 1.0, 2.0, 3.0]
-    values = [5.0, 1.0, 2.0, -5.0]
-    assert waves.extreme(time, values, 1.0, 2.0) == 2.0
-    assert waves.extreme(time, values, 1.0, 2.0, highest=False) == 1.0
-    with pytest.raises(SimulationError):
-        waves.extreme(time, values, 1.2, 1.8)
 
 
 # waves.charge
@@ -474,35 +456,6 @@ def test_slowest_refuses_no_candidates():
         measure.slowest([], lambda name: 0.0)
 
 
-# measure.search
-
-def test_search_returns_the_passing_end():
-    passes, calls = step_test(37.3 * PICO)
-    found = measure.search(passes, 100 * PICO, 0.0, steps=8)
-    assert 37.3 * PICO <= found <= 37.3 * PICO + 100 * PICO / 2 ** 8
-    assert len(calls) == 8 + 2
-
-
-def test_search_works_from_either_side():
-    passes, _ = step_test(60 * PICO)
-    assert measure.search(lambda value: not passes(value), 0.0, 100 * PICO) < 60 * PICO
-
-
-@pytest.mark.parametrize("threshold", [99.9 * PICO, 0.1 * PICO])
-def test_search_holds_a_threshold_just_inside_the_bracket(threshold):
-    passes, _ = step_test(threshold)
-    found = measure.search(passes, 100 * PICO, 0.0, steps=10)
-    assert threshold <= found <= threshold + 0.1 * PICO
-
-
-@pytest.mark.parametrize("threshold", [100.1 * PICO, 0.0, -0.1 * PICO], ids=["above_good", "at_bad", "below_bad"])
-def test_search_refuses_a_bracket_that_does_not_hold(threshold):
-    passes, calls = step_test(threshold)
-    with pytest.raises(SimulationError, match="no bracket"):
-        measure.search(passes, 100 * PICO, 0.0)
-    assert len(calls) <= 2
-
-
 # measure.boundary
 
 LOWEST, HIGHEST = -90 * PICO, 90 * PICO
@@ -551,6 +504,20 @@ def test_boundary_refuses_an_outcome_that_never_changes(threshold):
 def test_boundary_refuses_a_bracket_too_wide_to_narrow():
     with pytest.raises(SimulationError, match="after 2 steps"):
         bounded(50 * PICO, steps=2)
+
+
+@pytest.mark.parametrize("threshold", [-437.3 * PICO, 0.3 * PICO, 612.9 * PICO])
+def test_least_passing_reaches_a_far_threshold_to_the_resolution(threshold):
+    passes, calls = step_test(threshold)
+    found = measure.least_passing(passes, 0.0, -2 * NANO, 2 * NANO, "test")
+    assert threshold <= found <= threshold + max(1 * PICO, 0.01 * abs(found))
+    assert len(calls) <= 2 * (1 + 8 + 8)
+
+
+def test_least_passing_refuses_a_threshold_past_its_range():
+    passes, _ = step_test(2.5 * NANO)
+    with pytest.raises(SimulationError, match="coarse"):
+        measure.least_passing(passes, 0.0, -2 * NANO, 2 * NANO, "test")
 
 
 def test_boundary_narrows_a_bracket_within_enough_steps():
@@ -627,9 +594,9 @@ def test_edge_centres_its_ramp_on_the_time():
     assert found["a0_t"] == pytest.approx(1.95 * NANO)
 
 
-def test_pulse_rises_and_falls_on_its_times():
-    found = measure.pulse("B", 1 * NANO, 3 * NANO, 0.06)
-    assert (found["b_v0"], found["b_v1"], found["b_v2"]) == (0, 1, 0)
+def test_dip_falls_and_rises_on_its_times():
+    found = measure.dip("B", 1 * NANO, 3 * NANO, 0.06)
+    assert (found["b_v0"], found["b_v1"], found["b_v2"]) == (1, 0, 1)
     assert found["b_t"] == pytest.approx(0.95 * NANO)
     assert found["b_t2"] == pytest.approx(2.95 * NANO)
     assert found["b_r"] == found["b_r2"] == pytest.approx(0.1 * NANO)
@@ -647,14 +614,14 @@ def test_clock_turns_edges_into_centred_ramps():
 
 
 def test_clock_without_edges_holds_its_level_far_away():
-    found = measure.clock([], start_high=True)
-    assert [found[f"clk_c{number}"] for number in range(4)] == [1, 1, 1, 1]
+    found = measure.clock([])
+    assert [found[f"clk_c{number}"] for number in range(4)] == [0, 0, 0, 0]
     assert all(found[f"clk_t{number}"] >= 1.0 for number in (1, 2, 3))
 
 
 def test_clock_alternates_three_edges():
-    found = measure.clock([(1 * NANO, 0.01), (2 * NANO, 0.01), (3 * NANO, 0.01)], start_high=True)
-    assert [found[f"clk_c{number}"] for number in range(4)] == [1, 0, 1, 0]
+    found = measure.clock([(1 * NANO, 0.01), (2 * NANO, 0.01), (3 * NANO, 0.01)])
+    assert [found[f"clk_c{number}"] for number in range(4)] == [0, 1, 0, 1]
     assert found["clk_t3"] < 3 * NANO
 
 

@@ -5,7 +5,7 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,7 +14,10 @@ import pytest
 from legal_table import GRID, MODELS, Box, read_table, template_path
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+sys.path.insert(0, str(REPOSITORY))
+
+from char.spice import SPICEINIT, SimulationError, model_library
+from char.spice import read_corners as read_limits
 
 # The models have no bin under W = 0.42 um, so ngspice must refuse this size at every corner.
 PAST_LIMIT = ("nfet_01v8", 415, 150)
@@ -25,7 +28,6 @@ PAST_LIMIT_MESSAGE = "could not find a valid modelname"
 # up to about ten percent where two bins meet.
 SLACK = 1.2
 
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 PROBLEM = re.compile(r"(?i)\berror\b|\bfatal\b|\bwarning\b|aborted|could not|too small|singular|stepping failed|not parsed|"
                      r"no such|not available|unable to|interrupted|\bnan\b")
@@ -47,24 +49,17 @@ def limits_path():
 
 
 def read_corners(path):
-    if not path.is_file():
-        pytest.fail(f"{path} does not exist")
-    corners = tomllib.loads(path.read_text()).get("corner", [])
-    if not corners:
-        pytest.fail(f"{path} has no [[corner]] tables")
-    for corner in corners:
-        if not {"name", "process", "vdd", "temp"} <= corner.keys() or corner["process"] not in PROCESSES:
-            pytest.fail(f"{path}: corner {corner} needs a name, a process ({', '.join(PROCESSES)}), vdd and temp")
-    return corners
+    try:
+        return read_limits(path)
+    except SimulationError as error:
+        pytest.fail(str(error))
 
 
 def tools():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not library.is_file():
-        pytest.fail(f"{library} does not exist")
+    try:
+        library = model_library()
+    except SimulationError as error:
+        pytest.fail(str(error))
     for tool in ("ngspice", "stdbuf"):
         if not shutil.which(tool):
             pytest.fail(f"{tool} is not on PATH")
@@ -82,8 +77,8 @@ def deck(library, corner, points):
     for device, width, length in reversed(points[:-1]):
         first[device] = (width, length)
 
-    lines = [f"* legal sizes at {corner['name']}", f".lib {library} {corner['process']}",
-             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines = [f"* legal sizes at {corner.name}", f".lib {library} {corner.process}",
+             ".option seed=1", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
     lines += [f".param w_{device}={microns(first[device][0])} l_{device}={microns(first[device][1])}" for device in MODELS]
 
     # gates start at the on level, so the operating point gives the on current
@@ -199,11 +194,11 @@ def runs(tmp_path_factory):
     points = legal + [PAST_LIMIT]
 
     # folders are made here because tmp_path_factory is not safe across threads
-    folders = [tmp_path_factory.mktemp(f"legal-{corner['name']}") for corner in corners]
+    folders = [tmp_path_factory.mktemp(f"legal-{corner.name}") for corner in corners]
 
     def one(corner, folder):
         code, text = simulate(library, corner, points, folder)
-        return corner["name"], (corner, points, code, text, problems(text, len(points)), folder)
+        return corner.name, (corner, points, code, text, problems(text, len(points)), folder)
 
     with ThreadPoolExecutor(max_workers=min(len(corners), os.cpu_count() or 1)) as pool:
         return dict(pool.map(one, corners, folders))

@@ -214,14 +214,14 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - 70.25
    * - Minimum CLK pulse width high
      - ps
-     - 241.0
-     - 407.3
-     - 182.2
+     - 241.8
+     - 398.5
+     - 180.7
    * - Minimum CLK pulse width low
      - ps
-     - 368.7
-     - 628.4
-     - 248.0
+     - 362.0
+     - 628.5
+     - 246.1
 
 Setup and hold
 --------------

@@ -220,14 +220,14 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - 65.67
    * - Minimum CLK pulse width high
      - ps
-     - 216.8
-     - 344.2
-     - 162.0
+     - 212.4
+     - 339.6
+     - 160.7
    * - Minimum CLK pulse width low
      - ps
-     - 384.0
-     - 660.3
-     - 260.3
+     - 382.8
+     - 655.6
+     - 260.0
 
 Setup and hold
 --------------

@@ -81,4 +81,4 @@ CI must end within 60 minutes on a 2-core machine. The table holds the wall time
 
 Characterisation is the largest step and is over its share of the budget. The two OR8 cells take about 1,800 s of single-thread ngspice work, and at that rate the nine cells would take about 69 minutes on two cores (signoff/pending, `ibkeep-review:char_budget`). Most of the test time is pytest. The fuzz (461 cases, 30 of them through `gen`, four at a time) takes about 60 to 70 s, three of the five family specs that do not route take 15 to 22 s each, because each runs through all 144 drawings before it is refused, and the characteriser's checks against second simulations take about 25 s.
 
-The extract and characterise steps each make the cells again before them, and `make test` runs on what they built. Generating dom_or8_1 takes about 0.2 s and dom_or8_mk_1 about 1 to 2 s.
+`make` generates, extracts and characterises each cell once, and `make test` runs on what it built. Generating dom_or8_1 takes about 0.2 s and dom_or8_mk_1 about 1 to 2 s.

@@ -124,8 +124,9 @@ def datasheet(cell, results, command):
     rows = []
     for pin in (*cell.inputs, CLOCK):
         direction = "input (clock)" if pin == CLOCK else "input"
-        rows.append([pin, direction, *[femto(max(result["pins"][pin][key][0] for key in ("rise_capacitance", "fall_capacitance")))
-                                        for result in every]])
+        capacitance = [max(result["pins"][pin]["rise_capacitance"][0], result["pins"][pin]["fall_capacitance"][0])
+                       for result in every]
+        rows.append([pin, direction, *[femto(value) for value in capacitance]])
     rows.append([OUTPUT, "output", *[""] * len(corners)])
     lines += list_table(["Pin", "Direction", *corners], rows)
 
@@ -146,7 +147,9 @@ def datasheet(cell, results, command):
               f"evaluate arc is measured with "
               f"{per_corner(cell, corners, [result['tables']['rise_state'] for result in every])} and the precharge "
               f"arc with {per_corner(cell, corners, [result['tables']['fall_state'] for result in every])}, the "
-              f"slowest input state of each.", ""]
+              f"slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop "
+              f"capturing {OUTPUT}, is measured with "
+              f"{per_corner(cell, corners, [result['tables']['fastest_fall_state'] for result in every])}.", ""]
     lines += [f"Energy per cycle is the internal energy of one evaluate and one precharge with {OUTPUT} switching "
               f"(rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. "
               f"The minimum pulse widths are found with the fastest {CLOCK} edge ({SLEWS[0]:g} ns) at the same "
@@ -159,6 +162,7 @@ def datasheet(cell, results, command):
             [f"{OUTPUT} rise transition", "ps", *middle("rise_transition", ps)],
             [f"{CLOCK} fall to {OUTPUT} fall (precharge)", "ps", *middle("cell_fall", ps)],
             [f"{OUTPUT} fall transition", "ps", *middle("fall_transition", ps)],
+            [f"{CLOCK} fall to {OUTPUT} fall, fastest state", "ps", *middle("cell_fall_fastest", ps)],
             ["Energy per cycle", "fJ", *[femto(result["tables"]["rise_energy"][MIDDLE][MIDDLE] +
                                                result["tables"]["fall_energy"][MIDDLE][MIDDLE]) for result in every]],
             [f"Minimum {CLOCK} pulse width high", "ps", *[ps(result["pulse_widths"]["high"]) for result in every]],

@@ -106,11 +106,16 @@ def cell_group(cell, result):
     lines += table("rise_power", "ibkeep_power_7x7", tables["rise_energy"], SLEWS, LOADS)
     lines += table("fall_power", "ibkeep_power_7x7", tables["fall_energy"], SLEWS, LOADS)
     lines.append("            }")
-    # each CLK arc names the input state it was measured in, the slowest one found
-    for kind, state, arcs in (("rising_edge", tables["rise_state"],
-                               (("cell_rise", "cell_rise"), ("rise_transition", "rise_transition"))),
-                              ("falling_edge", tables["fall_state"],
-                               (("cell_fall", "cell_fall"), ("fall_transition", "fall_transition")))):
+    # Each CLK arc names the input state it was measured in, the slowest one found. The precharge arc is
+    # given in the fastest state as well, because a hold check at a flip-flop capturing Z takes the least.
+    groups = [("rising_edge", tables["rise_state"],
+               (("cell_rise", "cell_rise"), ("rise_transition", "rise_transition"))),
+              ("falling_edge", tables["fall_state"],
+               (("cell_fall", "cell_fall"), ("fall_transition", "fall_transition")))]
+    if tables["fastest_fall_state"] != tables["fall_state"]:
+        groups.append(("falling_edge", tables["fastest_fall_state"],
+                       (("cell_fall", "cell_fall_fastest"), ("fall_transition", "fall_transition_fastest"))))
+    for kind, state, arcs in groups:
         condition = when(None, state)
         lines += ["            timing () {", f"                related_pin : \"{CLOCK}\";",
                   f"                timing_type : \"{kind}\";", f"                when : \"{condition}\";",

@@ -100,6 +100,12 @@ def slowest(candidates, delay_of):
     return best
 
 
+def fastest(candidates, delay_of):
+    """The candidate with the least delay; the first one wins a tie."""
+    candidate, delay = slowest(candidates, lambda item: -delay_of(item))
+    return candidate, -delay
+
+
 def boundary(passes, guess, lowest, highest, what, first_step=20 * PICO, resolution=1 * PICO,
              relative=0.01, steps=CONSTRAINT_STEPS, widenings=8):
     """The least value that passes, for a test that passes from some value upward.
@@ -257,7 +263,8 @@ class Runs:
         }
 
     def tables(self, leakage):
-        """7 by 7 tables of both arcs, each in the slowest side state at the middle grid point."""
+        """7 by 7 tables of both arcs, each in the slowest side state at the middle grid point, and of the
+        precharge arc in the fastest state too, which a hold check at a flip-flop capturing Z needs."""
         middle = (SLEWS[MIDDLE], LOADS[MIDDLE])
         paths = path_states(self.cell)
         everything = {pin: 1 for pin in self.cell.inputs}
@@ -273,6 +280,7 @@ class Runs:
 
         rise_state, _ = slowest(paths, lambda state: at_middle(state)["rise_delay"])
         fall_state, _ = slowest(fall_candidates, lambda state: at_middle(state)["fall_delay"])
+        fast_state, _ = fastest(fall_candidates, lambda state: at_middle(state)["fall_delay"])
 
         def leak_of(clock_level, state):
             for entry in leakage:
@@ -281,10 +289,17 @@ class Runs:
             raise SimulationError(f"{self.cell.name}: no leakage for CLK {clock_level}, {label(state)} high")
 
         tables = {key: [[0.0] * len(LOADS) for _ in SLEWS] for key in
-                  ("cell_rise", "rise_transition", "rise_energy", "cell_fall", "fall_transition", "fall_energy")}
+                  ("cell_rise", "rise_transition", "rise_energy", "cell_fall", "fall_transition", "fall_energy",
+                   "cell_fall_fastest", "fall_transition_fastest")}
         for row, slew in enumerate(SLEWS):
             for column, load in enumerate(LOADS):
                 result = self.evaluate(rise_state, slew, load, leak_of(1, rise_state), leak_of(0, rise_state))
+                if fast_state == rise_state:
+                    fast = result
+                else:
+                    fast = self.evaluate(fast_state, slew, load, leak_of(1, fast_state), leak_of(0, fast_state))
+                tables["cell_fall_fastest"][row][column] = fast["fall_delay"] / NANO
+                tables["fall_transition_fastest"][row][column] = fast["fall_slew"] / NANO
                 if fall_state != rise_state:
                     other = self.evaluate(fall_state, slew, load, leak_of(1, fall_state), leak_of(0, fall_state))
                     for key in ("fall_delay", "fall_slew", "fall_energy"):
@@ -295,7 +310,7 @@ class Runs:
                 tables["cell_fall"][row][column] = result["fall_delay"] / NANO
                 tables["fall_transition"][row][column] = result["fall_slew"] / NANO
                 tables["fall_energy"][row][column] = result["fall_energy"] / PICO
-        return {"rise_state": rise_state, "fall_state": fall_state,
+        return {"rise_state": rise_state, "fall_state": fall_state, "fastest_fall_state": fast_state,
                 "rise_candidates": {label(state): measured[label(state)]["rise_delay"] / NANO for state in paths},
                 "fall_candidates": {label(state): measured[label(state)]["fall_delay"] / NANO
                                     for state in fall_candidates}} | tables

@@ -6,7 +6,8 @@ from .cell import CLOCK
 from .measure import CONSTRAINT_SLEWS, LOADS, SLEWS
 from .spice import SimulationError
 
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy",
+          "cell_fall_fastest", "fall_transition_fastest")
 PIN_FIGURES = ("rise_capacitance", "fall_capacitance", "rise_energy", "fall_energy")
 CHECKS = ("setup_fall", "setup_rise", "hold_rise", "hold_fall")
 
@@ -65,7 +66,7 @@ def check_result(cell, corner, result):
     tables = get(result, "tables", "tables")
     for key in TABLES:
         grid(get(tables, key, f"tables.{key}"), len(SLEWS), len(LOADS), f"tables.{key}")
-    for key in ("rise_state", "fall_state"):
+    for key in ("rise_state", "fall_state", "fastest_fall_state"):
         state(get(tables, key, f"tables.{key}"), f"tables.{key}")
 
     widths = get(result, "pulse_widths", "pulse_widths")

@@ -51,7 +51,8 @@ CLK rises.
        one path on (the ``when`` of the arc)
    * - Z, ``falling_edge`` on CLK
      - CLK fall to Z fall (precharge), in the slowest of those states and the state with every
-       input high
+       input high, and again in the fastest of them where that is another state, because a hold
+       check at a flip-flop that captures Z takes the least delay
    * - Z, ``combinational`` from each input
      - input rise to Z rise while CLK is high, with the rest of the input's path on, CLK having
        risen 0.3 ns earlier

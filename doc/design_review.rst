@@ -216,8 +216,8 @@ on ``signoff/pending`` under ``ibkeep-review`` until its part lands.
        counted per ngspice process actually started. The rising-input setup
        of case 1 is counted in.
      - Open, measured over. The characteriser of the two OR8 cells ran
-       1,795 s of ngspice work, which scales to about 137 CPU minutes for
-       the nine cells. The arithmetic is below.
+       1,403 s of ngspice work on two cores, which scales to about 100 CPU
+       minutes for the nine cells. The arithmetic is below.
 
 Characterisation budget
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -282,8 +282,9 @@ and hold for a cell with ``precharge = "!CLK"`` (it notes that no allowed
 input sequence shows them), so a class whose pins differ would not be caught
 there. And each search of the characteriser as built takes about 12 runs, not
 5, because it searches coarse and then fine to keep 1 ps or 1 % of the value.
-On the two OR8 cells at three corners it ran 13,683 transients and operating
-points, 1,795 s of single-thread ngspice work, or 232 s on eight workers.
+On the two OR8 cells at three corners it ran 13,785 transients and operating
+points, 1,403 s of single-thread ngspice work, 706 s on two workers (commit
+66b610b in ``.ci/run`` limited to two cores).
 
 Review of the generator as built
 --------------------------------
@@ -380,7 +381,9 @@ in ngspice and a small Liberty in OpenSTA. Six faults came back.
      - Covered by
    * - 1
      - The measured cost of the two OR8 cells scales to about 140 CPU
-       minutes for the nine cells, about 70 minutes on two cores.
+       minutes for the nine cells, about 70 minutes on two cores (by the
+       reviewer's count; about 100 and 50 by the two-core run of commit
+       66b610b).
      - high
      - Not fixed yet. One pin of each class of equivalent inputs, a smaller
        input-to-Z table and fewer search runs. The reviewer's count of a
@@ -422,8 +425,10 @@ in ngspice and a small Liberty in OpenSTA. Six faults came back.
        state. For dom_or8_mk_1 at tt the state with every input high gives
        478 ps and one path gives 410 ps, so the hold slack reads 68 ps high.
      - low
-     - Not fixed yet. Add a CLK-fall arc for the fastest state.
-     - ``ibkeep-char:fastest_precharge`` on signoff/pending.
+     - Fixed. Liberty gives a second CLK-fall arc, with its ``when``, in
+       the fastest of the same states, and the datasheet gives its delay.
+     - signoff's arcs check of that table; unit tests of the fastest pick
+       in both orders.
    * - 6
      - For dom_or8_ss_1 the worst-state rule nearly ties between the CLK
        levels, while the plan fixes its sleep state at CLK high with SLEEP

@@ -451,6 +451,17 @@ def test_slowest_keeps_the_first_of_a_tie(candidates):
     assert measure.slowest(candidates, lambda name: 0.25) == (candidates[0], 0.25)
 
 
+@pytest.mark.parametrize("candidates", [["fast", "slow"], ["slow", "fast"]])
+def test_fastest_picks_the_least_delay_in_either_order(candidates):
+    delays = {"fast": 0.2, "slow": 0.3}
+    assert measure.fastest(candidates, delays.get) == ("fast", 0.2)
+
+
+def test_fastest_refuses_no_candidates():
+    with pytest.raises(SimulationError):
+        measure.fastest([], lambda name: 0.0)
+
+
 def test_slowest_refuses_no_candidates():
     with pytest.raises(SimulationError):
         measure.slowest([], lambda name: 0.0)

@@ -63,22 +63,22 @@ signoff/pending holds one row for each item that is not met yet. A row keyed `ib
 
 `.ci/run` installs what is missing, builds with `make` and then runs `make test`. It works with an empty HOME by pointing HOME at a scratch folder under build/. It prints the wall time of each step as it ends and a table of all of them with the total at the end, including when a step fails.
 
-CI must end within 60 minutes on a 2-core machine. The table holds the wall times that `.ci/run` printed for fresh clones with an empty HOME on this 8-core machine, one limited to six of its cores with `taskset -c 2-7` (commit bdb6e17) and one limited to two with `taskset -c 0,1` (commit 2c20684, the same code without the datasheets in `[[rebuilt]]`), run side by side. `nproc` and every `-j` saw 6 and 2. No run has been made on a real 2-core machine yet.
+CI must end within 60 minutes on a 2-core machine. The table holds the wall times that `.ci/run` printed for fresh clones of commit 66b610b with an empty HOME on this 8-core machine, one limited to six of its cores with `taskset -c 2-7` and one limited to two with `taskset -c 0,1`, run side by side. `nproc` and every `-j` saw 6 and 2. No run has been made on a real 2-core machine yet.
 
 | step | 6 cores (taskset) | 2 cores (taskset) |
 |---|---|---|
-| install (apt packages present, venv and pytest) | 6 s | 8 s |
-| build (generator, both cells generated and checked) | 15 s | 32 s |
-| extract both cells (signoff extract) | 3 s | 5 s |
-| characterise both cells at three corners | 258 s | 695 s |
-| family (twelve specs generated and checked) | 10 s | 10 s |
-| tests (ctest, then pytest with the fuzz, the undrawn family specs and the characteriser's checks) | 168 s | 184 s |
-| signoff run of signoff/ibkeep.toml | 24 s | 40 s |
-| signoff run of signoff/family.toml, drc, abutment, lvs and lef | 15 s | 18 s |
-| total | 499 s | 992 s |
+| install (apt packages present, venv and pytest) | 9 s | 8 s |
+| build: generator, both cells generated and checked | 20 s | 35 s |
+| build: extract both cells (signoff extract) | 2 s | 2 s |
+| build: characterise both cells at three corners | 313 s | 706 s |
+| family (twelve specs generated and checked) | 9 s | 14 s |
+| tests (ctest, then pytest with the fuzz, the undrawn family specs and the characteriser's checks) | 199 s | 253 s |
+| signoff run of signoff/ibkeep.toml | 33 s | 49 s |
+| signoff run of signoff/family.toml, drc, abutment, lvs and lef | 18 s | 26 s |
+| total | 603 s | 1093 s |
 | inc16 through ORFS | not built yet | not built yet |
 | signoff run of signoff/inc16.toml | not built yet | not built yet |
 
-Characterisation is the largest step and is over its share of the budget. The two OR8 cells take about 1,800 s of single-thread ngspice work, and at that rate the nine cells would take about 69 minutes on two cores (signoff/pending, `ibkeep-review:char_budget`). Most of the test time is pytest. The fuzz (461 cases, 30 of them through `gen`, four at a time) takes about 60 to 70 s, three of the five family specs that do not route take 15 to 22 s each, because each runs through all 144 drawings before it is refused, and the characteriser's checks against second simulations take about 25 s.
+Characterisation is the largest step and is over its share of the budget. On two cores the two OR8 cells took 13,785 runs and 1,403 s of ngspice work (about 0.1 s a run), of which 258 runs a corner go to each input. At that rate the nine cells (67 inputs) would take about 100 CPU minutes, about 50 minutes on two cores (signoff/pending, `ibkeep-review:char_budget`). Most of the test time is pytest. The fuzz (461 cases, 30 of them through `gen`, four at a time) takes about 60 to 70 s, three of the five family specs that do not route take 15 to 22 s each, because each runs through all 144 drawings before it is refused, and the characteriser's checks against second simulations take about 30 s.
 
 `make` generates, extracts and characterises each cell once, and `make test` runs on what it built. Generating dom_or8_1 takes about 0.2 s and dom_or8_mk_1 about 1 to 2 s.

@@ -9,6 +9,9 @@ import tempfile
 import time
 from pathlib import Path
 
+from benches.measure import NOISE
+from benches.rows import read_rows
+
 from .cell import read_cell
 from .datasheet import datasheet
 from .liberty import library
@@ -25,10 +28,25 @@ def parse(arguments):
     parser.add_argument("cells", nargs="+", help="cell names, read from BUILD/cells/NAME and BUILD/extracted")
     parser.add_argument("--build", default="build", help="build folder (default build)")
     parser.add_argument("--limits", default="signoff/ibkeep.limits.toml", help="corners")
+    parser.add_argument("--config", default="signoff/ibkeep.toml",
+                        help="sign-off configuration, whose [[spec]] rows give the stated hold, noise and leakage")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
     parser.add_argument("--reuse", action="store_true",
                         help="write the views from BUILD/char/NAME/CORNER.json without simulating")
     return parser.parse_args(arguments)
+
+
+def rival(cell, cells, results, corners):
+    """The conventional-keeper cell of the same function and drive that a modified-keeper datasheet compares
+    against, with its results, or None."""
+    if cell.keeper != "modified":
+        return None
+    drive = cell.name.rsplit("_", 1)[-1]
+    for other in cells:
+        if other.keeper == "conventional" and other.function == cell.function and \
+                other.name.rsplit("_", 1)[-1] == drive:
+            return other, {corner.name: results[(other.name, corner.name)] for corner in corners}
+    return None
 
 
 def read_results(build, names, corners):
@@ -59,12 +77,14 @@ def main(arguments=None):
                 if not path.is_file():
                     raise SimulationError(f"{path} does not exist")
         cells = [read_cell(*pair) for pair in paths]
+        rows = {cell.name: read_rows(options.config, cell.name) for cell in cells}
+        noise = {name: found["hold"].noise if "hold" in found else NOISE for name, found in rows.items()}
 
         if options.reuse:
             results = read_results(build, options.cells, corners)
         else:
             results = characterise([(str(a), str(b)) for a, b in paths], corners, build / "char" / "work",
-                                   build / "char", options.jobs)
+                                   build / "char", options.jobs, noise)
 
         for cell in cells:
             for corner in corners:
@@ -81,7 +101,8 @@ def main(arguments=None):
             for cell in cells:
                 text = model(cell, results[(cell.name, TYPICAL)], TYPICAL, command)
                 written.append((staging / f"{cell.name}.v", build / "verilog" / f"{cell.name}.v", text))
-                text = datasheet(cell, {corner.name: results[(cell.name, corner.name)] for corner in corners}, command)
+                text = datasheet(cell, {corner.name: results[(cell.name, corner.name)] for corner in corners}, command,
+                                 rows[cell.name], rival(cell, cells, results, corners))
                 written.append((staging / f"{cell.name}.rst", build / "doc" / "cells" / f"{cell.name}.rst", text))
             for staged, _, text in written:
                 staged.write_text(text)

@@ -1,9 +1,10 @@
 """The characterisation testbench: one deck per cell and corner, driven by parameters."""
 
 import re
+from pathlib import Path
 
 from .waves import SLEW_LOWER, SLEW_UPPER
-from .cell import CLOCK, OUTPUT
+from .cell import CLOCK, INVERTER_PORTS, OUTPUT, inverter_lines
 from .spice import Session, SimulationError, model_library, read_waves
 
 STEP = 10e-12
@@ -25,11 +26,12 @@ def node(pin):
 class Bench:
     """The extracted cell with a source on every input, a load on Z and a switch that can force X."""
 
-    def __init__(self, cell, corner, folder, nodeset=True, program="ngspice"):
+    def __init__(self, cell, corner, folder, nodeset=True, program="ngspice", header=None):
         self.cell = cell
         self.corner = corner
         self.vdd = corner.vdd
         self.folder = folder
+        self.header = header
         self.runs = 0
         self.session = Session(folder, self.deck(nodeset), program=program)
         self.session.command(["set wr_singlescale", "set wr_vecnames"])
@@ -39,22 +41,27 @@ class Bench:
         cell, corner = self.cell, self.corner
         clock = {"c0": 0, "t1": 1e-9, "r1": 1e-11, "c1": 0, "t2": 2e-9, "r2": 1e-11, "c2": 0, "t3": 3e-9,
                  "r3": 1e-11, "c3": 0}
-        lines = [f"* {cell.name} at {corner.name}, characterisation bench",
-                 f".lib {model_library()} {corner.process}",
-                 f".include {cell.netlist.resolve()}",
-                 f".temp {corner.temp}",
-                 f".param vdd={corner.vdd} load=1f force=0 forced=0",
-                 ".param " + " ".join(f"clk_{key}={value:g}" for key, value in clock.items())]
+        lines = [f"* {cell.name} at {corner.name}, characterisation bench"]
+        if self.header is None:
+            lines += [f".lib {model_library()} {corner.process}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+        else:
+            # signoff's header gives the models, the temperature and vdd of its corner
+            lines.append(f".include {Path(self.header).resolve()}")
+        lines += [f".include {cell.netlist.resolve()}",
+                  ".param load=1f force=0 forced=0 noise=0 start_x={vdd} start_z=0 inverter_x=0",
+                  ".param " + " ".join(f"clk_{key}={value:g}" for key, value in clock.items())]
         lines.append("vclk clk 0 pwl(0 {clk_c0*vdd} {clk_t1} {clk_c0*vdd} {clk_t1+clk_r1} {clk_c1*vdd} "
                      "{clk_t2} {clk_c1*vdd} {clk_t2+clk_r2} {clk_c2*vdd} {clk_t3} {clk_c2*vdd} "
                      "{clk_t3+clk_r3} {clk_c3*vdd})")
         for pin in cell.inputs:
             name = node(pin)
             lines.append(f".param {name}_v0=0 {name}_v1=0 {name}_v2=0 {name}_t=1n {name}_r=10p "
-                         f"{name}_t2={FAR:g} {name}_r2=10p")
-            lines.append(f"v{name} {name} 0 pwl(0 {{{name}_v0*vdd}} {{{name}_t}} {{{name}_v0*vdd}} "
+                         f"{name}_t2={FAR:g} {name}_r2=10p {name}_n=0")
+            lines.append(f"v{name} {name} {name}_n pwl(0 {{{name}_v0*vdd}} {{{name}_t}} {{{name}_v0*vdd}} "
                          f"{{{name}_t+{name}_r}} {{{name}_v1*vdd}} {{{name}_t2}} {{{name}_v1*vdd}} "
                          f"{{{name}_t2+{name}_r2}} {{{name}_v2*vdd}})")
+            # a DC noise level from vnoise, added on the inputs whose {name}_n is 1
+            lines.append(f"e{name} {name}_n 0 noise 0 {{{name}_n}}")
 
         connections = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", CLOCK: "clk", OUTPUT: "z"}
         connections |= {pin: node(pin) for pin in cell.inputs}
@@ -65,9 +72,15 @@ class Bench:
                   "sforce xdut.x xforce force 0 forcing",
                   "vforce force 0 {force}",
                   "vxforce xforce 0 {forced}",
-                  ".model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
+                  ".model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+                  "vnoise noise 0 {noise}",
+                  # a copy of the output inverter with its own supply, for its leakage at a given X
+                  f".subckt inverter {' '.join(INVERTER_PORTS)}", *inverter_lines(cell.netlist, cell.name), ".ends",
+                  "vpinverter pinverter 0 {vdd}",
+                  "vxinverter xinverter 0 {inverter_x}",
+                  "xinverter pinverter 0 pinverter 0 xinverter zinverter inverter"]
         if nodeset:
-            lines.append(".nodeset v(xdut.x)={vdd} v(z)=0")
+            lines.append(".nodeset v(xdut.x)={start_x} v(z)={start_z}")
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
@@ -75,18 +88,24 @@ class Bench:
 
     def set(self, values):
         """Parameters for the next run. Unnamed inputs are held low."""
-        merged = {f"clk_{key}": 0 for key in ("c0", "c1", "c2", "c3")} | {"force": 0, "forced": 0}
+        merged = {f"clk_{key}": 0 for key in ("c0", "c1", "c2", "c3")} | {"force": 0, "forced": 0, "noise": 0,
+                                                                       "start_x": self.vdd, "start_z": 0,
+                                                                       "inverter_x": 0}
         for pin in self.cell.inputs:
             merged |= {f"{node(pin)}_v0": 0, f"{node(pin)}_v1": 0, f"{node(pin)}_v2": 0, f"{node(pin)}_t": 1e-9,
-                       f"{node(pin)}_r": 1e-11, f"{node(pin)}_t2": FAR, f"{node(pin)}_r2": 1e-11}
+                       f"{node(pin)}_r": 1e-11, f"{node(pin)}_t2": FAR, f"{node(pin)}_r2": 1e-11,
+                       f"{node(pin)}_n": 0}
         merged |= values
         lines = [f"alterparam {key}={value:.9g}" for key, value in merged.items() if self.values.get(key) != value]
         self.values |= merged
         return lines
 
-    def transient(self, values, stop, probes=("v(clk)", "v(z)", "v(xdut.x)", "i(vpwr)")):
+    def transient(self, values, stop, probes=("v(clk)", "v(z)", "v(xdut.x)", "i(vpwr)"), step=STEP, max_step=STEP):
+        """A transient to stop. A max_step of None leaves the step to ngspice, for long windows where nothing
+        switches."""
         self.runs += 1
-        lines = self.set(values) + ["reset", f"tran {STEP:g} {stop:.12g} 0 {STEP:g}",
+        limit = "" if max_step is None else f" 0 {max_step:g}"
+        lines = self.set(values) + ["reset", f"tran {step:g} {stop:.12g}{limit}",
                                     f"wrdata wave.txt {' '.join(probes)}", "destroy all"]
         self.session.command(lines)
         result = read_waves(self.folder / "wave.txt", list(probes))
@@ -110,6 +129,14 @@ class Bench:
             except ValueError:
                 raise SimulationError(f"{self.cell.name} at {self.corner.name}: {probe} = {matches[0]!r}") from None
         return found
+
+    def sweep_noise(self, values, step=0.001):
+        """DC sweep of vnoise from 0 to VDD with the rest of the bench set by values; the scale is the level."""
+        self.runs += 1
+        lines = self.set(values) + [
+            "reset", f"dc vnoise 0 {self.vdd:g} {step:g}", "wrdata noise.txt v(z) v(xdut.x)", "destroy all"]
+        self.session.command(lines)
+        return read_waves(self.folder / "noise.txt", ["v(z)", "v(xdut.x)"], scale="v-sweep")
 
     def sweep_forced(self, step=0.002):
         """DC sweep of X through the switch with CLK low, returning (x, z) samples."""

@@ -152,3 +152,36 @@ def read_cell(json_path, netlist):
         raise SimulationError(f"{json_path}: function pins {' '.join(sorted(used))} differ from the inputs "
                               f"{' '.join(sorted(inputs))}")
     return cell
+
+
+# the ports of a subckt that holds the output inverter's devices as the extracted netlist names them
+INVERTER_PORTS = ("VPWR", "VGND", "VPB", "VNB", "x", "Z")
+
+
+def inverter_lines(netlist, cell):
+    """Device lines of the subckt whose gate is X and that have Z on the drain or source."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{netlist}: cannot be read: {error}") from None
+    inside, found = False, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].upper().startswith("X") or len(words) < 6:
+            continue
+        drain, gate, source = words[1:4]
+        if gate.lower() == "x" and "Z" in (drain, source):
+            found.append(line)
+    models = [re.search(r"sky130_fd_pr__(\w+)", line) for line in found]
+    kinds = {model.group(1)[0] for model in models if model}
+    if kinds != {"n", "p"}:
+        raise SimulationError(f"{netlist}: subckt {cell} has no inverter of X driving Z (found {len(found)} devices)")
+    return found

@@ -82,8 +82,10 @@ def leakage_key(cell, entry):
 
 # page
 
-def datasheet(cell, results, command):
-    """reStructuredText of the cell's datasheet. results maps each corner name to its result, in corner order."""
+def datasheet(cell, results, command, stated_rows=None, rival=None):
+    """reStructuredText of the cell's datasheet. results maps each corner name to its result, in corner order.
+    stated_rows are the stated values (benches.rows.read_rows), and rival is a (cell, results) pair of the
+    conventional-keeper cell that a modified-keeper cell is compared with."""
     if not results:
         raise SimulationError(f"{cell.name}: no corner results")
     corners = list(results)
@@ -215,10 +217,81 @@ def datasheet(cell, results, command):
             ["Share of VDD (%)", *[fixed(100 * result["switching_point"] / result["vdd"], 1) for result in every]]]
     lines += list_table(["Quantity", *corners], rows)
 
-    # benches still to come
-    lines += heading("Hold time and noise margin", "-")
-    lines += [f"The hold time (how long X stays above the switching point with {CLOCK} high and the PDN off) and "
-              f"the noise margin (the input level at unity noise gain) are not measured yet. The hold and noise "
-              f"benches will fill this section."]
+    # hold, noise and stated values
+    lines += hold_and_noise(cell, corners, every, stated_rows or {}, rival)
 
     return "\n".join(lines) + "\n"
+
+
+def stated(row, unit_word, corners_word):
+    if row is None:
+        return ["not stated yet", ""]
+    return [f"{unit_word} {significant(row.bound)}", corners_word(row)]
+
+
+def hold_and_noise(cell, corners, every, rows, rival):
+    hold = [result["hold"] for result in every]
+    noise_levels = sorted({entry["noise"] for entry in hold})
+    windows = sorted({entry["window_s"] for entry in hold})
+    if len(noise_levels) != 1 or len(windows) != 1:
+        raise SimulationError(f"{cell.name}: the hold bench ran with more than one noise level or window")
+    noise, window = noise_levels[0], windows[0] * 1e3
+    lines = heading("Hold time and noise margin", "-")
+    lines += [f"The hold bench precharges X, raises {CLOCK} and holds it high for {window:g} ms with the PDN in "
+              f"its worst off state and {noise:g} V on every off input. The hold time is how long X stays above "
+              f"the switching point, so a full window means that the keeper holds X. The bench also gives X at the "
+              f"end of the window with every input at 0 V. The noise margin is the unity noise gain, the DC level "
+              f"on the inputs (with {CLOCK} high and X starting precharged) at which {OUTPUT} rises to meet it. "
+              f"Where an off state has inputs high, those stay at VDD while the level goes on the others, and the "
+              f"lowest result counts.", ""]
+
+    def corners_word(row):
+        where = ", ".join(row.corners) if row.corners else "every corner"
+        return f"{where} at {significant(row.temp)} C" if row.temp is not None else where
+
+    hold_row, hot_row = rows.get("hold"), rows.get("hold_hot")
+    for row in (hold_row, hot_row):
+        if row is not None and row.noise != noise:
+            raise SimulationError(f"{cell.name}: spec row {row.name} states {row.noise:g} V of noise, but the "
+                                  f"hold bench ran with {noise:g} V")
+    lines += ["The stated values below are those that sign-off holds the cell to, after extraction.", ""]
+    table = [[f"Hold time, {noise:g} V on the off inputs (ms)", *stated(hold_row, "at least", corners_word)],
+             [f"Hold time, {noise:g} V on the off inputs (ms)", *stated(hot_row, "at least", corners_word)],
+             ["Unity noise gain (V)", *stated(rows.get("ung"), "at least", corners_word)],
+             [f"Leakage, {CLOCK} stopped low, worst state (nW)", *stated(rows.get("leak_low"), "at most",
+                                                                         corners_word)],
+             [f"Leakage, {CLOCK} stopped high, worst state (nW)", *stated(rows.get("leak_high"), "at most",
+                                                                          corners_word)]]
+    lines += list_table(["Quantity", "Stated", "Where"], table)
+
+    lines += ["", "Measured at each corner's own temperature:", ""]
+    table = [["Hold time (ms)", *[fixed(entry["hold_s"] * 1e3, 3) for entry in hold]],
+             ["X at the end of the window (V)", *[fixed(entry["x_end"], 3) for entry in hold]],
+             ["X at the end, every input at 0 V (V)", *[fixed(entry["x_end_quiet"], 3) for entry in hold]],
+             ["Unity noise gain (V)", *[fixed(result["noise"]["ung"], 3) for result in every]]]
+    lines += list_table(["Bench figure", *corners], table)
+
+    if rival is not None:
+        other, other_results = rival
+        missing = [corner for corner in corners if corner not in other_results]
+        if missing:
+            raise SimulationError(f"{cell.name}: {other.name} has no results at {', '.join(missing)}")
+        for corner in corners:
+            check_result(other, corner, other_results[corner])
+        lines += heading("Modified keeper against the conventional one", "-")
+        lines += [f"The modified keeper's series nfet stops conducting once X is within a threshold of VDD, so "
+                  f"while {CLOCK} is high and the PDN is off X rests near VDD minus that threshold. The output "
+                  f"inverter's pfet is then partly on. The table gives that resting level (every input low), the "
+                  f"inverter's own leakage there (its devices copied from the extracted netlist, with X driven at "
+                  f"the resting level) and the noise margin, beside {other.name}, which has a conventional keeper "
+                  f"and the same function.", ""]
+        table = []
+        for label, key, decimals in (("X at rest (V)", "x", 3), ("Inverter leakage at rest (nW)", "inverter_nw", None)):
+            for name, found in ((cell.name, every), (other.name, [other_results[corner] for corner in corners])):
+                values = [result["keeper"][key] for result in found]
+                table.append([label, name, *[fixed(value, decimals) if decimals else significant(value)
+                                             for value in values]])
+        for name, found in ((cell.name, every), (other.name, [other_results[corner] for corner in corners])):
+            table.append(["Unity noise gain (V)", name, *[fixed(result["noise"]["ung"], 3) for result in found]])
+        lines += list_table(["Quantity", "Cell", *corners], table)
+    return lines

@@ -211,22 +211,6 @@ class Runs:
         x, z = self.bench.sweep_forced()
         return switching_point(x, z, f"{self.cell.name} output inverter")
 
-    def leakage(self, switching):
-        """Leakage of every listed state at both CLK levels, each checked against the level X must rest at."""
-        found = []
-        for clock_level in (0, 1):
-            for state in leakage_states(self.cell):
-                point = self.bench.operating_point(held(state) | {"clk_c0": clock_level})
-                x, z = point["v(xdut.x)"], point["v(z)"]
-                conducting = clock_level == 1 and self.cell.true_of(state)
-                check_rest(self.cell.name, clock_level, state, conducting, x, z, switching, self.vdd)
-                power = -point["i(vpwr)"] * self.vdd
-                if power < 0:
-                    raise SimulationError(f"{self.cell.name}: CLK {clock_level}, {label(state)} high: the supply "
-                                          f"takes in {-power * 1e9:.4g} nW")
-                found.append({"clk": clock_level, "state": state, "nw": power * 1e9, "x": x, "z": z})
-        return found
-
     # arcs
 
     def evaluate(self, state, slew_ns, load_pf, leak_high=0.0, leak_low=0.0):

@@ -91,3 +91,14 @@ def check_result(cell, corner, result):
         for key in CHECKS:
             grid(get(measured, key, f"constraints.{pin}.{key}"), len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS),
                  f"constraints.{pin}.{key}")
+
+    hold = get(result, "hold", "hold")
+    for key in ("noise", "hold_s", "x_end", "x_end_quiet", "window_s"):
+        number(get(hold, key, f"hold.{key}"), f"hold.{key}")
+    state(get(hold, "state", "hold.state"), "hold.state")
+    noise = get(result, "noise", "noise")
+    number(get(noise, "ung", "noise.ung"), "noise.ung")
+    state(get(noise, "state", "noise.state"), "noise.state")
+    keeper = get(result, "keeper", "keeper")
+    for key in ("x", "inverter_nw"):
+        number(get(keeper, key, f"keeper.{key}"), f"keeper.{key}")

@@ -7,6 +7,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import benches.measure as benches
+
 from .bench import Bench
 from .cell import read_cell
 from .measure import Runs
@@ -32,15 +34,16 @@ def _bench(cell_paths, corner, work):
     return bench
 
 
-def job(cell_paths, corner, part, work):
-    """One part of one cell at one corner: "main" for arcs, leakage, power and pulse widths, or a pin name."""
+def job(cell_paths, corner, part, work, noise):
+    """One part of one cell at one corner: "main" for arcs, leakage, power, pulse widths and the sign-off
+    benches, or a pin name."""
     started = time.monotonic()
     bench = _bench(cell_paths, corner, work)
     runs = Runs(bench)
     before = bench.runs
     switching = runs.switching_point()
     if part == "main":
-        leakage = runs.leakage(switching)
+        leakage = benches.leakage(bench, switching)
         leak_low = max(entry["nw"] for entry in leakage if entry["clk"] == 0) * 1e-9
         tables = runs.tables(leakage)
         result = {"switching_point": switching, "leakage": leakage, "tables": tables,
@@ -48,6 +51,9 @@ def job(cell_paths, corner, part, work):
                   "pins": {"CLK": runs.pin_power("CLK", leak_low)}}
         for pin in bench.cell.inputs:
             result["pins"][pin] = runs.pin_power(pin, leak_low)
+        result["keeper"] = benches.keeper_rest(bench, leakage)
+        result["hold"] = benches.hold(bench, switching, noise)
+        result["noise"] = benches.noise(bench, switching)
     else:
         result = {"constraints": {part: runs.constraints(part, switching)},
                   "input_arcs": {part: runs.input_arcs(part)}}
@@ -56,8 +62,9 @@ def job(cell_paths, corner, part, work):
     return result
 
 
-def characterise(cells, corners, work, output, jobs):
-    """Runs every part of every cell at every corner and writes output/CELL/CORNER.json."""
+def characterise(cells, corners, work, output, jobs, noise):
+    """Runs every part of every cell at every corner and writes output/CELL/CORNER.json. noise maps each
+    cell to the input level of its hold bench."""
     work, output = Path(work), Path(output)
     if work.exists():
         shutil.rmtree(work)
@@ -68,12 +75,12 @@ def characterise(cells, corners, work, output, jobs):
         for cell_paths in cells:
             cell = read_cell(*cell_paths)
             for part in ["main", *cell.inputs]:
-                tasks.append((cell.name, corner, cell_paths, part))
+                tasks.append((cell.name, corner, cell_paths, part, noise[cell.name]))
 
     results = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [(name, corner, part, pool.submit(job, cell_paths, corner, part, str(work)))
-                   for name, corner, cell_paths, part in tasks]
+        futures = [(name, corner, part, pool.submit(job, cell_paths, corner, part, str(work), level))
+                   for name, corner, cell_paths, part, level in tasks]
         failures = []
         for name, corner, part, future in futures:
             try:

@@ -29,7 +29,8 @@ The testbench is one deck a cell and corner. An ideal PWL source drives CLK and 
 carries a capacitor, VPWR and VPB share one supply and VGND and VNB sit on ground. A worker
 starts ngspice in pipe mode in its own run folder, loads the deck (and the models) once, and
 runs every transient of its job with ``alterparam`` and ``reset``. Jobs are the main part of a
-cell at a corner (arcs, leakage, energy, capacitance, pulse widths) and one job for each input
+cell at a corner (arcs, leakage, energy, capacitance, pulse widths, and the hold and noise
+benches of *Benches* for the datasheet) and one job for each input
 (constraints and its input-to-Z arc), so the inputs of a wide cell spread over the workers.
 Transients run with a 10 ps maximum step. Each edge is a straight ramp whose 20 to 80 % time is
 the table's slew, which is the driver that signoff's arcs check assumes.
@@ -90,8 +91,11 @@ The rest state with CLK high
 ----------------------------
 
 The keeper and the output inverter form a latch, so an operating point solved from zero can
-land in the evaluated state (X low, Z high) with the PDN off. Every operating point is solved
-with ``.nodeset`` X at VDD and Z at 0, which is where a precharge leaves them. The characteriser
+land in the evaluated state (X low, Z high) with the PDN off. A leakage state is reached the way a
+circuit reaches it: a 3 ns transient precharges X with the inputs at their levels and then, for
+the CLK-high states, raises CLK. The operating point is then solved with ``.nodeset`` X and Z at
+the values that transient ended with, clamped to the rails, because CLK couples X above VDD as it
+rises and Newton started there can land in the evaluated state at ss. The characteriser
 then fails the run unless X rests above the switching point of the cell's own output inverter
 in every state where CLK is low or the PDN is off, and below it where CLK is high and the PDN
 conducts. With the modified keeper X rests near VDD minus the keeper nfet's threshold, so the

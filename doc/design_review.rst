@@ -62,8 +62,14 @@ or run, and that part's rows are on ``signoff/pending``.
      - The hold bench holds every off input at the stated low-level noise
        (0.3 V first). The fault stops the keeper conducting. The legal-shrink
        case stays a listed miss with the measured levels.
-     - Pending: the hold bench and the keeper-shrunk fault on spec row
-       hold_dom_or8_mk_1_ms. The legal-shrink case is on the pending list.
+     - Spec rows hold_dom_or8_mk_1_ms and hold_dom_or8_mk_1_hot_ms (10 ms
+       at tt, ss and ff, and at ss at 125 C, with 0.3 V on every input),
+       and the fault keeper_shrunk, which signoff's faults check caught
+       with X falling through the switching point 15, 8 and 80 us after CLK
+       rose (tt, ss, ff). The router draws no gate on VPWR, so the fault
+       gates the keeper pfet by CLK, which keeps it off in both phases.
+       The legal-shrink case is a listed miss on the pending list with its
+       measured levels.
    * - 5
      - ABC sees dom_and4_mk_1 as a five-input AND with free input delays and
        maps static logic onto it, and the resizer may swap dom_or8_1 for
@@ -178,7 +184,10 @@ on ``signoff/pending`` under ``ibkeep-review`` until its part lands.
      - For cells with series inputs the noise bench also runs each
        hold-bench pattern, with the on inputs at VDD and the noise level on
        every off input, and the row states the lowest result.
-     - Not built yet (noise bench).
+     - Built in the noise bench for every cell, which runs each off state
+       with inputs high beside the all-noise pattern. It is unit tested on
+       made-up AND4, AO21 and OA22 functions only, as no series cell is
+       drawn yet (their ung rows are pending with the cells).
    * - 3
      - With CLK stopped high, dom_or8_mk_1 leaks far more with every input
        low (X resting near 1.06 V at ss, so the inverter's pfet is partly
@@ -189,7 +198,12 @@ on ``signoff/pending`` under ``ibkeep-review`` until its part lands.
        states, reaching the CLK-high ones through precharge. Each row states
        the worst, and the sleep level is chosen by comparing those worst
        values.
-     - Held in a first run, bench not built yet. An ngspice operating point
+     - Built in the leak bench, which starts each operating point from
+       where a 3 ns precharge-and-evaluate transient left X and Z, clamped
+       to the rails, and fails a state that rests on the wrong side of the
+       switching point. Spec rows leak_dom_or8_mk_1_high_nw (at most 25 nW,
+       16.5 nW measured at ss) and leak_dom_or8_1_high_nw. From the first
+       run, before the bench: an ngspice operating point
        of the netlist that ``signoff extract`` wrote for dom_or8_mk_1, at
        ss_100C_1v60 with CLK at VDD and .nodeset X = VDD, Z = 0, rests X at
        1.158 V and draws 16.5 nW with every input low, against 1.6 nW with

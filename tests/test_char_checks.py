@@ -15,6 +15,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import benches.measure as benches
 from char.bench import Bench, ramp
 from char.cell import read_cell
 from char.measure import (CONSTRAINT_SLEWS, LOADS, MIDDLE, NANO, PICO, SETTLED, SLEWS, Runs, clock, edge, held,
@@ -203,7 +204,7 @@ def test_clk_high_rest_state_from_zero_is_caught(cell, corner, tmp_path):
     try:
         runs = Runs(bench)
         with pytest.raises(SimulationError, match="evaluated state"):
-            runs.leakage(runs.switching_point())
+            benches.leakage(bench, runs.switching_point())
     finally:
         bench.close()
 

@@ -8,6 +8,7 @@ import pytest
 # char is a folder at the repository root, not an installed package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.rows import Row
 from char.cell import Cell, Device, parse_function
 from char.datasheet import datasheet
 from char.spice import SimulationError
@@ -56,7 +57,11 @@ def make_result(low=LOW_LEAKAGE, high=HIGH_LEAKAGE):
             "pulse_widths": {"high": 0.2168, "low": 0.384},
             "pins": {"CLK": pin, "A": pin, "B": pin},
             "constraints": {"A": constraint, "B": constraint},
-            "input_arcs": {pin: {"cell_rise": grid(0.15), "rise_transition": grid(0.1)} for pin in ("A", "B")}}
+            "input_arcs": {pin: {"cell_rise": grid(0.15), "rise_transition": grid(0.1)} for pin in ("A", "B")},
+            "hold": {"noise": 0.3, "window_s": 0.01, "hold_s": 0.01, "x_end": 1.7912, "x_end_quiet": 1.7999,
+                     "state": {"A": 0, "B": 0}},
+            "noise": {"ung": 0.8123, "state": {"A": 0, "B": 0}},
+            "keeper": {"x": 1.7999, "inverter_nw": 0.0123}}
 
 
 def results(**leakage):
@@ -125,11 +130,54 @@ def test_sleep_state_is_the_level_with_the_lower_worst(low, high, level, worst):
     assert rows[1:] == [[corner, *worst, level] for corner in CORNERS]
 
 
-def test_hold_time_and_noise_margin_are_not_measured_yet():
-    page = datasheet(make_cell(), results(), COMMAND)
-    section = page.split("Hold time and noise margin\n--------------------------\n")[1]
-    assert "not measured yet" in section
-    assert "hold and noise benches" in section
+def rows_of(**bounds):
+    """Stated rows as benches.rows.read_rows gives them."""
+    names = {"hold": ("hold_dom_test_1_ms", ()), "hold_hot": ("hold_dom_test_1_hot_ms", ("ss_100C_1v60",)),
+             "ung": ("ung_dom_test_1_v", ()), "leak_low": ("leak_dom_test_1_low_nw", ()),
+             "leak_high": ("leak_dom_test_1_high_nw", ())}
+    return {kind: Row(names[kind][0], bound, names[kind][1], 0.3 if kind.startswith("hold") else None,
+                      125.0 if kind == "hold_hot" else None) for kind, bound in bounds.items()}
+
+
+def test_stated_values_are_quoted_from_the_rows():
+    page = datasheet(make_cell(), results(), COMMAND, rows_of(hold=10, hold_hot=10, ung=0.35, leak_high=25))
+    rows = table(page, "Quantity", "Stated")[1:]
+    assert rows == [["Hold time, 0.3 V on the off inputs (ms)", "at least 10.0", "every corner"],
+                    ["Hold time, 0.3 V on the off inputs (ms)", "at least 10.0", "ss_100C_1v60 at 125 C"],
+                    ["Unity noise gain (V)", "at least 0.350", "every corner"],
+                    ["Leakage, CLK stopped low, worst state (nW)", "not stated yet", ""],
+                    ["Leakage, CLK stopped high, worst state (nW)", "at most 25.0", "every corner"]]
+
+
+def test_measured_hold_and_noise_per_corner():
+    rows = {row[0]: row[1:] for row in table(datasheet(make_cell(), results(), COMMAND), "Bench figure")}
+    assert rows["Hold time (ms)"] == ["10.000"] * 3
+    assert rows["X at the end of the window (V)"] == ["1.791"] * 3
+    assert rows["Unity noise gain (V)"] == ["0.812"] * 3
+
+
+def test_a_row_with_another_noise_level_is_refused():
+    rows = rows_of(hold=10)
+    rows["hold"] = Row("hold_dom_test_1_ms", 10, (), 0.25, None)
+    with pytest.raises(SimulationError, match="0.25 V of noise"):
+        datasheet(make_cell(), results(), COMMAND, rows)
+
+
+def test_a_modified_keeper_is_set_beside_its_rival():
+    cell = make_cell()
+    modified = Cell("dom_test_mk_1", cell.function, "modified", cell.width_um, cell.height_um, cell.inputs,
+                    cell.ports, cell.devices, cell.netlist, cell.paths)
+    mine = results()
+    for result in mine.values():
+        result["keeper"] = {"x": 1.3291, "inverter_nw": 5.95}
+        result["noise"]["ung"] = 0.4853
+    page = datasheet(modified, mine, COMMAND, {}, (cell, results()))
+    rows = table(page, "Quantity", "Cell")[1:]
+    assert rows[0] == ["X at rest (V)", "dom_test_mk_1", "1.329", "1.329", "1.329"]
+    assert rows[1] == ["X at rest (V)", NAME, "1.800", "1.800", "1.800"]
+    assert rows[2] == ["Inverter leakage at rest (nW)", "dom_test_mk_1", "5.95", "5.95", "5.95"]
+    assert rows[3] == ["Inverter leakage at rest (nW)", NAME, "0.0123", "0.0123", "0.0123"]
+    assert rows[4][:3] == ["Unity noise gain (V)", "dom_test_mk_1", "0.485"]
 
 
 # refused results
@@ -148,7 +196,8 @@ def shorten(result):
 
 @pytest.mark.parametrize("change", [drop("pulse_widths"), drop("tables", "cell_fall"), drop("pins", "B"),
                                     drop("constraints", "A", "hold_fall"), drop("switching_point"),
-                                    drop("input_arcs", "B"), shorten])
+                                    drop("input_arcs", "B"), drop("hold", "x_end"), drop("noise", "ung"),
+                                    drop("keeper", "inverter_nw"), shorten])
 def test_a_broken_result_names_its_corner(change):
     broken = results()
     change(broken["ss_100C_1v60"])

@@ -18,7 +18,9 @@ FAKE = Path(__file__).resolve().parent / "cases/char/fake_ngspice"
 @pytest.fixture
 def cell(tmp_path):
     netlist = tmp_path / "dom_fake_1.spice"
-    netlist.write_text(".subckt dom_fake_1 A CLK VGND VNB VPB VPWR Z\n.ends\n")
+    netlist.write_text(".subckt dom_fake_1 A CLK VGND VNB VPB VPWR Z\n"
+                       "X0 VPWR x Z VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                       "X1 VGND x Z VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
     devices = [Device("MN_PDN_A", "pdn", "sky130_fd_pr__nfet_01v8", "X", "A", "FOOT", 0.42, 0.15, 1)]
     return Cell("dom_fake_1", "A", "modified", 2.76, 2.72, ["A"], ["A", "CLK", "VGND", "VNB", "VPB", "VPWR", "Z"],
                 devices, netlist, [("A",)])

@@ -175,7 +175,7 @@ The cell is 7.36 um wide (16 sites of 0.46 um) and 2.72 um high, an area of 20.0
 Timing and energy
 -----------------
 
-Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A4 high at tt_025C_1v80, A6 high at ss_100C_1v60, A3 high at ff_n40C_1v95 and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A2 high at ss_100C_1v60, A1 high at ff_n40C_1v95.
+Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A5 high at tt_025C_1v80, A7 high at ss_100C_1v60, A3 high at ff_n40C_1v95 and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A2 high at ss_100C_1v60, A1 high at ff_n40C_1v95.
 
 Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. The minimum pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
 
@@ -553,4 +553,54 @@ The switching point is the level of X at which the output inverter's output equa
 Hold time and noise margin
 --------------------------
 
-The hold time (how long X stays above the switching point with CLK high and the PDN off) and the noise margin (the input level at unity noise gain) are not measured yet. The hold and noise benches will fill this section.
+The hold bench precharges X, raises CLK and holds it high for 10 ms with the PDN in its worst off state and 0.3 V on every off input. The hold time is how long X stays above the switching point, so a full window means that the keeper holds X. The bench also gives X at the end of the window with every input at 0 V. The noise margin is the unity noise gain, the DC level on the inputs (with CLK high and X starting precharged) at which Z rises to meet it. Where an off state has inputs high, those stay at VDD while the level goes on the others, and the lowest result counts.
+
+The stated values below are those that sign-off holds the cell to, after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Stated
+     - Where
+   * - Hold time, 0.3 V on the off inputs (ms)
+     - at least 10.0
+     - every corner
+   * - Hold time, 0.3 V on the off inputs (ms)
+     - at least 10.0
+     - ss_100C_1v60 at 125 C
+   * - Unity noise gain (V)
+     - at least 0.750
+     - every corner
+   * - Leakage, CLK stopped low, worst state (nW)
+     - at most 0.150
+     - every corner
+   * - Leakage, CLK stopped high, worst state (nW)
+     - at most 0.100
+     - every corner
+
+Measured at each corner's own temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - Hold time (ms)
+     - 10.000
+     - 10.000
+     - 10.000
+   * - X at the end of the window (V)
+     - 1.800
+     - 1.600
+     - 1.950
+   * - X at the end, every input at 0 V (V)
+     - 1.800
+     - 1.600
+     - 1.950
+   * - Unity noise gain (V)
+     - 0.880
+     - 0.868
+     - 0.871

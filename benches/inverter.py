@@ -1,0 +1,45 @@
+"""The cell's output inverter on its own: its devices copied from the extracted netlist into a small deck."""
+
+import re
+from pathlib import Path
+
+from char.bench import switching_point
+from char.cell import INVERTER_PORTS, inverter_lines
+from char.spice import Session, SimulationError, model_library, read_waves
+
+
+class Inverter:
+    """An ngspice session on the copied inverter, with X driven by vx."""
+
+    def __init__(self, netlist, cell, vdd, folder, header=None, process=None, temp=None):
+        self.vdd = vdd
+        self.folder = Path(folder)
+        lines = [f"* output inverter of {cell}"]
+        if header is None:
+            lines += [f".lib {model_library()} {process}", f".temp {temp}", f".param vdd={vdd}"]
+        else:
+            lines.append(f".include {Path(header).resolve()}")
+        lines += [f".subckt inverter {' '.join(INVERTER_PORTS)}", *inverter_lines(netlist, cell), ".ends",
+                  ".param level=0", "vpwr vpwr 0 {vdd}", "vx x 0 {level}",
+                  "xinverter vpwr 0 vpwr 0 x z inverter", ".end"]
+        self.session = Session(self.folder, "\n".join(lines) + "\n")
+        self.session.command(["set wr_singlescale", "set wr_vecnames"])
+
+    def current(self, level):
+        """Supply current in A with X at level, drawn from VPWR."""
+        text = self.session.command([f"alterparam level={level:.9g}", "reset", "op", "print i(vpwr)", "destroy all"])
+        matches = re.findall(r"(?m)^i\(vpwr\) = (\S+)\s*$", text)
+        if len(matches) != 1:
+            raise SimulationError(f"inverter in {self.folder}: operating point printed {len(matches)} currents")
+        try:
+            return -float(matches[0])
+        except ValueError:
+            raise SimulationError(f"inverter in {self.folder}: i(vpwr) = {matches[0]!r}") from None
+
+    def switching_point(self, step=0.001):
+        self.session.command(["reset", f"dc vx 0 {self.vdd:g} {step:g}", "wrdata sweep.txt v(x) v(z)", "destroy all"])
+        table = read_waves(self.folder / "sweep.txt", ["v(x)", "v(z)"], scale="v-sweep")
+        return switching_point(table["v(x)"], table["v(z)"], "inverter on its own")
+
+    def close(self):
+        self.session.close()

@@ -2,7 +2,7 @@
 
 ibkeep is a library of footed domino standard cells for SKY130 with low-leakage keepers, and the generator that draws them. Each cell is written as a short text spec (the PDN as a series/parallel expression, the keeper type and the device sizes). The C++17 program `ibkeep` turns the spec into a CDL netlist, places the devices in columns on the sky130_fd_sc_hd site grid, routes the cell on li1 and met1, rebuilds its connectivity from the shapes and writes Magic layout and LEF. The cells are 2.72 um high on the 0.46 um unithd site, so they abut the kit's hd cells in a row.
 
-The first two cells are dom_or8_mk_1, an 8-input OR with the modified keeper (a clock-gated nfet in series with the output-gated pfet), and dom_or8_1, the same OR with the conventional keeper as a baseline. The characteriser (char/) simulates each cell's extracted netlist with ngspice at the three locked corners and writes one Liberty file per corner (lib/), a Verilog model for each cell and a datasheet (doc/cells/). doc/characterisation.rst describes how each figure is measured. The other seven cells and a 16-bit incrementer block come later.
+The first two cells are dom_or8_mk_1, an 8-input OR with the modified keeper (a clock-gated nfet in series with the output-gated pfet), and dom_or8_1, the same OR with the conventional keeper as a baseline. The characteriser (char/) simulates each cell's extracted netlist with ngspice at the three locked corners and writes one Liberty file per corner (lib/), a Verilog model for each cell and a datasheet (doc/cells/). doc/characterisation.rst describes how each figure is measured. The hold, noise and leakage benches (benches/) give the figures of signoff's spec rows, in which signoff/ibkeep.toml states each cell's hold time, unity noise gain and leakage, and doc/benches.rst describes them. The other seven cells and a 16-bit incrementer block come later.
 
 ## Getting started
 
@@ -45,6 +45,8 @@ The family (signoff/family.toml) holds the generator to more than its own cells.
 | src/ | the generator, with every layout number in src/hd_template.hpp |
 | cells/NAME/ | NAME.spec and the committed views NAME.cdl, NAME.mag, NAME.lef and NAME.v |
 | char/ | the characteriser, with the Liberty, Verilog and datasheet writers (`python3 -m char CELL ...`) |
+| benches/ | the hold, noise and leak benches that signoff's spec rows run (`python3 -m benches BENCH CELL`) |
+| tests/faults/ | planted faults, each a patch that signoff's faults check applies to a copy |
 | lib/ | the committed Liberty, ibkeep__CORNER.lib for each locked corner |
 | tests/unit/ | C++ unit tests, run by ctest |
 | tests/ | pytest tests, with tests/cases/ for inputs we wrote (specs, the family and the fuzz seeds) |
@@ -53,7 +55,7 @@ The family (signoff/family.toml) holds the generator to more than its own cells.
 | .ci/run | the CI script |
 | build/ | everything that `make` writes, never committed |
 
-The characteriser (char/), Liberty (lib/), the benches (benches/), the keeper study (study/), the block (block/), the planted faults (tests/faults/) and inputs taken from elsewhere (tests/fixtures/) get their folders when they are built.
+The keeper study (study/), the block (block/) and inputs taken from elsewhere (tests/fixtures/) get their folders when they are built.
 
 ## Pending items
 

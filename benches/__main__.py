@@ -24,13 +24,11 @@ def parse(arguments):
     return parser.parse_args(arguments)
 
 
-def setting(name, convert=str, default=None):
-    """One of signoff's SIGNOFF_ variables; a missing or unreadable one fails unless it has a default."""
+def setting(name, convert=str, missing="so this is not a run of signoff"):
+    """One of signoff's SIGNOFF_ variables; a missing or unreadable one fails."""
     text = os.environ.get(f"SIGNOFF_{name}")
     if text is None or text == "":
-        if default is not None:
-            return default
-        raise SimulationError(f"SIGNOFF_{name} is not set, so this is not a run of signoff")
+        raise SimulationError(f"SIGNOFF_{name} is not set, {missing}")
     try:
         value = convert(text)
     except ValueError:
@@ -47,7 +45,7 @@ def corner():
 def figures(bench_name, bench, switching):
     """The figures that the bench prints, as (name, value) pairs, in signoff's units."""
     if bench_name == "hold":
-        noise = setting("NOISE", float, measure.NOISE)
+        noise = setting("NOISE", float, "so the hold row gives no at = {noise = ...}")
         found = measure.hold(bench, switching, noise)
         return [("hold_ms", found["hold_s"] * 1e3), ("switching_v", switching), ("x_end_v", found["x_end"]),
                 ("x_end_quiet_v", found["x_end_quiet"]), ("noise_v", noise)]

@@ -5,7 +5,7 @@ from char.bench import ramp
 from char.measure import NANO, SETTLED, check_rest, clock, held, label, leakage_states
 from char.spice import SimulationError
 
-# hold window, and the low-level noise that the rows state when they give none
+# hold window, and the noise level the characteriser uses for a cell that has no hold row
 WINDOW = 10e-3
 NOISE = 0.3
 
@@ -169,10 +169,17 @@ def rest(bench, state, clock_level, switching):
     return {"clk": clock_level, "state": state, "nw": power * 1e9, "x": x, "z": z}
 
 
+def leak_states(cell):
+    """The characteriser's listed states, then each off state that the list does not hold (for a series
+    stack, the patterns with all inputs but one high)."""
+    states = leakage_states(cell)
+    return states + [state for state in off_states(cell) if state not in states]
+
+
 def leakage(bench, switching):
-    """Every listed state at both CLK levels."""
+    """Every state of leak_states at both CLK levels."""
     return [rest(bench, state, clock_level, switching) for clock_level in (0, 1)
-            for state in leakage_states(bench.cell)]
+            for state in leak_states(bench.cell)]
 
 
 def worst_leakage(entries):

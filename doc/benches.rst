@@ -26,7 +26,8 @@ Hold
 
 The hold bench precharges X for 2 ns, raises CLK with a 0.1 ns slew and holds it high for a
 10 ms window. The PDN is in its worst off state and every off input sits at the noise level that
-the row gives (``at = {noise = 0.3}``, read by the bench as ``SIGNOFF_NOISE``). The worst off
+the row gives (``at = {noise = 0.3}``, read by the bench as ``SIGNOFF_NOISE``, and a run
+without it fails). The worst off
 state is any state with the PDN off that keeps as many inputs high as it can: every input low
 for an OR, each pattern with all inputs but one high for a series stack, and one input of the
 pair for an AO21. The bench runs each of them and reports the shortest hold, and the lowest X
@@ -69,8 +70,9 @@ reports the lowest. This is the DC figure, so it is the lowest that any evaluati
 Leakage
 -------
 
-The leak bench measures every state that the characteriser lists (every input low, each
-conducting path alone, every input high) at both CLK levels. A 3 ns transient precharges X with
+The leak bench measures every input low, each conducting path alone, every input high and each
+off state that these leave out (for a series stack, all inputs but one high), at both CLK levels.
+The characteriser's Liberty leakage comes from the same states and the same code. A 3 ns transient precharges X with
 the inputs at their levels and, for the CLK-high states, raises CLK. The operating point is then
 solved from where that transient left X and Z, clamped to the rails. The clamp matters: CLK
 couples X to 1.83 V at ss as it rises, and Newton started there landed dom_or8_mk_1 in the

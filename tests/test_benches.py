@@ -62,6 +62,12 @@ def test_noise_patterns_add_the_off_states_with_inputs_high():
     assert high(measure.noise_patterns(make_cell("A & B", ["A", "B"]))) == [[], ["A"], ["B"]]
 
 
+def test_leak_states_add_the_off_states_that_the_list_lacks():
+    assert high(measure.leak_states(make_cell("A0 | A1", ["A0", "A1"]))) == [[], ["A0"], ["A0", "A1"], ["A1"]]
+    cell = make_cell("A & B & C", ["A", "B", "C"])
+    assert high(measure.leak_states(cell)) == [[], ["A", "B"], ["A", "B", "C"], ["A", "C"], ["B", "C"]]
+
+
 def test_levels_put_the_noise_on_the_low_inputs():
     cell = make_cell("A & B", ["A", "B"])
     assert measure.levels(cell, {"A": 1, "B": 0}, 0.3, 1.5) == {"A": 1, "B": pytest.approx(0.2)}
@@ -283,6 +289,7 @@ def test_a_bad_answer_fails_and_prints_no_figure(project, mode, message):
 
 
 @pytest.mark.parametrize("changes, message", [({"SIGNOFF_NETLIST": None}, "SIGNOFF_NETLIST is not set"),
+                                              ({"SIGNOFF_NOISE": None}, "SIGNOFF_NOISE is not set"),
                                               ({"SIGNOFF_VDD": "1.8V"}, "not a float"),
                                               ({"SIGNOFF_NOISE": "nan"}, "not a finite number")])
 def test_a_missing_or_garbled_setting_fails(project, changes, message):

@@ -13,7 +13,10 @@ PRECHARGE = 2 * NANO
 CLOCK_SLEW = 0.1
 SETTLE = 3 * NANO
 HOLD_STEP = 10e-6
-NOISE_STEP = 0.001
+NOISE_START = 10e-9
+REST_DRIFT = 0.002
+NOISE_RAMP = 100e-6
+NOISE_POINTS = 2000
 MOST_INPUTS = 20
 
 
@@ -116,6 +119,10 @@ def unity_gain(level, z, what):
     """The first level at which Z rises from below the input level to meet it, by interpolation."""
     below = None
     for index in range(len(level)):
+        # Z sits a few uV off zero before the level moves, which is no crossing
+        if level[index] <= 0:
+            below = None
+            continue
         gap = z[index] - level[index]
         if gap < 0:
             below = index
@@ -126,21 +133,29 @@ def unity_gain(level, z, what):
     raise SimulationError(f"{what}: Z never rises to meet the input level over the sweep")
 
 
-def noise(bench, switching, step=NOISE_STEP):
-    """DC level on the pattern's off inputs, with CLK high, at which Z equals it. The sweep starts in the
-    kept state and follows it, so the keeper holds X until the PDN wins."""
+def noise(bench, switching, ramp_time=NOISE_RAMP):
+    """Level on the pattern's off inputs, with CLK high, at which Z meets it. After a precharge the level
+    ramps from 0 to VDD slowly enough to be DC, so the keeper holds X until the PDN wins. A transient
+    follows the kept state where a DC sweep or an operating point can land in the evaluated one."""
     cell, vdd = bench.cell, bench.vdd
     entries = []
     for state in noise_patterns(cell):
-        values = held(state) | {"clk_c0": 1} | {f"{pin.lower()}_n": 0 if state[pin] else 1 for pin in cell.inputs}
-        sweep = bench.sweep_noise(values, step)
-        level, z, x = sweep["time"], sweep["v(z)"], sweep["v(xdut.x)"]
+        values = held(state) | clock([(PRECHARGE, CLOCK_SLEW)]) | {"load": 1e-15}
+        values |= {f"{pin.lower()}_n": 0 if state[pin] else 1 for pin in cell.inputs}
+        values |= {"noise_t": NOISE_START, "noise_r": ramp_time, "noise_end": vdd}
+        stop = NOISE_START + ramp_time
+        wave = bench.transient(values, stop, probes=("v(noise)", "v(z)", "v(xdut.x)"), step=ramp_time / NOISE_POINTS,
+                               max_step=None)
+        time, level, z, x = wave["time"], wave["v(noise)"], wave["v(z)"], wave["v(xdut.x)"]
         where = f"{cell.name}, noise with {label(state)} high"
-        if level[0] != 0 or abs(level[-1] - vdd) > step / 2:
-            raise SimulationError(f"{where}: the sweep runs from {level[0]:.4g} to {level[-1]:.4g} V, not 0 to VDD")
-        if x[0] <= switching or z[0] > SETTLED * vdd:
-            raise SimulationError(f"{where}: the sweep starts with X at {x[0]:.4g} V and Z at {z[0]:.4g} V, "
+        if abs(level[-1] - vdd) > 1e-3:
+            raise SimulationError(f"{where}: the level ends at {level[-1]:.4g} V, not at VDD")
+        start_x = waves.value_at(time, x, NOISE_START, "X")
+        start_z = waves.value_at(time, z, NOISE_START, "Z")
+        if start_x <= switching or start_z > SETTLED * vdd:
+            raise SimulationError(f"{where}: the ramp starts with X at {start_x:.4g} V and Z at {start_z:.4g} V, "
                                   f"not in the kept state")
+        level, z = [lv for t, lv in zip(time, level) if t >= NOISE_START], [v for t, v in zip(time, z) if t >= NOISE_START]
         entries.append({"state": state, "ung": unity_gain(level, z, where)})
     worst = least(entries, lambda entry: (entry["ung"],), "noise pattern")
     return {"ung": worst["ung"], "state": worst["state"], "patterns": entries}
@@ -149,23 +164,43 @@ def noise(bench, switching, step=NOISE_STEP):
 # leakage
 
 def rest(bench, state, clock_level, switching):
-    """Operating point with CLK stopped at clock_level, started from where a precharge phase left X and Z."""
+    """Leakage with CLK stopped at clock_level, reached through a precharge phase.
+
+    The leakage is an operating point started from where a transient left X and Z. With CLK high and the PDN
+    off, X is held only by the keeper and the leakage, and an operating point started near VDD can land in
+    the evaluated state (it did for an AO31 with two of its stack's inputs high), so that transient runs for
+    the hold bench's whole window, X must have settled by its end, and the operating point must agree.
+    """
+    cell, vdd = bench.cell, bench.vdd
+    where = f"{cell.name}: CLK {clock_level}, {label(state)} high"
     values = held(state) | {"load": 1e-15}
     values |= clock([(PRECHARGE, CLOCK_SLEW)]) if clock_level else clock([])
-    wave = bench.transient(values, PRECHARGE + SETTLE, probes=("v(xdut.x)", "v(z)"))
+    conducting = clock_level == 1 and cell.true_of(state)
 
-    # CLK's rise couples X above VDD, and Newton started there can land in the evaluated state at ss, so the
-    # start is clamped to the rails
-    start = {"start_x": min(max(wave["v(xdut.x)"][-1], 0.0), bench.vdd),
-             "start_z": min(max(wave["v(z)"][-1], 0.0), bench.vdd)}
-    point = bench.operating_point(held(state) | {"clk_c0": clock_level} | start)
-    x, z = point["v(xdut.x)"], point["v(z)"]
-    conducting = clock_level == 1 and bench.cell.true_of(state)
-    check_rest(bench.cell.name, clock_level, state, conducting, x, z, switching, bench.vdd)
-    power = -point["i(vpwr)"] * bench.vdd
+    kept = clock_level == 1 and not conducting
+    if kept:
+        stop = PRECHARGE + WINDOW
+        wave = bench.transient(values, stop, probes=("v(xdut.x)", "v(z)"), step=HOLD_STEP, max_step=None)
+        before = waves.value_at(wave["time"], wave["v(xdut.x)"], PRECHARGE + 0.9 * WINDOW, "X")
+        if abs(wave["v(xdut.x)"][-1] - before) > REST_DRIFT:
+            raise SimulationError(f"{where}: X still moves from {before:.4g} to {wave['v(xdut.x)'][-1]:.4g} V over "
+                                  f"the last tenth of the window")
+    else:
+        wave = bench.transient(values, PRECHARGE + SETTLE, probes=("v(xdut.x)", "v(z)"))
+
+    # CLK's rise couples X above VDD, and Newton started there can land in the evaluated state, so the start
+    # is clamped to the rails
+    ended = {"start_x": min(max(wave["v(xdut.x)"][-1], 0.0), vdd), "start_z": min(max(wave["v(z)"][-1], 0.0), vdd)}
+    point = bench.operating_point(held(state) | {"clk_c0": clock_level} | ended)
+    x, z, current = point["v(xdut.x)"], point["v(z)"], point["i(vpwr)"]
+    if kept and abs(x - ended["start_x"]) > REST_DRIFT:
+        raise SimulationError(f"{where}: the operating point puts X at {x:.4g} V, but the window ended at "
+                              f"{ended['start_x']:.4g} V")
+
+    check_rest(cell.name, clock_level, state, conducting, x, z, switching, vdd)
+    power = -current * vdd
     if power < 0:
-        raise SimulationError(f"{bench.cell.name}: CLK {clock_level}, {label(state)} high: the supply takes in "
-                              f"{-power * 1e9:.4g} nW")
+        raise SimulationError(f"{where}: the supply takes in {-power * 1e9:.4g} nW")
     return {"clk": clock_level, "state": state, "nw": power * 1e9, "x": x, "z": z}
 
 

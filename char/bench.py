@@ -48,7 +48,8 @@ class Bench:
             # signoff's header gives the models, the temperature and vdd of its corner
             lines.append(f".include {Path(self.header).resolve()}")
         lines += [f".include {cell.netlist.resolve()}",
-                  ".param load=1f force=0 forced=0 noise=0 start_x={vdd} start_z=0 inverter_x=0",
+                  ".param load=1f force=0 forced=0 noise=0 noise_t=1 noise_r=1n noise_end=0 start_x={vdd} start_z=0 "
+                  "inverter_x=0",
                   ".param " + " ".join(f"clk_{key}={value:g}" for key, value in clock.items())]
         lines.append("vclk clk 0 pwl(0 {clk_c0*vdd} {clk_t1} {clk_c0*vdd} {clk_t1+clk_r1} {clk_c1*vdd} "
                      "{clk_t2} {clk_c1*vdd} {clk_t2+clk_r2} {clk_c2*vdd} {clk_t3} {clk_c2*vdd} "
@@ -73,7 +74,7 @@ class Bench:
                   "vforce force 0 {force}",
                   "vxforce xforce 0 {forced}",
                   ".model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e15",
-                  "vnoise noise 0 {noise}",
+                  "vnoise noise 0 pwl(0 {noise} {noise_t} {noise} {noise_t+noise_r} {noise_end})",
                   # a copy of the output inverter with its own supply, for its leakage at a given X
                   f".subckt inverter {' '.join(INVERTER_PORTS)}", *inverter_lines(cell.netlist, cell.name), ".ends",
                   "vpinverter pinverter 0 {vdd}",
@@ -89,6 +90,7 @@ class Bench:
     def set(self, values):
         """Parameters for the next run. Unnamed inputs are held low."""
         merged = {f"clk_{key}": 0 for key in ("c0", "c1", "c2", "c3")} | {"force": 0, "forced": 0, "noise": 0,
+                                                                       "noise_t": FAR, "noise_r": 1e-9, "noise_end": 0,
                                                                        "start_x": self.vdd, "start_z": 0,
                                                                        "inverter_x": 0}
         for pin in self.cell.inputs:
@@ -129,14 +131,6 @@ class Bench:
             except ValueError:
                 raise SimulationError(f"{self.cell.name} at {self.corner.name}: {probe} = {matches[0]!r}") from None
         return found
-
-    def sweep_noise(self, values, step=0.001):
-        """DC sweep of vnoise from 0 to VDD with the rest of the bench set by values; the scale is the level."""
-        self.runs += 1
-        lines = self.set(values) + [
-            "reset", f"dc vnoise 0 {self.vdd:g} {step:g}", "wrdata noise.txt v(z) v(xdut.x)", "destroy all"]
-        self.session.command(lines)
-        return read_waves(self.folder / "noise.txt", ["v(z)", "v(xdut.x)"], scale="v-sweep")
 
     def sweep_forced(self, step=0.002):
         """DC sweep of X through the switch with CLK low, returning (x, z) samples."""

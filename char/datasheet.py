@@ -240,8 +240,8 @@ def hold_and_noise(cell, corners, every, rows, rival):
     lines += [f"The hold bench precharges X, raises {CLOCK} and holds it high for {window:g} ms with the PDN in "
               f"its worst off state and {noise:g} V on every off input. The hold time is how long X stays above "
               f"the switching point, so a full window means that the keeper holds X. The bench also gives X at the "
-              f"end of the window with every input at 0 V. The noise margin is the unity noise gain, the DC level "
-              f"on the inputs (with {CLOCK} high and X starting precharged) at which {OUTPUT} rises to meet it. "
+              f"end of the window with every input at 0 V. The noise margin is the unity noise gain, the input "
+              f"level, ramped slowly with {CLOCK} high from the kept state, at which {OUTPUT} rises to meet it. "
               f"Where an off state has inputs high, those stay at VDD while the level goes on the others, and the "
               f"lowest result counts.", ""]
 

@@ -59,26 +59,40 @@ rows use the noise level.
 Unity noise gain
 ----------------
 
-The noise bench holds CLK high and sweeps one DC level from 0 to VDD in 1 mV steps on the inputs.
-The sweep starts from the kept state (the operating point is seeded with X at VDD, and the bench
-fails if the first point is not above the switching point with Z low) and each point starts
-from the last, so the keeper holds X until the PDN wins. The figure ``ung_v`` is the first level
-at which Z rises to meet the input level. Besides the pattern with the level on every input, the
-bench runs each off state that has inputs high, with those at VDD and the level on the rest, and
-reports the lowest. This is the DC figure, so it is the lowest that any evaluation time can give.
+The noise bench holds CLK high and ramps one level from 0 to VDD over 100 us on the inputs, which
+is slow enough to be DC: a ramp of 10 us or 1 ms moved the result by under 0.5 mV. The transient
+starts from the kept state (its operating point is seeded with X at VDD, and the bench fails if X
+does not start above the switching point with Z low), so the keeper holds X until the PDN wins.
+The figure ``ung_v`` is the first level at which Z rises to meet it. Besides the pattern with the
+level on every input, the bench runs each off state that has inputs high, with those at VDD and
+the level on the rest, and reports the lowest.
+
+A first version swept the level with ngspice's DC sweep. Where Newton failed to converge from the
+last point, ngspice solved the point afresh and landed in the evaluated state, which the kept X
+would not reach until a higher level. That gave 0.413 V for dom_or8_mk_1 at ss against 0.582 V
+from the ramp. For the family spec dom_fam_ao22_mk at ss it jumped to the evaluated state at
+80 mV and back at 120 mV, giving 0.043 V, and dom_fam_ao31_mk gave the same 0.043 V. A transient
+cannot jump, which is why the bench ramps.
 
 Leakage
 -------
 
 The leak bench measures every input low, each conducting path alone, every input high and each
 off state that these leave out (for a series stack, all inputs but one high), at both CLK levels.
-The characteriser's Liberty leakage comes from the same states and the same code. A 3 ns transient precharges X with
-the inputs at their levels and, for the CLK-high states, raises CLK. The operating point is then
-solved from where that transient left X and Z, clamped to the rails. The clamp matters: CLK
-couples X to 1.83 V at ss as it rises, and Newton started there landed dom_or8_mk_1 in the
-evaluated state (X at 0.74 V). Every state must rest on its own side of the switching point or
-the bench fails. The figures ``low_nw`` and ``high_nw`` are the worst state at each CLK level,
-as VPWR current times VDD.
+The characteriser's Liberty leakage comes from the same states and the same code. Each state is
+reached through a precharge phase: a transient precharges X with the inputs at their levels and,
+for the CLK-high states, raises CLK. The leakage is then an operating point solved from where the
+transient left X and Z, clamped to the rails.
+
+With CLK high and the PDN off, X is held only by the keeper against the leakage, and the keeper
+and the output inverter form a latch. An operating point started with X near VDD landed in the
+evaluated state for dom_fam_ao31_mk with A1 and A2 high, at tt and ff. For these states the
+transient therefore runs for the hold bench's whole 10 ms window, X must move by under 2 mV over
+its last tenth, and the operating point started there must agree with it within 2 mV. The
+transient's own supply current is not used, because at its large final steps it was off by up
+to 39 times, and once negative. Every state must rest on its own side of the switching point or
+the bench fails. The figures ``low_nw`` and ``high_nw`` are the worst state at each CLK level, as
+VPWR current times VDD.
 
 Stated values
 -------------
@@ -102,9 +116,9 @@ every locked corner, and the second hold row adds ss at 125 C.
      - at least 10 ms
      - 10 / 10 ms (X ends at 1.018 / 1.600 V)
    * - ``ung_NAME_v``
-     - at least 0.35 V
+     - at least 0.5 V
      - at least 0.75 V
-     - 0.413 / 0.868 V, both at ss
+     - 0.582 / 0.868 V, both at ss
    * - ``leak_NAME_low_nw``
      - at most 0.15 nW
      - at most 0.15 nW
@@ -116,8 +130,9 @@ every locked corner, and the second hold row adds ss at 125 C.
 
 The measured figures are those of ``signoff sim signoff/ibkeep.toml`` with the six benches on the
 tree of this change, and the datasheets give each corner. The noise margin of the modified keeper
-is about half that of the conventional one, because its series nfet leaves X a threshold below
-VDD, so less input noise is needed to pull X to the switching point. Its CLK-high leakage is
+is about two thirds of the conventional one's at ss (0.58 against 0.87 V), because its series
+nfet leaves X a threshold below VDD and keeps it only weakly, so less input noise pulls X to the
+switching point. Its CLK-high leakage is
 about 500 times higher, nearly all of it in the output inverter, whose pfet is partly on with X
 at 1.16 V (ss).
 
@@ -151,8 +166,10 @@ simulations:
   inputs at 0 V, within 5 mV;
 - the inverter's leakage at rest against the cell's leakage in that state (between 80 and 100 %
   of it) and against the inverter on its own (within 1 %);
-- the unity noise gain against two operating points, 3 % below it (Z under the level) and 3 %
-  above it (Z over the level);
+- the unity noise gain against two transients that step the level to 3 % below and 3 % above it
+  from the kept state and hold it for 20 us (Z must end under the level in the first and over it
+  in the second). The DC-sweep value of the first version (0.485 V at tt) fails it, as Z ended
+  at 3 mV with the level held at 0.500 V;
 - the hold time of a copy of the netlist with the keeper pfet gated by CLK against C_X times the
   integral of dV over the leakage, from the level just after CLK rises down to the switching
   point. C_X comes from the charge that a 1 ns ramp of X over that range draws, and the leakage

@@ -92,10 +92,10 @@ The rest state with CLK high
 
 The keeper and the output inverter form a latch, so an operating point solved from zero can
 land in the evaluated state (X low, Z high) with the PDN off. A leakage state is reached the way a
-circuit reaches it: a 3 ns transient precharges X with the inputs at their levels and then, for
-the CLK-high states, raises CLK. The operating point is then solved with ``.nodeset`` X and Z at
-the values that transient ended with, clamped to the rails, because CLK couples X above VDD as it
-rises and Newton started there can land in the evaluated state at ss. The characteriser
+circuit reaches it: a transient precharges X with the inputs at their levels and then, for the
+CLK-high states, raises CLK. The operating point is then solved with ``.nodeset`` X and Z at the
+values that transient ended with, clamped to the rails. Where CLK is high and the PDN is off the
+transient runs for 10 ms, so that X has settled at its rest (*Benches*, Leakage). The characteriser
 then fails the run unless X rests above the switching point of the cell's own output inverter
 in every state where CLK is low or the PDN is off, and below it where CLK is high and the PDN
 conducts. With the modified keeper X rests near VDD minus the keeper nfet's threshold, so the

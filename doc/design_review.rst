@@ -199,9 +199,9 @@ on ``signoff/pending`` under ``ibkeep-review`` until its part lands.
        the worst, and the sleep level is chosen by comparing those worst
        values.
      - Built in the leak bench, which starts each operating point from
-       where a 3 ns precharge-and-evaluate transient left X and Z, clamped
-       to the rails, and fails a state that rests on the wrong side of the
-       switching point. Spec rows leak_dom_or8_mk_1_high_nw (at most 25 nW,
+       where a precharge-and-evaluate transient left X and Z (10 ms for the
+       kept states, which must have settled), and fails a state that rests
+       on the wrong side of the switching point (*Benches*, Leakage). Spec rows leak_dom_or8_mk_1_high_nw (at most 25 nW,
        16.5 nW measured at ss) and leak_dom_or8_1_high_nw. From the first
        run, before the bench: an ngspice operating point
        of the netlist that ``signoff extract`` wrote for dom_or8_mk_1, at

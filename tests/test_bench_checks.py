@@ -3,7 +3,9 @@
 These run on what `make` built (build/cells, build/extracted) and need ngspice and the PDK.
 """
 
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,35 +18,23 @@ from benches.inverter import Inverter
 from char.bench import Bench, switching_point
 from char.cell import read_cell
 from char.measure import held
-from char.spice import Session, SimulationError, model_library, read_corners, read_waves
-
-REPOSITORY = Path(__file__).resolve().parent.parent
-BUILD = REPOSITORY / "build"
-CELL = "dom_or8_mk_1"
-TYPICAL = "tt_025C_1v80"
-
-
-def built(path):
-    if not path.is_file():
-        pytest.fail(f"{path} does not exist; run make first")
-    return path
+from char.spice import Session, model_library, read_waves
+from typical_cell import BUILD, CELL, REPOSITORY, built, built_cell, open_bench, typical_corner
 
 
 @pytest.fixture(scope="module")
 def corner():
-    return next(entry for entry in read_corners(REPOSITORY / "signoff/ibkeep.limits.toml") if entry.name == TYPICAL)
+    return typical_corner()
 
 
 @pytest.fixture(scope="module")
 def cell():
-    return read_cell(built(BUILD / f"cells/{CELL}/{CELL}.json"), built(BUILD / f"extracted/{CELL}.spice"))
+    return built_cell()
 
 
 @pytest.fixture(scope="module")
 def bench(cell, corner, tmp_path_factory):
-    opened = Bench(cell, corner, tmp_path_factory.mktemp("bench"))
-    yield opened
-    opened.close()
+    yield from open_bench(cell, corner, tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
@@ -106,13 +96,17 @@ def test_inverter_leakage_at_rest_is_most_of_the_cell_leakage(bench, cell, corne
 
 # unity noise gain
 
-def test_unity_noise_gain_brackets_by_operating_point(bench, cell, switching):
+def test_unity_noise_gain_brackets_by_held_levels(bench, cell, switching):
+    # the level steps from 0 to 3 % either side of the gain and is held for 20 us, from the kept state
     ung = benches.noise(bench, switching)["ung"]
-    vdd = bench.vdd
-    below = bench.operating_point(held({pin: 0.97 * ung / vdd for pin in cell.inputs}) | {"clk_c0": 1})
-    above = bench.operating_point(held({pin: 1.03 * ung / vdd for pin in cell.inputs}) | {"clk_c0": 1})
-    assert below["v(z)"] < 0.97 * ung
-    assert above["v(z)"] > 1.03 * ung
+    ends = []
+    for level in (0.97 * ung, 1.03 * ung):
+        values = {f"clk_c{number}": 1 for number in range(4)} | {f"{pin.lower()}_n": 1 for pin in cell.inputs}
+        values |= {"noise_t": 10e-9, "noise_r": 1e-9, "noise_end": level, "load": 1e-15}
+        wave = bench.transient(values, 20e-6, probes=("v(z)",), step=10e-9, max_step=None)
+        ends.append(wave["v(z)"][-1])
+    assert ends[0] < 0.97 * ung
+    assert ends[1] > 1.03 * ung
 
 
 # hold time against C_X times the margin over the leakage
@@ -179,3 +173,45 @@ def test_hold_time_matches_charge_over_leakage(cell, corner, tmp_path):
     print(f"hold {hold * 1e6:.4g} us, hand {hand * 1e6:.4g} us, C_X {capacitance * 1e15:.4g} fF, "
           f"leakage {leaks[0] * 1e9:.4g} to {leaks[-1] * 1e9:.4g} nA")
     assert 0.75 < hold / hand < 1.33, (hold, hand, capacitance, leaks)
+
+
+# the benches on family specs with series stacks
+
+FAMILY = ("dom_fam_ao31_mk", "dom_fam_ao22_mk")
+
+
+@pytest.fixture(scope="module")
+def family_netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("family")
+    for name in FAMILY:
+        built(BUILD / f"family/{name}/{name}.json")
+    done = subprocess.run(["signoff", "extract", "signoff/family.toml", *FAMILY, "--to", str(folder)], cwd=REPOSITORY,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+@pytest.mark.parametrize("name", FAMILY)
+@pytest.mark.parametrize("bench_name", ["hold", "noise", "leak"])
+def test_benches_run_on_series_stacks(name, bench_name, family_netlists, corner, tmp_path):
+    # an operating point with A1 and A2 of dom_fam_ao31_mk high once landed in the evaluated state
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {model_library()} {corner.process}\n.temp {corner.temp}\n.param vdd={corner.vdd}\n")
+    build = tmp_path / "build"
+    (build / "cells").mkdir(parents=True)
+    (build / "cells" / name).symlink_to(BUILD / "family" / name)
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+                                "SIGNOFF_NETLIST": str(family_netlists / f"{name}.spice"),
+                                "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process,
+                                "SIGNOFF_VDD": str(corner.vdd), "SIGNOFF_TEMP": str(corner.temp),
+                                "SIGNOFF_NOISE": "0.3", "PYTHONPATH": str(REPOSITORY)}
+    done = subprocess.run([sys.executable, "-m", "benches", bench_name, name, "--build", str(build)],
+                          cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    if bench_name == "hold":
+        assert float(figures["hold_ms"]) == 10
+    elif bench_name == "noise":
+        assert 0.5 < float(figures["ung_v"]) < corner.vdd
+    else:
+        assert 0 < float(figures["low_nw"]) and 0 < float(figures["high_nw"])

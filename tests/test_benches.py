@@ -173,6 +173,42 @@ def test_hold_reports_the_shortest_off_state_in_either_order(first, second):
     assert found["state"] == measure.off_states(cell)[0 if first < second else 1]
 
 
+# leakage at rest, on a bench that returns a set window and operating point
+
+class RestBench(FakeBench):
+    def __init__(self, cell, window_end, drift, point_x):
+        stop = 2e-9 + measure.WINDOW
+        time = [0.0, 2e-9 + 0.9 * measure.WINDOW, stop]
+        super().__init__(cell, [(time, [1.8, window_end + drift, window_end])])
+        self.point_x = point_x
+
+    def transient(self, values, stop, probes, step=None, max_step=None):
+        time, x = self.waves.pop(0)
+        return {"time": time, "v(xdut.x)": x, "v(z)": [0.0] * len(time)}
+
+    def operating_point(self, values):
+        self.runs.append(values)
+        return {"v(xdut.x)": self.point_x, "v(z)": 0.0, "i(vpwr)": -1e-9}
+
+
+def test_kept_rest_is_the_operating_point_started_where_the_window_ended():
+    bench = RestBench(make_cell("A0", ["A0"]), 1.33, 0.0019, 1.3301)
+    found = measure.rest(bench, {"A0": 0}, 1, 0.8)
+    assert found["nw"] == pytest.approx(1.8)
+    assert bench.runs[0]["start_x"] == 1.33
+
+
+def test_kept_rest_still_moving_at_the_end_of_the_window_fails():
+    with pytest.raises(SimulationError, match="still moves"):
+        measure.rest(RestBench(make_cell("A0", ["A0"]), 1.33, 0.0021, 1.33), {"A0": 0}, 1, 0.8)
+
+
+@pytest.mark.parametrize("point_x", [1.3279, 1.3321])
+def test_an_operating_point_away_from_the_window_end_fails(point_x):
+    with pytest.raises(SimulationError, match="window ended"):
+        measure.rest(RestBench(make_cell("A0", ["A0"]), 1.33, 0.0, point_x), {"A0": 0}, 1, 0.8)
+
+
 # stated rows
 
 ROWS = '''

@@ -16,35 +16,24 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import benches.measure as benches
-from char.bench import Bench, ramp
-from char.cell import read_cell
-from char.measure import (CONSTRAINT_SLEWS, LOADS, MIDDLE, NANO, PICO, SETTLED, SLEWS, Runs, clock, edge, held,
-                          label)
+from char.bench import Bench
+from char.measure import CONSTRAINT_SLEWS, LOADS, MIDDLE, NANO, PICO, SLEWS, Runs
 from char.spice import SPICEINIT, SimulationError, model_library, read_corners
+from typical_cell import BUILD, CELL, REPOSITORY, TYPICAL, built, built_cell, open_bench, typical_corner
 
-REPOSITORY = Path(__file__).resolve().parent.parent
-BUILD = REPOSITORY / "build"
-CELL = "dom_or8_mk_1"
-TYPICAL = "tt_025C_1v80"
 
 # sky130 nfet_01v8: toxe = 4.148 nm, so Cox = 3.9 * 8.854e-12 / 4.148e-9 F/m2
 COX_FF_PER_UM2 = 3.9 * 8.854e-12 / 4.148e-9 * 1e15 / 1e12
 
 
-def built(path):
-    if not path.is_file():
-        pytest.fail(f"{path} does not exist; run make first")
-    return path
-
-
 @pytest.fixture(scope="module")
 def corner():
-    return next(entry for entry in read_corners(REPOSITORY / "signoff/ibkeep.limits.toml") if entry.name == TYPICAL)
+    return typical_corner()
 
 
 @pytest.fixture(scope="module")
 def cell():
-    return read_cell(built(BUILD / f"cells/{CELL}/{CELL}.json"), built(BUILD / f"extracted/{CELL}.spice"))
+    return built_cell()
 
 
 @pytest.fixture(scope="module")
@@ -54,9 +43,7 @@ def result():
 
 @pytest.fixture(scope="module")
 def bench(cell, corner, tmp_path_factory):
-    opened = Bench(cell, corner, tmp_path_factory.mktemp("bench"))
-    yield opened
-    opened.close()
+    yield from open_bench(cell, corner, tmp_path_factory)
 
 
 # second simulation: a plain ngspice deck with its own measures
@@ -199,11 +186,11 @@ def test_pulse_widths_hold_and_break_short_of_them(bench, result, cell):
 
 
 def test_clk_high_rest_state_from_zero_is_caught(cell, corner, tmp_path):
-    # without the start from precharge, the keeper and inverter latch settle in the evaluated state
+    # without the start where the window ended, the keeper and inverter latch settle in the evaluated state
     bench = Bench(cell, corner, tmp_path, nodeset=False)
     try:
         runs = Runs(bench)
-        with pytest.raises(SimulationError, match="evaluated state"):
+        with pytest.raises(SimulationError, match="operating point puts X at 0.3"):
             benches.leakage(bench, runs.switching_point())
     finally:
         bench.close()

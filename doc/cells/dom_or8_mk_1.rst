@@ -559,7 +559,7 @@ The switching point is the level of X at which the output inverter's output equa
 Hold time and noise margin
 --------------------------
 
-The hold bench precharges X, raises CLK and holds it high for 10 ms with the PDN in its worst off state and 0.3 V on every off input. The hold time is how long X stays above the switching point, so a full window means that the keeper holds X. The bench also gives X at the end of the window with every input at 0 V. The noise margin is the unity noise gain, the DC level on the inputs (with CLK high and X starting precharged) at which Z rises to meet it. Where an off state has inputs high, those stay at VDD while the level goes on the others, and the lowest result counts.
+The hold bench precharges X, raises CLK and holds it high for 10 ms with the PDN in its worst off state and 0.3 V on every off input. The hold time is how long X stays above the switching point, so a full window means that the keeper holds X. The bench also gives X at the end of the window with every input at 0 V. The noise margin is the unity noise gain, the input level, ramped slowly with CLK high from the kept state, at which Z rises to meet it. Where an off state has inputs high, those stay at VDD while the level goes on the others, and the lowest result counts.
 
 The stated values below are those that sign-off holds the cell to, after extraction.
 
@@ -576,7 +576,7 @@ The stated values below are those that sign-off holds the cell to, after extract
      - at least 10.0
      - ss_100C_1v60 at 125 C
    * - Unity noise gain (V)
-     - at least 0.350
+     - at least 0.500
      - every corner
    * - Leakage, CLK stopped low, worst state (nW)
      - at most 0.150
@@ -607,9 +607,9 @@ Measured at each corner's own temperature:
      - 1.158
      - 1.438
    * - Unity noise gain (V)
-     - 0.485
-     - 0.413
-     - 0.429
+     - 0.704
+     - 0.582
+     - 0.767
 
 Modified keeper against the conventional one
 --------------------------------------------
@@ -636,9 +636,9 @@ The modified keeper's series nfet stops conducting once X is within a threshold 
      - 1.950
    * - Inverter leakage at rest (nW)
      - dom_or8_mk_1
-     - 5.95
-     - 16.5
-     - 5.49
+     - 5.94
+     - 16.4
+     - 5.48
    * - Inverter leakage at rest (nW)
      - dom_or8_1
      - 0.00595
@@ -646,9 +646,9 @@ The modified keeper's series nfet stops conducting once X is within a threshold 
      - 0.0132
    * - Unity noise gain (V)
      - dom_or8_mk_1
-     - 0.485
-     - 0.413
-     - 0.429
+     - 0.704
+     - 0.582
+     - 0.767
    * - Unity noise gain (V)
      - dom_or8_1
      - 0.880

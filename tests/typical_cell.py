@@ -1,0 +1,36 @@
+# dom_or8_mk_1 at tt as make built it, for the checks against second simulations
+import sys
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+BUILD = REPOSITORY / "build"
+CELL = "dom_or8_mk_1"
+TYPICAL = "tt_025C_1v80"
+
+sys.path.insert(0, str(REPOSITORY))
+
+from char.bench import Bench
+from char.cell import read_cell
+from char.spice import read_corners
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path} does not exist; run make first")
+    return path
+
+
+def typical_corner():
+    return next(entry for entry in read_corners(REPOSITORY / "signoff/ibkeep.limits.toml") if entry.name == TYPICAL)
+
+
+def built_cell():
+    return read_cell(built(BUILD / f"cells/{CELL}/{CELL}.json"), built(BUILD / f"extracted/{CELL}.spice"))
+
+
+def open_bench(cell, corner, tmp_path_factory):
+    opened = Bench(cell, corner, tmp_path_factory.mktemp("bench"))
+    yield opened
+    opened.close()

@@ -1,9 +1,13 @@
 """Hold, noise and leakage of a domino cell on the characterisation bench."""
 
+from pathlib import Path
+
 from char import waves
 from char.bench import ramp
 from char.measure import NANO, SETTLED, check_rest, clock, held, label, leakage_states
 from char.spice import SimulationError
+
+from .inverter import Inverter
 
 # hold window, and the noise level the characteriser uses for a cell that has no hold row
 WINDOW = 10e-3
@@ -93,7 +97,8 @@ def hold_run(bench, state_levels, switching, window):
 
 
 def hold(bench, switching, noise=NOISE, window=WINDOW):
-    """The hold bench over every off state, with the worst (shortest hold, then lowest X) first."""
+    """The hold bench over every off state, reporting the worst (the shortest hold, then the lowest X at the
+    end)."""
     cell, vdd = bench.cell, bench.vdd
     entries = []
     for state in off_states(cell):
@@ -141,12 +146,15 @@ def noise(bench, switching, ramp_time=NOISE_RAMP):
     entries = []
     for state in noise_patterns(cell):
         values = held(state) | clock([(PRECHARGE, CLOCK_SLEW)]) | {"load": 1e-15}
-        values |= {f"{pin.lower()}_n": 0 if state[pin] else 1 for pin in cell.inputs}
-        values |= {"noise_t": NOISE_START, "noise_r": ramp_time, "noise_end": vdd}
+        for pin in cell.inputs:
+            if not state[pin]:
+                values |= {f"{pin.lower()}_t": NOISE_START, f"{pin.lower()}_r": ramp_time,
+                           f"{pin.lower()}_v1": 1, f"{pin.lower()}_v2": 1}
+        ramped_pin = next(pin for pin in cell.inputs if not state[pin]).lower()
         stop = NOISE_START + ramp_time
-        wave = bench.transient(values, stop, probes=("v(noise)", "v(z)", "v(xdut.x)"), step=ramp_time / NOISE_POINTS,
-                               max_step=None)
-        time, level, z, x = wave["time"], wave["v(noise)"], wave["v(z)"], wave["v(xdut.x)"]
+        wave = bench.transient(values, stop, probes=(f"v({ramped_pin})", "v(z)", "v(xdut.x)"),
+                               step=ramp_time / NOISE_POINTS, max_step=None)
+        time, level, z, x = wave["time"], wave[f"v({ramped_pin})"], wave["v(z)"], wave["v(xdut.x)"]
         where = f"{cell.name}, noise with {label(state)} high"
         if abs(level[-1] - vdd) > 1e-3:
             raise SimulationError(f"{where}: the level ends at {level[-1]:.4g} V, not at VDD")
@@ -155,8 +163,9 @@ def noise(bench, switching, ramp_time=NOISE_RAMP):
         if start_x <= switching or start_z > SETTLED * vdd:
             raise SimulationError(f"{where}: the ramp starts with X at {start_x:.4g} V and Z at {start_z:.4g} V, "
                                   f"not in the kept state")
-        level, z = [lv for t, lv in zip(time, level) if t >= NOISE_START], [v for t, v in zip(time, z) if t >= NOISE_START]
-        entries.append({"state": state, "ung": unity_gain(level, z, where)})
+        ramped = [index for index, moment in enumerate(time) if moment >= NOISE_START]
+        entries.append({"state": state, "ung": unity_gain([level[index] for index in ramped],
+                                                          [z[index] for index in ramped], where)})
     worst = least(entries, lambda entry: (entry["ung"],), "noise pattern")
     return {"ung": worst["ung"], "state": worst["state"], "patterns": entries}
 
@@ -229,10 +238,17 @@ def worst_leakage(entries):
 # the keeper's rest
 
 def keeper_rest(bench, leakage):
-    """X at rest with CLK high and every input low, and the output inverter's own leakage there in nW."""
+    """X at rest with CLK high and every input low, and the output inverter's own leakage there in nW, from
+    the inverter's devices in a deck of their own."""
     quiet = [entry for entry in leakage if entry["clk"] == 1 and not any(entry["state"].values())]
     if len(quiet) != 1:
         raise SimulationError(f"{bench.cell.name}: {len(quiet)} leakage states with CLK high and every input low")
     x = quiet[0]["x"]
-    point = bench.operating_point({"inverter_x": x}, probes=("i(vpinverter)",))
-    return {"x": x, "inverter_nw": -point["i(vpinverter)"] * bench.vdd * 1e9}
+    corner = bench.corner
+    inverter = Inverter(bench.cell.netlist, bench.cell.name, bench.vdd, Path(bench.folder) / "inverter", bench.header,
+                        corner.process, corner.temp)
+    try:
+        current = inverter.current(x)
+    finally:
+        inverter.close()
+    return {"x": x, "inverter_nw": current * bench.vdd * 1e9}

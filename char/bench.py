@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from .waves import SLEW_LOWER, SLEW_UPPER
-from .cell import CLOCK, INVERTER_PORTS, OUTPUT, inverter_lines
+from .cell import CLOCK, OUTPUT
 from .spice import Session, SimulationError, model_library, read_waves
 
 STEP = 10e-12
@@ -48,8 +48,7 @@ class Bench:
             # signoff's header gives the models, the temperature and vdd of its corner
             lines.append(f".include {Path(self.header).resolve()}")
         lines += [f".include {cell.netlist.resolve()}",
-                  ".param load=1f force=0 forced=0 noise=0 noise_t=1 noise_r=1n noise_end=0 start_x={vdd} start_z=0 "
-                  "inverter_x=0",
+                  ".param load=1f force=0 forced=0 start_x={vdd} start_z=0",
                   ".param " + " ".join(f"clk_{key}={value:g}" for key, value in clock.items())]
         lines.append("vclk clk 0 pwl(0 {clk_c0*vdd} {clk_t1} {clk_c0*vdd} {clk_t1+clk_r1} {clk_c1*vdd} "
                      "{clk_t2} {clk_c1*vdd} {clk_t2+clk_r2} {clk_c2*vdd} {clk_t3} {clk_c2*vdd} "
@@ -57,12 +56,10 @@ class Bench:
         for pin in cell.inputs:
             name = node(pin)
             lines.append(f".param {name}_v0=0 {name}_v1=0 {name}_v2=0 {name}_t=1n {name}_r=10p "
-                         f"{name}_t2={FAR:g} {name}_r2=10p {name}_n=0")
-            lines.append(f"v{name} {name} {name}_n pwl(0 {{{name}_v0*vdd}} {{{name}_t}} {{{name}_v0*vdd}} "
+                         f"{name}_t2={FAR:g} {name}_r2=10p")
+            lines.append(f"v{name} {name} 0 pwl(0 {{{name}_v0*vdd}} {{{name}_t}} {{{name}_v0*vdd}} "
                          f"{{{name}_t+{name}_r}} {{{name}_v1*vdd}} {{{name}_t2}} {{{name}_v1*vdd}} "
                          f"{{{name}_t2+{name}_r2}} {{{name}_v2*vdd}})")
-            # a DC noise level from vnoise, added on the inputs whose {name}_n is 1
-            lines.append(f"e{name} {name}_n 0 noise 0 {{{name}_n}}")
 
         connections = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", CLOCK: "clk", OUTPUT: "z"}
         connections |= {pin: node(pin) for pin in cell.inputs}
@@ -73,13 +70,7 @@ class Bench:
                   "sforce xdut.x xforce force 0 forcing",
                   "vforce force 0 {force}",
                   "vxforce xforce 0 {forced}",
-                  ".model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e15",
-                  "vnoise noise 0 pwl(0 {noise} {noise_t} {noise} {noise_t+noise_r} {noise_end})",
-                  # a copy of the output inverter with its own supply, for its leakage at a given X
-                  f".subckt inverter {' '.join(INVERTER_PORTS)}", *inverter_lines(cell.netlist, cell.name), ".ends",
-                  "vpinverter pinverter 0 {vdd}",
-                  "vxinverter xinverter 0 {inverter_x}",
-                  "xinverter pinverter 0 pinverter 0 xinverter zinverter inverter"]
+                  ".model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
         if nodeset:
             lines.append(".nodeset v(xdut.x)={start_x} v(z)={start_z}")
         lines.append(".end")
@@ -89,14 +80,11 @@ class Bench:
 
     def set(self, values):
         """Parameters for the next run. Unnamed inputs are held low."""
-        merged = {f"clk_{key}": 0 for key in ("c0", "c1", "c2", "c3")} | {"force": 0, "forced": 0, "noise": 0,
-                                                                       "noise_t": FAR, "noise_r": 1e-9, "noise_end": 0,
-                                                                       "start_x": self.vdd, "start_z": 0,
-                                                                       "inverter_x": 0}
+        merged = {f"clk_{key}": 0 for key in ("c0", "c1", "c2", "c3")} | {"force": 0, "forced": 0,
+                                                                       "start_x": self.vdd, "start_z": 0}
         for pin in self.cell.inputs:
             merged |= {f"{node(pin)}_v0": 0, f"{node(pin)}_v1": 0, f"{node(pin)}_v2": 0, f"{node(pin)}_t": 1e-9,
-                       f"{node(pin)}_r": 1e-11, f"{node(pin)}_t2": FAR, f"{node(pin)}_r2": 1e-11,
-                       f"{node(pin)}_n": 0}
+                       f"{node(pin)}_r": 1e-11, f"{node(pin)}_t2": FAR, f"{node(pin)}_r2": 1e-11}
         merged |= values
         lines = [f"alterparam {key}={value:.9g}" for key, value in merged.items() if self.values.get(key) != value]
         self.values |= merged

@@ -164,8 +164,8 @@ simulations:
   devices copied from the extracted netlist into a deck of their own), within 3 mV;
 - the resting X from the operating point against X at the end of the 10 ms window with the
   inputs at 0 V, within 5 mV;
-- the inverter's leakage at rest against the cell's leakage in that state (between 80 and 100 %
-  of it) and against the inverter on its own (within 1 %);
+- the inverter's leakage at rest, from its devices on their own, against the whole cell's leakage
+  in that state (between 80 and 100 % of it);
 - the unity noise gain against two transients that step the level to 3 % below and 3 % above it
   from the kept state and hold it for 20 us (Z must end under the level in the first and over it
   in the second). The DC-sweep value of the first version (0.485 V at tt) fails it, as Z ended

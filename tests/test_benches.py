@@ -173,6 +173,50 @@ def test_hold_reports_the_shortest_off_state_in_either_order(first, second):
     assert found["state"] == measure.off_states(cell)[0 if first < second else 1]
 
 
+# unity noise gain on a bench that returns a set ramp
+
+class RampBench(FakeBench):
+    def transient(self, values, stop, probes, step=None, max_step=None):
+        self.runs.append(values)
+        time, level, z, x = self.waves.pop(0)
+        return {"time": time, probes[0]: level, "v(z)": z, "v(xdut.x)": x}
+
+
+def ramp_wave(start_x, start_z, end_level=1.8):
+    time = [0.0, measure.NOISE_START, measure.NOISE_START + 50e-6, measure.NOISE_START + 100e-6]
+    return time, [0.0, 0.0, 0.9, end_level], [0.0, start_z, 1.8, 1.8], [1.8, start_x, 0.0, 0.0]
+
+
+def test_noise_reads_the_crossing_of_the_ramp():
+    bench = RampBench(make_cell("A0", ["A0"]), [ramp_wave(1.3, 0.0)])
+    # no sample has Z below a level above 0 V, so the crossing is never seen and the bench fails
+    with pytest.raises(SimulationError, match="never rises"):
+        measure.noise(bench, 0.8)
+    time, level, z, x = ramp_wave(1.3, 0.0)
+    time.insert(2, measure.NOISE_START + 25e-6)
+    level.insert(2, 0.45)
+    z.insert(2, 0.0)
+    x.insert(2, 1.2)
+    bench = RampBench(make_cell("A0", ["A0"]), [(time, level, z, x)])
+    # Z - level is -0.45 V at 0.45 V and +0.9 V at 0.9 V
+    assert measure.noise(bench, 0.8)["ung"] == pytest.approx(0.45 + 0.45 * 0.45 / 1.35)
+    assert (bench.runs[0]["a0_v0"], bench.runs[0]["a0_v1"], bench.runs[0]["a0_r"]) == (0, 1, measure.NOISE_RAMP)
+
+
+@pytest.mark.parametrize("start_x, start_z, message", [(0.79, 0.0, "not in the kept state"),
+                                                        (1.3, 0.19, "not in the kept state")])
+def test_noise_refuses_a_ramp_that_starts_outside_the_kept_state(start_x, start_z, message):
+    bench = RampBench(make_cell("A0", ["A0"]), [ramp_wave(start_x, start_z)])
+    with pytest.raises(SimulationError, match=message):
+        measure.noise(bench, 0.8)
+
+
+def test_noise_refuses_a_ramp_that_stops_short_of_vdd():
+    bench = RampBench(make_cell("A0", ["A0"]), [ramp_wave(1.3, 0.0, end_level=1.7)])
+    with pytest.raises(SimulationError, match="not at VDD"):
+        measure.noise(bench, 0.8)
+
+
 # leakage at rest, on a bench that returns a set window and operating point
 
 class RestBench(FakeBench):

@@ -181,7 +181,7 @@ The cell is 7.36 um wide (16 sites of 0.46 um) and 2.72 um high, an area of 20.0
 Timing and energy
 -----------------
 
-Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A2 high at tt_025C_1v80, A1 high at ss_100C_1v60, A4 high at ff_n40C_1v95 and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high.
+Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A0 high at tt_025C_1v80, A2 high at ss_100C_1v60, A4 high at ff_n40C_1v95 and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high.
 
 Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. The minimum pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
 
@@ -653,4 +653,4 @@ The modified keeper's series nfet stops conducting once X is within a threshold 
      - dom_or8_1
      - 0.880
      - 0.868
-     - 0.871
+     - 0.872

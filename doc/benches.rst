@@ -27,11 +27,10 @@ Hold
 The hold bench precharges X for 2 ns, raises CLK with a 0.1 ns slew and holds it high for a
 10 ms window. The PDN is in its worst off state and every off input sits at the noise level that
 the row gives (``at = {noise = 0.3}``, read by the bench as ``SIGNOFF_NOISE``, and a run
-without it fails). The worst off
-state is any state with the PDN off that keeps as many inputs high as it can: every input low
-for an OR, each pattern with all inputs but one high for a series stack, and one input of the
-pair for an AO21. The bench runs each of them and reports the shortest hold, and the lowest X
-at the end of the window on a tie.
+without it fails). The worst off state is any state with the PDN off that keeps as many inputs
+high as it can: every input low for an OR, each pattern with all inputs but one high for a
+series stack, and one input of the pair for an AO21. The bench runs each of them and reports the
+shortest hold, and the lowest X at the end of the window on a tie.
 
 .. list-table::
    :header-rows: 1
@@ -52,18 +51,20 @@ at the end of the window on a tie.
 Nothing switches in the window, so the transient leaves the step to ngspice (10 us at most), and
 a run takes about 0.5 s. With 0.3 V on the inputs the keeper holds X for the whole window in
 both OR8 cells at every corner. An unkept X falls within tens of microseconds (see the fault
-below), so the row separates a working keeper from a dead one. At 0 V the PDN leaks so little
-that an unkept X still stood at 0.33 V after 10 ms at tt in the fault's run, which is why the
-rows use the noise level.
+below), so the row separates a working keeper from a dead one. With every input at 0 V the
+unkept X of the fault's run still fell to 0.33 V (tt), 0.10 V (ss) and 0.38 V (ff) by the end of
+the window, below the switching point, so on the extracted cell a test at 0 V would have caught
+this fault as well, unlike the schematic runs of the plan. The rows keep the noise level, so
+that the stated hold time holds against input noise too.
 
 Unity noise gain
 ----------------
 
-The noise bench holds CLK high and ramps one level from 0 to VDD over 100 us on the inputs, which
-is slow enough to be DC: a ramp of 10 us or 1 ms moved the result by under 0.5 mV. The transient
-starts from the kept state (its operating point is seeded with X at VDD, and the bench fails if X
-does not start above the switching point with Z low), so the keeper holds X until the PDN wins.
-The figure ``ung_v`` is the first level at which Z rises to meet it. Besides the pattern with the
+The noise bench precharges X for 2 ns, raises CLK and holds it high, and from 10 ns ramps one
+level from 0 to VDD over 100 us on the inputs, which is slow enough to be DC: a ramp of 10 us or
+1 ms moved the result by under 0.5 mV. The bench fails unless X is above the switching point with
+Z low when the ramp starts, so the keeper holds X until the PDN wins. The figure ``ung_v`` is the
+first level at which Z rises to meet it. Besides the pattern with the
 level on every input, the bench runs each off state that has inputs high, with those at VDD and
 the level on the rest, and reports the lowest.
 
@@ -72,7 +73,9 @@ last point, ngspice solved the point afresh and landed in the evaluated state, w
 would not reach until a higher level. That gave 0.413 V for dom_or8_mk_1 at ss against 0.582 V
 from the ramp. For the family spec dom_fam_ao22_mk at ss it jumped to the evaluated state at
 80 mV and back at 120 mV, giving 0.043 V, and dom_fam_ao31_mk gave the same 0.043 V. A transient
-cannot jump, which is why the bench ramps.
+cannot jump, which is why the bench ramps. It starts from a precharge rather than an operating
+point, because an operating point seeded with X at VDD landed in the evaluated state for
+dom_fam_ao31_mk with A1 and A2 high at tt and ff.
 
 Leakage
 -------
@@ -128,13 +131,12 @@ every locked corner, and the second hold row adds ss at 125 C.
      - at most 0.1 nW
      - 16.5 nW at ss / 0.044 nW at ff
 
-The measured figures are those of ``signoff sim signoff/ibkeep.toml`` with the six benches on the
-tree of this change, and the datasheets give each corner. The noise margin of the modified keeper
-is about two thirds of the conventional one's at ss (0.58 against 0.87 V), because its series
-nfet leaves X a threshold below VDD and keeps it only weakly, so less input noise pulls X to the
-switching point. Its CLK-high leakage is
-about 500 times higher, nearly all of it in the output inverter, whose pfet is partly on with X
-at 1.16 V (ss).
+The measured figures are those of ``signoff run signoff/ibkeep.toml`` on commit 05c5e06, and
+the datasheets give each corner. The noise margin of the modified keeper is about two thirds of
+the conventional one's at ss (0.58 against 0.87 V), because its series nfet leaves X a threshold
+below VDD and keeps it only weakly, so less input noise pulls X to the switching point. Its
+CLK-high leakage is about 500 times higher, nearly all of it in the output inverter, whose pfet is
+partly on with X at 1.16 V (ss).
 
 Keeper faults
 -------------
@@ -144,15 +146,15 @@ CLK instead of Z in the generator's netlist stage, so the CDL and the layout agr
 then off while CLK is high and the series nfet is off while CLK is low, so the keeper never
 conducts. The plan put the gate on VPWR, but the router draws no gate contact to a rail, and CLK
 stops the keeper just the same. The fault's build regenerates the cells and signoff's faults
-check runs row hold_dom_or8_mk_1_ms on the re-extracted cell: X fell through the switching
-point 15 us (tt), 8 us (ss) and 80 us (ff) after CLK rose.
+check runs row hold_dom_or8_mk_1_ms on the re-extracted cell. In the run on commit 05c5e06, X fell
+through the switching point 15 us (tt), 8 us (ss) and 80 us (ff) after CLK rose.
 
 No legal shrink of the keeper pfet fails the hold row. The series nfet sets the keeper's current,
 and X ended the window at the same level to 1 mV with the pfet at 0.42/0.15, 0.42/0.65 and
 0.42/4.00 um (the longest that the legal table allows). With both keeper devices at 0.42/4.00 um
 X still ended at 1.041 V at ss and 1.025 V at ss and 125 C, against switching points of 0.769 and
 0.781 V. These come from variants drawn by ``ibkeep gen``, passed through signoff's drc, lvs and
-pex, and run with ``signoff sim``. The case stays on the pending list as a listed miss.
+pex, and run with ``signoff sim`` and the hold bench of commit 8165b36. The case stays on the pending list as a listed miss.
 
 Checks against second simulations
 ---------------------------------
@@ -173,7 +175,8 @@ simulations:
 - the hold time of a copy of the netlist with the keeper pfet gated by CLK against C_X times the
   integral of dV over the leakage, from the level just after CLK rises down to the switching
   point. C_X comes from the charge that a 1 ns ramp of X over that range draws, and the leakage
-  from operating points at five levels. The bench gave 17.1 us and the calculation 14.5 us, with
+  from operating points at five levels. On commit 8165b36 the bench gave 17.1 us and the
+calculation 14.5 us, with
   C_X of 6.9 fF and a leakage of 0.35 to 0.98 nA, and the test allows a ratio of 0.75 to 1.33.
 
 tests/test_benches.py covers the state lists, each worst pick with unequal values in both orders,

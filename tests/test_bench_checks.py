@@ -19,22 +19,7 @@ from char.bench import Bench, switching_point
 from char.cell import read_cell
 from char.measure import held
 from char.spice import Session, model_library, read_waves
-from typical_cell import BUILD, CELL, REPOSITORY, built, built_cell, open_bench, typical_corner
-
-
-@pytest.fixture(scope="module")
-def corner():
-    return typical_corner()
-
-
-@pytest.fixture(scope="module")
-def cell():
-    return built_cell()
-
-
-@pytest.fixture(scope="module")
-def bench(cell, corner, tmp_path_factory):
-    yield from open_bench(cell, corner, tmp_path_factory)
+from typical_cell import BUILD, CELL, REPOSITORY, bench, built, cell, corner
 
 
 @pytest.fixture(scope="module")

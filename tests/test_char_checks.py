@@ -19,7 +19,7 @@ import benches.measure as benches
 from char.bench import Bench
 from char.measure import CONSTRAINT_SLEWS, LOADS, MIDDLE, NANO, PICO, SLEWS, Runs
 from char.spice import SPICEINIT, SimulationError, model_library, read_corners
-from typical_cell import BUILD, CELL, REPOSITORY, TYPICAL, built, built_cell, open_bench, typical_corner
+from typical_cell import BUILD, CELL, REPOSITORY, TYPICAL, bench, built, cell, corner
 
 
 # sky130 nfet_01v8: toxe = 4.148 nm, so Cox = 3.9 * 8.854e-12 / 4.148e-9 F/m2
@@ -27,23 +27,8 @@ COX_FF_PER_UM2 = 3.9 * 8.854e-12 / 4.148e-9 * 1e15 / 1e12
 
 
 @pytest.fixture(scope="module")
-def corner():
-    return typical_corner()
-
-
-@pytest.fixture(scope="module")
-def cell():
-    return built_cell()
-
-
-@pytest.fixture(scope="module")
 def result():
     return json.loads(built(BUILD / f"char/{CELL}/{TYPICAL}.json").read_text())
-
-
-@pytest.fixture(scope="module")
-def bench(cell, corner, tmp_path_factory):
-    yield from open_bench(cell, corner, tmp_path_factory)
 
 
 # second simulation: a plain ngspice deck with its own measures

@@ -1,4 +1,4 @@
-# dom_or8_mk_1 at tt as make built it, for the checks against second simulations
+# dom_or8_mk_1 at tt as make built it, and its fixtures, for the checks against second simulations
 import sys
 from pathlib import Path
 
@@ -16,6 +16,23 @@ from char.cell import read_cell
 from char.spice import read_corners
 
 
+@pytest.fixture(scope="module")
+def corner():
+    return typical_corner()
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return built_cell()
+
+
+@pytest.fixture(scope="module")
+def bench(cell, corner, tmp_path_factory):
+    opened = Bench(cell, corner, tmp_path_factory.mktemp("bench"))
+    yield opened
+    opened.close()
+
+
 def built(path):
     if not path.is_file():
         pytest.fail(f"{path} does not exist; run make first")
@@ -28,9 +45,3 @@ def typical_corner():
 
 def built_cell():
     return read_cell(built(BUILD / f"cells/{CELL}/{CELL}.json"), built(BUILD / f"extracted/{CELL}.spice"))
-
-
-def open_bench(cell, corner, tmp_path_factory):
-    opened = Bench(cell, corner, tmp_path_factory.mktemp("bench"))
-    yield opened
-    opened.close()

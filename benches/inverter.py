@@ -3,22 +3,18 @@
 import re
 from pathlib import Path
 
-from char.bench import switching_point
+from char.bench import model_lines, switching_point
 from char.cell import INVERTER_PORTS, inverter_lines
-from char.spice import Session, SimulationError, model_library, read_waves
+from char.spice import Session, SimulationError, read_waves
 
 
 class Inverter:
     """An ngspice session on the copied inverter, with X driven by vx."""
 
-    def __init__(self, netlist, cell, vdd, folder, header=None, process=None, temp=None):
-        self.vdd = vdd
+    def __init__(self, netlist, cell, corner, folder, header=None):
+        self.vdd = corner.vdd
         self.folder = Path(folder)
-        lines = [f"* output inverter of {cell}"]
-        if header is None:
-            lines += [f".lib {model_library()} {process}", f".temp {temp}", f".param vdd={vdd}"]
-        else:
-            lines.append(f".include {Path(header).resolve()}")
+        lines = [f"* output inverter of {cell}", *model_lines(corner, header)]
         lines += [f".subckt inverter {' '.join(INVERTER_PORTS)}", *inverter_lines(netlist, cell), ".ends",
                   ".param level=0", "vpwr vpwr 0 {vdd}", "vx x 0 {level}",
                   "xinverter vpwr 0 vpwr 0 x z inverter", ".end"]

@@ -81,7 +81,7 @@ def hold_run(bench, state_levels, switching, window):
     rise = PRECHARGE
     values = held(state_levels) | clock([(rise, CLOCK_SLEW)]) | {"load": 1e-15}
     stop = rise + window
-    wave = bench.transient(values, stop, probes=("v(xdut.x)", "v(clk)"), step=HOLD_STEP, max_step=None)
+    wave = bench.transient(values, stop, probes=("v(xdut.x)",), step=HOLD_STEP, max_step=None)
     time, x = wave["time"], wave["v(xdut.x)"]
     edge_end = rise + ramp(CLOCK_SLEW * NANO) / 2
     start = waves.value_at(time, x, edge_end, "X")
@@ -244,9 +244,7 @@ def keeper_rest(bench, leakage):
     if len(quiet) != 1:
         raise SimulationError(f"{bench.cell.name}: {len(quiet)} leakage states with CLK high and every input low")
     x = quiet[0]["x"]
-    corner = bench.corner
-    inverter = Inverter(bench.cell.netlist, bench.cell.name, bench.vdd, Path(bench.folder) / "inverter", bench.header,
-                        corner.process, corner.temp)
+    inverter = Inverter(bench.cell.netlist, bench.cell.name, bench.corner, Path(bench.folder) / "inverter", bench.header)
     try:
         current = inverter.current(x)
     finally:

@@ -1,11 +1,9 @@
 """The stated hold, noise and leakage values of a cell, read from the [[spec]] rows of signoff/ibkeep.toml."""
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
-from char.spice import SimulationError
+from char.spice import SimulationError, read_tables
 
 # row name pattern, bench figure, and the bound a row must give
 KINDS = {"hold": ("hold_{cell}_ms", "hold_{cell}.hold_ms", "min"),
@@ -32,14 +30,7 @@ def number(value, where):
 
 def read_rows(path, cell):
     """{kind: Row} for every kind of KINDS that the configuration states for the cell."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"{path}: cannot be read: {error}") from None
-    rows = table.get("spec", [])
-    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
-        raise SimulationError(f"{path}: spec must be [[spec]] tables")
+    rows = read_tables(path, "spec")
 
     found = {}
     for kind, (name_pattern, figure_pattern, bound) in KINDS.items():

@@ -19,6 +19,13 @@ def ramp(slew):
     return slew * RAMP_PER_SLEW
 
 
+def model_lines(corner, header=None):
+    """Models, temperature and vdd of the corner, or signoff's header, which gives all three."""
+    if header is None:
+        return [f".lib {model_library()} {corner.process}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    return [f".include {Path(header).resolve()}"]
+
+
 def node(pin):
     return pin.lower()
 
@@ -41,12 +48,7 @@ class Bench:
         cell, corner = self.cell, self.corner
         clock = {"c0": 0, "t1": 1e-9, "r1": 1e-11, "c1": 0, "t2": 2e-9, "r2": 1e-11, "c2": 0, "t3": 3e-9,
                  "r3": 1e-11, "c3": 0}
-        lines = [f"* {cell.name} at {corner.name}, characterisation bench"]
-        if self.header is None:
-            lines += [f".lib {model_library()} {corner.process}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
-        else:
-            # signoff's header gives the models, the temperature and vdd of its corner
-            lines.append(f".include {Path(self.header).resolve()}")
+        lines = [f"* {cell.name} at {corner.name}, characterisation bench", *model_lines(corner, self.header)]
         lines += [f".include {cell.netlist.resolve()}",
                   ".param load=1f force=0 forced=0 start_x={vdd} start_z=0",
                   ".param " + " ".join(f"clk_{key}={value:g}" for key, value in clock.items())]

@@ -34,17 +34,22 @@ class Corner:
     temp: float
 
 
-def read_corners(path):
-    """Corners of the locked limits file, in its order."""
+def read_tables(path, key):
+    """The [[key]] tables of a TOML file, in their order; none is an empty list."""
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise SimulationError(f"{path}: cannot be read: {error}") from None
-
-    entries = table.get("corner", [])
+    entries = table.get(key, [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise SimulationError(f"{path}: corners must be [[corner]] tables")
+        raise SimulationError(f"{path}: {key} must be [[{key}]] tables")
+    return entries
+
+
+def read_corners(path):
+    """Corners of the locked limits file, in its order."""
+    entries = read_tables(path, "corner")
     corners = []
     for entry in entries:
         missing = {"name", "process", "vdd", "temp"} - entry.keys()

@@ -46,7 +46,7 @@ def unkept(netlist, folder):
 # switching point
 
 def test_switching_point_agrees_with_the_inverter_on_its_own(cell, corner, switching, tmp_path):
-    inverter = Inverter(cell.netlist, cell.name, corner.vdd, tmp_path, process=corner.process, temp=corner.temp)
+    inverter = Inverter(cell.netlist, cell.name, corner, tmp_path)
     try:
         alone = inverter.switching_point()
     finally:

@@ -134,7 +134,7 @@ class FakeBench:
     def transient(self, values, stop, probes, step, max_step):
         self.runs.append(values)
         time, x = self.waves.pop(0)
-        return {"time": time, "v(xdut.x)": x, "v(clk)": [0.0] * len(time)}
+        return {"time": time, "v(xdut.x)": x}
 
 
 def wave(start, end, falls_at=None, stop=2e-9 + 0.01):

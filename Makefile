@@ -24,7 +24,7 @@ FAMILY := $(shell sed -n 's/^ *"\(dom_fam_[A-Za-z0-9_]*\)",*$$/\1/p' $(FAMILY_CO
 FAMILY_TARGETS := $(addprefix family-,$(FAMILY))
 FAMILY_OUTPUT := $(BUILD)/signoff_family.log
 
-.PHONY: all generator cells $(CELL_TARGETS) extract characterise family $(FAMILY_TARGETS) test ctest pytest signoff \
+.PHONY: all generator cells $(CELL_TARGETS) extract characterise char-cost constraint-report family $(FAMILY_TARGETS) test ctest pytest signoff \
 	signoff-family update clean
 
 all: characterise
@@ -46,8 +46,20 @@ $(CELL_TARGETS): cell-%: generator
 extract: cells
 	@$(call timed,extract,signoff extract $(SIGNOFF_CONFIG) $(CELLS))
 
+# The benches' figures (leakage, hold, noise) go into the views, so they run first.
 characterise: extract
+	@$(call timed,benches,$(PYTHON) -m benches.report $(CELLS) --build $(BUILD) --jobs $(NPROC))
 	@$(call timed,characterise,$(PYTHON) -m char $(CELLS) --build $(BUILD) --jobs $(NPROC))
+
+# runs and ngspice seconds of the last characterisation by kind of work, with the nine-cell projection
+char-cost:
+	$(PYTHON) -m char.cost --build $(BUILD)
+
+# every published constraint at ss against a full search of its pin, kept in doc/reports
+constraint-report:
+	mkdir -p doc/reports
+	$(PYTHON) -m char.compare $(CELLS) --corner ss_100C_1v60 --build $(BUILD) --jobs $(NPROC) \
+	  --output doc/reports/constraints_ss_100C_1v60.txt
 
 family: $(FAMILY_TARGETS)
 

@@ -6,9 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from char.bench import Bench, switching_point
-from char.cell import read_cell
-from char.spice import Corner, SimulationError
+from sim.bench import Bench, switching_point
+from sim.cell import read_cell
+from sim.spice import Corner, SimulationError
 
 from . import measure
 

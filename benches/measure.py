@@ -2,12 +2,11 @@
 
 from pathlib import Path
 
-from char import waves
-from char.bench import ramp
-from char.measure import NANO, SETTLED, check_rest, clock, held, label, leakage_states
-from char.spice import SimulationError
-
-from .inverter import Inverter
+from sim import waves
+from sim.bench import ramp
+from sim.inverter import Inverter
+from sim.spice import SimulationError
+from sim.stimulus import NANO, SETTLED, clock, held, label, leakage_states
 
 # hold window, and the noise level the characteriser uses for a cell that has no hold row
 WINDOW = 10e-3
@@ -170,6 +169,20 @@ def noise(bench, switching, ramp_time=NOISE_RAMP):
     return {"ung": worst["ung"], "state": worst["state"], "patterns": entries}
 
 
+def check_rest(name, clock_level, state, conducting, x, z, switching, vdd):
+    """X must rest above the switching point unless CLK is high and the PDN conducts, and below it then."""
+    where = f"{name}: CLK {'high' if clock_level else 'low'}, {label(state)} high"
+    if conducting:
+        if x >= switching or z < (1 - SETTLED) * vdd:
+            raise SimulationError(f"{where}: X rests at {x:.4g} V and Z at {z:.4g} V, but the PDN conducts")
+        return
+    if x <= switching:
+        raise SimulationError(f"{where}: X rests at {x:.4g} V, below the switching point {switching:.4g} V, "
+                              f"so the operating point is the evaluated state")
+    if z > SETTLED * vdd:
+        raise SimulationError(f"{where}: Z rests at {z:.4g} V with X at {x:.4g} V")
+
+
 # leakage
 
 def rest(bench, state, clock_level, switching):
@@ -245,6 +258,9 @@ def keeper_rest(bench, leakage):
         raise SimulationError(f"{bench.cell.name}: {len(quiet)} leakage states with CLK high and every input low")
     x = quiet[0]["x"]
     inverter = Inverter(bench.cell.netlist, bench.cell.name, bench.corner, Path(bench.folder) / "inverter", bench.header)
+    loads = bench.spent.setdefault("model loads", [0, 0.0])
+    loads[0] += 1
+    loads[1] += inverter.session.load_seconds
     try:
         current = inverter.current(x)
     finally:

@@ -9,15 +9,15 @@ import tempfile
 import time
 from pathlib import Path
 
-from benches.measure import NOISE
-from benches.rows import read_rows
+from sim.cell import read_cell
+from sim.rows import read_rows
+from sim.spice import SimulationError, read_corners
 
-from .cell import read_cell
+from .cost import totals
 from .datasheet import datasheet
 from .liberty import library
 from .results import check_result
 from .run import characterise
-from .spice import SimulationError, read_corners
 from .verilog import model
 
 TYPICAL = "tt_025C_1v80"
@@ -30,6 +30,8 @@ def parse(arguments):
     parser.add_argument("--limits", default="signoff/ibkeep.limits.toml", help="corners")
     parser.add_argument("--config", default="signoff/ibkeep.toml",
                         help="sign-off configuration, whose [[spec]] rows give the stated hold, noise and leakage")
+    parser.add_argument("--measured", default=None,
+                        help="folder of the bench figures, MEASURED/NAME/CORNER.json (default BUILD/benches)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
     parser.add_argument("--reuse", action="store_true",
                         help="write the views from BUILD/char/NAME/CORNER.json without simulating")
@@ -78,13 +80,13 @@ def main(arguments=None):
                     raise SimulationError(f"{path} does not exist")
         cells = [read_cell(*pair) for pair in paths]
         rows = {cell.name: read_rows(options.config, cell.name) for cell in cells}
-        noise = {name: found["hold"].noise if "hold" in found else NOISE for name, found in rows.items()}
 
         if options.reuse:
             results = read_results(build, options.cells, corners)
         else:
             results = characterise([(str(a), str(b)) for a, b in paths], corners, build / "char" / "work",
-                                   build / "char", options.jobs, noise)
+                                   build / "char", options.jobs,
+                                   Path(options.measured) if options.measured else build / "benches")
 
         for cell in cells:
             for corner in corners:
@@ -115,12 +117,9 @@ def main(arguments=None):
         print(f"char: {error}", file=sys.stderr)
         return 1
 
-    summary = {}
     for (name, corner_name), result in results.items():
-        summary.setdefault(name, {})[corner_name] = (sum(result["runs"].values()), sum(result["seconds"].values()))
-    for name, corners_seen in summary.items():
-        for corner_name, (runs, seconds) in corners_seen.items():
-            print(f"{name} {corner_name}: {runs} runs, {seconds:.1f} s of ngspice work")
+        runs, seconds, loads = totals(result)
+        print(f"{name} {corner_name}: {runs} runs and {loads} model loads, {seconds:.1f} s of ngspice work")
     if options.reuse:
         print(f"wrote the views of {len(cells)} cells from the stored results")
     else:

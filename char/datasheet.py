@@ -3,11 +3,12 @@
 import math
 import re
 
-from .cell import CLOCK, OUTPUT
+from sim.cell import CLOCK, OUTPUT
+from sim.spice import SimulationError
+
 from .liberty import sleep_level
 from .measure import CONSTRAINT_SLEWS, LOADS, MIDDLE, SLEWS
 from .results import CHECKS, check_result
-from .spice import SimulationError
 
 SITE = 0.46
 MODEL_PREFIX = "sky130_fd_pr__"
@@ -154,8 +155,11 @@ def datasheet(cell, results, command, stated_rows=None, rival=None):
               f"{per_corner(cell, corners, [result['tables']['fastest_fall_state'] for result in every])}.", ""]
     lines += [f"Energy per cycle is the internal energy of one evaluate and one precharge with {OUTPUT} switching "
               f"(rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. "
-              f"The minimum pulse widths are found with the fastest {CLOCK} edge ({SLEWS[0]:g} ns) at the same "
-              f"load.", ""]
+              f"After an evaluation that leaves {OUTPUT} low the foot node is discharged, and the first input to "
+              f"rise in the precharge charges it again. That foot energy is added to every entry of {CLOCK}'s "
+              f"fall_power. {CLOCK} must stay high until {OUTPUT} has crossed 90 % of VDD, and low until X is "
+              f"precharged after an evaluation with every input high. Both pulse widths are found with the fastest "
+              f"{CLOCK} edge ({SLEWS[0]:g} ns) at the same load.", ""]
 
     def middle(key, scale):
         return [scale(result["tables"][key][MIDDLE][MIDDLE]) for result in every]
@@ -167,6 +171,7 @@ def datasheet(cell, results, command, stated_rows=None, rival=None):
             [f"{CLOCK} fall to {OUTPUT} fall, fastest state", "ps", *middle("cell_fall_fastest", ps)],
             ["Energy per cycle", "fJ", *[femto(result["tables"]["rise_energy"][MIDDLE][MIDDLE] +
                                                result["tables"]["fall_energy"][MIDDLE][MIDDLE]) for result in every]],
+            ["Foot energy, on CLK's fall", "fJ", *[femto(result["foot_energy"]) for result in every]],
             [f"Minimum {CLOCK} pulse width high", "ps", *[ps(result["pulse_widths"]["high"]) for result in every]],
             [f"Minimum {CLOCK} pulse width low", "ps", *[ps(result["pulse_widths"]["low"]) for result in every]]]
     lines += list_table(["Quantity", "Unit", *corners], rows)
@@ -180,8 +185,8 @@ def datasheet(cell, results, command, stated_rows=None, rival=None):
     lines += ["- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.",
               "- Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at "
               "most.",
-              "- Hold after CLK rise: how long after CLK rises a falling input must stay high for Z to still reach "
-              "90 % of VDD.",
+              "- Hold after CLK rise: how long after CLK rises a falling input must stay high so that CLK to Z grows "
+              "by 10 % at most.",
               "- Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and "
               "X precharges.", ""]
     rows = []

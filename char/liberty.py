@@ -1,8 +1,9 @@
 """Liberty writer: one library per corner holding every characterised cell."""
 
-from .cell import CLOCK, OUTPUT
+from sim.cell import CLOCK, OUTPUT
+from sim.spice import SimulationError
+
 from .measure import CONSTRAINT_SLEWS, LOADS, SLEWS
-from .spice import SimulationError
 
 
 def numbers(values):
@@ -80,9 +81,13 @@ def cell_group(cell, result):
             lines += ["            clock : \"true\";",
                       f"            min_pulse_width_high : {result['pulse_widths']['high']:.6f};",
                       f"            min_pulse_width_low : {result['pulse_widths']['low']:.6f};"]
+        falling = measured["fall_energy"]
+        if pin == CLOCK:
+            # the foot node's charge after an evaluation that left Z low, which no Z arc holds
+            falling = [value + result["foot_energy"] for value in falling]
         lines.append("            internal_power () {")
         lines += table("rise_power", "ibkeep_power_7", measured["rise_energy"], SLEWS)
-        lines += table("fall_power", "ibkeep_power_7", measured["fall_energy"], SLEWS)
+        lines += table("fall_power", "ibkeep_power_7", falling, SLEWS)
         lines.append("            }")
         if pin != CLOCK:
             constraints = result["constraints"][pin]

@@ -1,11 +1,11 @@
-"""Characterisation runs on one bench: arcs, energy, capacitance, leakage, pulse widths and constraints."""
+"""Characterisation runs on one bench: arcs, energy, capacitance, pulse widths and constraints."""
 
-from . import waves
-from .bench import FAR, ramp, switching_point
-from .spice import SimulationError
+from sim import waves
+from sim.bench import ramp, switching_point
+from sim.spice import SimulationError
+from sim.stimulus import LEAD, NANO, PICO, SETTLED, clock, dip, edge, held, label, path_states
 
-NANO = 1e-9
-PICO = 1e-12
+from .search import least_passing
 
 # table indexes, in ns and pF, as the kit's hd Liberty has them
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
@@ -14,78 +14,24 @@ MIDDLE = 3
 
 # constraint grid: CLK slew by data slew, in ns
 CONSTRAINT_SLEWS = (0.01, 0.5)
-CONSTRAINT_STEPS = 8
+CHECKS = ("setup_fall", "setup_rise", "hold_rise", "hold_fall")
 
-# a wave counts as settled or as disturbed at 10 % of VDD from a rail
-SETTLED = 0.1
-# a rising input that arrives late may slow CLK to Z by this share at most
-RISE_PUSHOUT = 0.1
+# A published constraint comes from a bracket no wider than 2 ps or 20 % of its value, whichever is
+# smaller, so it still fails 30 % short. Near zero the bracket is kept to 0.1 ps.
+TOLERANCE = 2 * PICO
+TOLERANCE_SHARE = 0.2
+TOLERANCE_FLOOR = 0.1 * PICO
+SEARCH_RUNS = 24
+FIRST_STEP = 50 * PICO
 
-LEAD = 0.3 * NANO
+# a pin's input-to-Z table is its class's when their delays at the middle point agree this closely
+ARC_SHARED = 1 * PICO
+ARC_SHARED_SHARE = 0.02
+# and its capacitance and energy are its class's when they agree at the fastest slew
+ENERGY_SHARED = 0.05
 
-
-# stimulus
-
-def clock(edges):
-    """CLK parameters for up to three edges, each (time of the 50 % point, slew), starting low."""
-    level = 0
-    values = {"clk_c0": level}
-    for number in (1, 2, 3):
-        if number <= len(edges):
-            at, slew = edges[number - 1]
-            full = ramp(slew * NANO)
-            level = 1 - level
-            values |= {f"clk_t{number}": at - full / 2, f"clk_r{number}": full, f"clk_c{number}": level}
-        else:
-            values |= {f"clk_t{number}": FAR + number, f"clk_r{number}": 1e-11, f"clk_c{number}": level}
-    return values
-
-
-def held(state):
-    """Input parameters that hold every pin at its level in state."""
-    values = {}
-    for pin, level in state.items():
-        values |= {f"{pin.lower()}_v0": level, f"{pin.lower()}_v1": level, f"{pin.lower()}_v2": level}
-    return values
-
-
-def edge(pin, before, after, at, slew):
-    """One input edge with its 50 % point at the given time."""
-    full = ramp(slew * NANO)
-    name = pin.lower()
-    return {f"{name}_v0": before, f"{name}_v1": after, f"{name}_v2": after, f"{name}_t": at - full / 2,
-            f"{name}_r": full}
-
-
-def dip(pin, fall, rise, slew):
-    """An input that starts high, falls and rises again, with 50 % points at fall and rise."""
-    full = ramp(slew * NANO)
-    name = pin.lower()
-    return edge(pin, 1, 0, fall, slew) | {f"{name}_v2": 1, f"{name}_t2": rise - full / 2, f"{name}_r2": full}
-
-
-def states_of(cell, paths):
-    return [{pin: int(any(pin in path for path in chosen)) for pin in cell.inputs} for chosen in paths]
-
-
-def label(state):
-    high = [pin for pin, level in state.items() if level]
-    return "&".join(high) if high else "none"
-
-
-def path_states(cell, pin=None):
-    """One state per conducting path (through pin, if given), with that path's pins high and the rest low."""
-    return states_of(cell, [[path] for path in cell.paths if pin is None or pin in path])
-
-
-def leakage_states(cell):
-    """Every input low, each path alone, and every input high."""
-    states = [{pin: 0 for pin in cell.inputs}] + path_states(cell) + [{pin: 1 for pin in cell.inputs}]
-    unique = []
-    for state in states:
-        if state not in unique:
-            unique.append(state)
-    return unique
+# an input that arrives late or leaves early may slow CLK to Z by this share at most
+PUSHOUT = 0.1
 
 
 def slowest(candidates, delay_of):
@@ -106,63 +52,6 @@ def fastest(candidates, delay_of):
     return candidate, -delay
 
 
-def boundary(passes, guess, lowest, highest, what, first_step=20 * PICO, resolution=1 * PICO,
-             relative=0.01, steps=CONSTRAINT_STEPS, widenings=8):
-    """The least value that passes, for a test that passes from some value upward.
-
-    From the guess the step doubles until the outcome changes, at most widenings times and never past
-    lowest or highest, then bisection halves the bracket until it is under the resolution (or the relative
-    share of the value, if that is wider), at most steps times. The passing end is returned, so the value
-    errs on the safe side.
-    """
-    if passes(guess):
-        good, step = guess, first_step
-        for _ in range(widenings):
-            trial = max(good - step, lowest)
-            if not passes(trial):
-                bad = trial
-                break
-            if trial == lowest:
-                raise SimulationError(f"{what}: passes down to {lowest / PICO:.1f} ps, so the search has no bracket")
-            good, step = trial, 2 * step
-        else:
-            raise SimulationError(f"{what}: still passes after {widenings} widenings from {guess / PICO:.1f} ps")
-    else:
-        bad, step = guess, first_step
-        for _ in range(widenings):
-            trial = min(bad + step, highest)
-            if passes(trial):
-                good = trial
-                break
-            if trial == highest:
-                raise SimulationError(f"{what}: fails up to {highest / PICO:.1f} ps, so the search has no bracket")
-            bad, step = trial, 2 * step
-        else:
-            raise SimulationError(f"{what}: still fails after {widenings} widenings from {guess / PICO:.1f} ps")
-
-    def narrow():
-        return good - bad <= max(resolution, relative * abs(good))
-
-    for _ in range(steps):
-        if narrow():
-            break
-        middle = (good + bad) / 2
-        if passes(middle):
-            good = middle
-        else:
-            bad = middle
-    if not narrow():
-        raise SimulationError(f"{what}: bracket still {(good - bad) / PICO:.2f} ps wide after {steps} steps")
-    return good
-
-
-def least_passing(passes, guess, lowest, highest, what):
-    """A coarse search to 8 ps from the guess and a fine one from its result, so the bisection never has
-    to span a wide bracket within its step count."""
-    coarse = boundary(passes, guess, lowest, highest, what + ", coarse", resolution=8 * PICO, relative=0.0)
-    return boundary(passes, coarse, lowest, highest, what, first_step=4 * PICO)
-
-
 class Runs:
     """Every measurement of one cell at one corner, on one bench."""
 
@@ -172,6 +61,7 @@ class Runs:
         self.vdd = bench.vdd
         self.settle_per_farad = None
         self.settle_floor = None
+        self.references = {}
 
     # timing windows
 
@@ -213,38 +103,51 @@ class Runs:
 
     # arcs
 
-    def evaluate(self, state, slew_ns, load_pf, leak_high=0.0, leak_low=0.0):
-        """One CLK pulse with the inputs held: the rising (evaluate) and falling (precharge) arcs of Z."""
+    def evaluate(self, state, slew_ns, load_pf, leak_high=0.0, leak_low=0.0, phases="both"):
+        """The rising (evaluate) and falling (precharge) arcs of Z with the inputs held.
+
+        phases "rise" stops the run when CLK falls. phases "fall" starts with CLK high and the cell in its
+        evaluated operating point, which a conducting state makes the only one, so the run is half as long.
+        """
         length = self.phase(load_pf, slew_ns)
         full = ramp(slew_ns * NANO)
-        rise = LEAD + full / 2
-        fall = rise + length
-        stop = fall + length
-        wave = self.bench.transient(held(state) | clock([(rise, slew_ns), (fall, slew_ns)]) |
-                                    {"load": load_pf * 1e-12}, stop)
-        time, z, supply = wave["time"], wave["v(z)"], wave["i(vpwr)"]
         vdd = self.vdd
-        start_high, start_low = rise - full / 2, fall - full / 2
+        values = held(state) | {"load": load_pf * 1e-12}
+        if phases == "fall":
+            fall = LEAD + full / 2
+            stop = fall + length
+            values |= clock([(fall, slew_ns)], start=1)
+        else:
+            rise = LEAD + full / 2
+            fall = rise + length
+            # a run that ends on a breakpoint of the CLK source can stop ngspice with "timestep too small"
+            stop = fall - full / 2 + 10 * PICO if phases == "rise" else fall + length
+            values |= clock([(rise, slew_ns), (fall, slew_ns)])
+        wave = self.bench.transient(values, stop)
+        time, z, supply = wave["time"], wave["v(z)"], wave["i(vpwr)"]
+        start_low = fall - full / 2
+        where = f"({label(state)} high, slew {slew_ns} ns, load {load_pf} pF)"
+        found = {}
 
-        level_high = waves.value_at(time, z, start_low, "Z")
-        if level_high < (1 - 0.02) * vdd:
-            raise SimulationError(f"{self.cell.name}: Z reaches only {level_high:.4g} V before CLK falls "
-                                  f"({label(state)} high, slew {slew_ns} ns, load {load_pf} pF)")
-        if z[-1] > 0.02 * vdd:
-            raise SimulationError(f"{self.cell.name}: Z is still {z[-1]:.4g} V at the end of precharge")
-
-        up = waves.crossing(time, z, vdd / 2, True, start_high, "Z rising")
-        down = waves.crossing(time, z, vdd / 2, False, start_low, "Z falling")
-        drawn_high = -waves.charge(time, supply, start_high, start_low, "VPWR current") * vdd
-        drawn_low = -waves.charge(time, supply, start_low, stop, "VPWR current") * vdd
-        return {
-            "rise_delay": up - rise,
-            "rise_slew": waves.transition(time, z, vdd, True, start_high, what="Z rising"),
-            "fall_delay": down - fall,
-            "fall_slew": waves.transition(time, z, vdd, False, start_low, what="Z falling"),
-            "rise_energy": drawn_high - leak_high * (start_low - start_high) - load_pf * 1e-12 * vdd * vdd,
-            "fall_energy": drawn_low - leak_low * (stop - start_low),
-        }
+        if phases != "fall":
+            start_high = rise - full / 2
+            level_high = waves.value_at(time, z, start_low, "Z")
+            if level_high < (1 - 0.02) * vdd:
+                raise SimulationError(f"{self.cell.name}: Z reaches only {level_high:.4g} V before CLK falls {where}")
+            drawn_high = -waves.charge(time, supply, start_high, start_low, "VPWR current") * vdd
+            found |= {"rise_delay": waves.crossing(time, z, vdd / 2, True, start_high, "Z rising") - rise,
+                      "rise_slew": waves.transition(time, z, vdd, True, start_high, what="Z rising"),
+                      "rise_energy": drawn_high - leak_high * (start_low - start_high) - load_pf * 1e-12 * vdd * vdd}
+        if phases != "rise":
+            if phases == "fall" and z[0] < (1 - 0.02) * vdd:
+                raise SimulationError(f"{self.cell.name}: Z starts at {z[0]:.4g} V, not evaluated {where}")
+            if z[-1] > 0.02 * vdd:
+                raise SimulationError(f"{self.cell.name}: Z is still {z[-1]:.4g} V at the end of precharge {where}")
+            drawn_low = -waves.charge(time, supply, start_low, stop, "VPWR current") * vdd
+            found |= {"fall_delay": waves.crossing(time, z, vdd / 2, False, start_low, "Z falling") - fall,
+                      "fall_slew": waves.transition(time, z, vdd, False, start_low, what="Z falling"),
+                      "fall_energy": drawn_low - leak_low * (stop - start_low)}
+        return found
 
     def tables(self, leakage):
         """7 by 7 tables of both arcs, each in the slowest side state at the middle grid point, and of the
@@ -275,19 +178,19 @@ class Runs:
         tables = {key: [[0.0] * len(LOADS) for _ in SLEWS] for key in
                   ("cell_rise", "rise_transition", "rise_energy", "cell_fall", "fall_transition", "fall_energy",
                    "cell_fall_fastest", "fall_transition_fastest")}
+
+        def run(state, slew, load, phases):
+            return self.evaluate(state, slew, load, leak_of(1, state), leak_of(0, state), phases)
+
         for row, slew in enumerate(SLEWS):
             for column, load in enumerate(LOADS):
-                result = self.evaluate(rise_state, slew, load, leak_of(1, rise_state), leak_of(0, rise_state))
-                if fast_state == rise_state:
-                    fast = result
+                if fall_state == rise_state:
+                    result = run(rise_state, slew, load, "both")
                 else:
-                    fast = self.evaluate(fast_state, slew, load, leak_of(1, fast_state), leak_of(0, fast_state))
+                    result = run(rise_state, slew, load, "rise") | run(fall_state, slew, load, "fall")
+                fast = result if fast_state == fall_state else run(fast_state, slew, load, "fall")
                 tables["cell_fall_fastest"][row][column] = fast["fall_delay"] / NANO
                 tables["fall_transition_fastest"][row][column] = fast["fall_slew"] / NANO
-                if fall_state != rise_state:
-                    other = self.evaluate(fall_state, slew, load, leak_of(1, fall_state), leak_of(0, fall_state))
-                    for key in ("fall_delay", "fall_slew", "fall_energy"):
-                        result[key] = other[key]
                 tables["cell_rise"][row][column] = result["rise_delay"] / NANO
                 tables["rise_transition"][row][column] = result["rise_slew"] / NANO
                 tables["rise_energy"][row][column] = result["rise_energy"] / PICO
@@ -301,15 +204,15 @@ class Runs:
 
     # pins
 
-    def pin_power(self, pin, leak_low):
+    def pin_power(self, pin, leak_low, slews=SLEWS):
         """Capacitance and energy of one input toggled while CLK is low and the other inputs are low.
 
         An input starts high and falls before it rises again, so the foot node is already charged through
-        its PDN device. The charge that the first rise after an evaluation puts on the foot node is counted
-        in the precharge energy of Z instead.
+        its PDN device. The charge that the first rise after an evaluation puts on the foot node is
+        foot_energy's.
         """
         result = {"rise_energy": [], "fall_energy": [], "rise_capacitance": [], "fall_capacitance": []}
-        for slew in SLEWS:
+        for slew in slews:
             full = ramp(slew * NANO)
             start = LEAD
             turn = start + full + 0.5 * NANO
@@ -338,109 +241,111 @@ class Runs:
             result["fall_energy"].append((drawn_fall - leak_low * (fall_window[1] - fall_window[0])) / PICO)
         return result
 
-    def input_arcs(self, pin):
-        """Z rising after one input rises while CLK is high, with the rest of the pin's path on.
+    def pin_power_of_member(self, pin, representative, shared, leak_low):
+        """A class member's capacitance and energy: the representative's, when the member's figures at the
+        fastest slew agree with them within ENERGY_SHARED, or its own at every slew."""
+        first = self.pin_power(pin, leak_low, SLEWS[:1])
+        agrees = all(abs(first[key][0] - shared[key][0]) <= ENERGY_SHARED * abs(shared[key][0])
+                     for key in ("rise_energy", "fall_energy", "rise_capacitance", "fall_capacitance"))
+        found = shared if agrees else self.pin_power(pin, leak_low)
+        return found | {"shared_with": representative if agrees else None}
+
+    def input_arc(self, pin, state, slew, load):
+        """Z rising after one input rises while CLK is high, with the rest of state on, as (delay, slew).
 
         CLK rises first with the input low, so X starts from its precharged level as it does in a cycle.
         """
-        states = path_states(self.cell, pin)
-        tables = {"cell_rise": [], "rise_transition": []}
         clock_rise = LEAD + ramp(SLEWS[0] * NANO) / 2
         arrive = clock_rise + ramp(SLEWS[0] * NANO) + 0.3 * NANO
+        at = arrive + ramp(slew * NANO) / 2
+        values = held(state) | edge(pin, 0, 1, at, slew) | clock([(clock_rise, SLEWS[0])]) | {"load": load * 1e-12}
+        wave = self.bench.transient(values, at + self.phase(load, slew))
+        time, z = wave["time"], wave["v(z)"]
+        if z[-1] < (1 - 0.02) * self.vdd:
+            raise SimulationError(f"{self.cell.name}: Z reaches only {z[-1]:.4g} V after {pin} rises")
+        delay = waves.crossing(time, z, self.vdd / 2, True, arrive, "Z rising") - at
+        return delay, waves.transition(time, z, self.vdd, True, arrive, what="Z rising")
+
+    def input_arc_worst(self, pin, slew, load):
+        """The slowest of the pin's paths at one point."""
+        worst = None
+        for state in path_states(self.cell, pin):
+            found = self.input_arc(pin, state, slew, load)
+            if worst is None or found[0] > worst[0]:
+                worst = found
+        return worst
+
+    def input_arcs(self, pin):
+        """The 7 by 7 input-to-Z tables of one pin, each point in the slowest of its paths."""
+        tables = {"cell_rise": [], "rise_transition": []}
         for slew in SLEWS:
-            delays, slews = [], []
-            for load in LOADS:
-                worst = None
-                at = arrive + ramp(slew * NANO) / 2
-                for state in states:
-                    values = held(state) | edge(pin, 0, 1, at, slew) | clock([(clock_rise, SLEWS[0])]) | \
-                        {"load": load * 1e-12}
-                    wave = self.bench.transient(values, at + self.phase(load, slew))
-                    time, z = wave["time"], wave["v(z)"]
-                    if z[-1] < (1 - 0.02) * self.vdd:
-                        raise SimulationError(f"{self.cell.name}: Z reaches only {z[-1]:.4g} V after {pin} rises")
-                    delay = waves.crossing(time, z, self.vdd / 2, True, arrive, "Z rising") - at
-                    if worst is None or delay > worst[0]:
-                        worst = (delay, waves.transition(time, z, self.vdd, True, arrive, what="Z rising"))
-                delays.append(worst[0] / NANO)
-                slews.append(worst[1] / NANO)
-            tables["cell_rise"].append(delays)
-            tables["rise_transition"].append(slews)
+            points = [self.input_arc_worst(pin, slew, load) for load in LOADS]
+            tables["cell_rise"].append([delay / NANO for delay, _ in points])
+            tables["rise_transition"].append([transition / NANO for _, transition in points])
         return tables
 
-    # pulse widths
+    def input_arcs_of_member(self, pin, representative, shared):
+        """A class member's input-to-Z tables: the representative's, when the member's delay at the middle
+        point agrees with them, or its own."""
+        delay, _ = self.input_arc_worst(pin, SLEWS[MIDDLE], LOADS[MIDDLE])
+        theirs = shared["cell_rise"][MIDDLE][MIDDLE] * NANO
+        agrees = abs(delay - theirs) <= max(ARC_SHARED, ARC_SHARED_SHARE * theirs)
+        tables = shared if agrees else self.input_arcs(pin)
+        return tables | {"shared_with": representative if agrees else None, "middle_delay": delay / NANO}
 
-    def pulse_width_tests(self, rise_state, switching):
-        """Pass tests of a CLK pulse width: Z must evaluate fully in a high pulse, and a low pulse must
-        precharge X so that the next evaluation with every input low leaves Z low."""
-        # the fastest CLK edge, so the pulse can be shorter than any delay of the cell
-        slew, load = SLEWS[0], LOADS[MIDDLE]
+    # energy of the foot node
+
+    def foot_energy(self):
+        """Energy drawn from VPWR when every input rises in precharge after an evaluation with every input
+        low, less the same rise with the foot and stack nodes already charged.
+
+        The evaluation leaves the foot node discharged, and the first input to rise charges it from X
+        through its PDN device. Neither Z's precharge energy (Z did not switch) nor an input's own energy
+        (measured with the foot charged) holds that charge, so it goes on CLK's falling edge.
+        """
+        slew, load = SLEWS[MIDDLE], LOADS[MIDDLE]
+        full = ramp(slew * NANO)
         length = self.phase(load, slew)
-
-        def high_works(width):
-            rise = LEAD + ramp(slew * NANO) / 2
-            fall = rise + width
-            wave = self.bench.transient(held(rise_state) | clock([(rise, slew), (fall, slew)]) |
-                                        {"load": load * 1e-12}, fall + length)
-            return max(wave["v(z)"]) >= (1 - SETTLED) * self.vdd
-
-        def low_works(width):
-            rise = LEAD + ramp(slew * NANO) / 2
-            fall = rise + length
-            again = fall + width
-            values = clock([(rise, slew), (fall, slew), (again, slew)]) | {"load": load * 1e-12}
-            for pin in self.cell.inputs:
-                values |= edge(pin, rise_state[pin], 0, fall, slew)
-            wave = self.bench.transient(values, again + length)
-            after = [value for moment, value in zip(wave["time"], wave["v(z)"])
-                     if moment >= again + ramp(slew * NANO) / 2]
-            return max(after) <= SETTLED * self.vdd and wave["v(xdut.x)"][-1] > switching
-
-        return {"high": high_works, "low": low_works, "length": length, "slew": slew}
-
-    def pulse_widths(self, rise_state, switching):
-        tests = self.pulse_width_tests(rise_state, switching)
-        # below one full ramp the two edges of a pulse would overlap
-        shortest = ramp(tests["slew"] * NANO) + PICO
-        high = least_passing(tests["high"], tests["length"], shortest, tests["length"],
-                             f"{self.cell.name} min_pulse_width_high")
-        low = least_passing(tests["low"], tests["length"], shortest, tests["length"],
-                            f"{self.cell.name} min_pulse_width_low")
-        return {"high": high / NANO, "low": low / NANO}
+        rise = LEAD + full / 2
+        fall = rise + length
+        arrive = fall + full + 0.3 * NANO
+        stop = arrive + length
+        drawn = []
+        for evaluated in (True, False):
+            values = {"load": load * 1e-12}
+            if evaluated:
+                values |= clock([(rise, slew), (fall, slew)])
+                for pin in self.cell.inputs:
+                    values |= edge(pin, 0, 1, arrive, slew)
+            else:
+                # CLK stays low, and every input starts high, so the nodes are charged before it falls
+                values |= clock([])
+                for pin in self.cell.inputs:
+                    values |= dip(pin, rise, arrive, slew)
+            wave = self.bench.transient(values, stop)
+            if max(value for moment, value in zip(wave["time"], wave["v(z)"]) if moment >= arrive - full / 2) \
+                    > SETTLED * self.vdd:
+                raise SimulationError(f"{self.cell.name}: Z moves while the inputs rise in precharge")
+            drawn.append(-waves.charge(wave["time"], wave["i(vpwr)"], arrive - full / 2, stop, "VPWR current")
+                         * self.vdd)
+        return (drawn[0] - drawn[1]) / PICO
 
     # constraints
 
-    def constraints(self, pin, switching):
-        """Setup (falling and rising data), hold_rising and hold_falling of one pin on the 2 by 2 grid.
+    def reference(self, state, clock_slew, load):
+        """CLK to Z with state held, which a late rising or early falling input may slow by PUSHOUT."""
+        key = (label(state), clock_slew, load)
+        if key not in self.references:
+            rise = LEAD + ramp(clock_slew * NANO) / 2
+            wave = self.bench.transient(held(state) | clock([(rise, clock_slew)]) | {"load": load * 1e-12},
+                                        rise + self.phase(load, clock_slew))
+            self.references[key] = waves.crossing(wave["time"], wave["v(z)"], self.vdd / 2, True, 0.0,
+                                                  "Z rising") - rise
+        return self.references[key]
 
-        Each search starts from the value found at the previous grid point, so most brackets take two or
-        three runs before the bisection.
-        """
-        load = LOADS[MIDDLE]
-        states = path_states(self.cell, pin)
-        found = {}
-        for kind in ("setup_fall", "setup_rise", "hold_rise", "hold_fall"):
-            table = [[None, None], [None, None]]
-            for row, clock_slew in enumerate(CONSTRAINT_SLEWS):
-                for column, data_slew in enumerate(CONSTRAINT_SLEWS):
-                    if column:
-                        guess = table[row][column - 1] * NANO
-                    else:
-                        guess = table[row - 1][0] * NANO if row else 0.0
-                    values = [self.constraint(kind, pin, state, clock_slew, data_slew, load, switching, guess)
-                              for state in states]
-                    table[row][column] = max(values) / NANO
-            found[kind] = table
-        return found
-
-    def constraint(self, kind, pin, state, clock_slew, data_slew, load, switching, guess):
-        """The least value of one constraint that still passes. Every kind passes more easily as it grows."""
-        passes, lowest, highest, what = self.constraint_test(kind, pin, state, clock_slew, data_slew, load,
-                                                             switching)
-        return least_passing(passes, guess, lowest, highest, what)
-
-    def constraint_test(self, kind, pin, state, clock_slew, data_slew, load, switching):
-        """The pass test of one constraint, with the range its value may take."""
+    def constraint_figure(self, kind, pin, state, clock_slew, data_slew, load, switching):
+        """The figure of one constraint as a function of its value (at most 0 passes), with the range the
+        value may take. Every kind passes more easily as its value grows."""
         vdd = self.vdd
         length = self.phase(load, clock_slew)
         clock_half = ramp(clock_slew * NANO) / 2
@@ -457,54 +362,173 @@ class Runs:
                 return rise, self.bench.transient(values, max(rise, rise - setup + data_half) + length)
 
             if kind == "setup_fall":
-                # Z must stay below 10 % of VDD
-                def passes(setup):
-                    return max(run(setup)[1]["v(z)"]) <= SETTLED * vdd
+                def figure(setup):
+                    return glitch(run(setup)[1]["v(z)"], vdd)
             else:
-                # CLK to Z may grow by 10 % at most
-                rise = LEAD + clock_half
-                wave = self.bench.transient(base | clock([(rise, clock_slew)]), rise + length)
-                reference = waves.crossing(wave["time"], wave["v(z)"], vdd / 2, True, 0.0, "Z rising") - rise
+                reference = self.reference(state, clock_slew, load)
 
-                def passes(setup):
+                def figure(setup):
                     rise, wave = run(setup)
-                    if wave["v(z)"][-1] < (1 - SETTLED) * vdd:
-                        return False
-                    delay = waves.crossing(wave["time"], wave["v(z)"], vdd / 2, True, 0.0, "Z rising") - rise
-                    return delay <= (1 + RISE_PUSHOUT) * reference
-            return passes, -length, length + data_half, what
+                    return pushout(wave["time"], wave["v(z)"], vdd, rise, reference)
+            return figure, -length, length + data_half, what
 
         if kind == "hold_rise":
-            # data falls h after CLK rises; Z must still reach within 10 % of VDD
-            def passes(hold):
+            # data falls h after CLK rises, and may slow CLK to Z by PUSHOUT at most
+            reference = self.reference(state, clock_slew, load)
+
+            def figure(hold):
                 rise = LEAD + max(clock_half, -hold + data_half)
                 values = base | clock([(rise, clock_slew)]) | edge(pin, 1, 0, rise + hold, data_slew)
                 wave = self.bench.transient(values, max(rise, rise + hold + data_half) + length)
-                return wave["v(z)"][-1] >= (1 - SETTLED) * vdd
-            return passes, -length, length, what
+                return pushout(wave["time"], wave["v(z)"], vdd, rise, reference)
+            return figure, -length, length, what
 
-        # hold_fall: data rises h after CLK falls, with the rest of its path on; Z must stay within 10 % of
-        # ground and X must end precharged
-        def passes(hold):
+        # hold_fall: data rises h after CLK falls, with the rest of its path on
+        def figure(hold):
             rise = LEAD + clock_half
             high = max(2 * clock_half + 0.3 * NANO, -hold + data_half + 0.2 * NANO)
             fall = rise + high
             values = base | held({pin: 0}) | clock([(rise, clock_slew), (fall, clock_slew)]) | \
                 edge(pin, 0, 1, fall + hold, data_slew)
             wave = self.bench.transient(values, max(fall, fall + hold + data_half) + length)
-            return max(wave["v(z)"]) <= SETTLED * vdd and wave["v(xdut.x)"][-1] > switching
-        return passes, -length, length, what
+            return precharged(wave["v(z)"], wave["v(xdut.x)"][-1], switching, vdd)
+        return figure, -length, length, what
+
+    def search_constraints(self, pin, switching, start=None):
+        """Setup (falling and rising data), hold_rising and hold_falling of one pin on the 2 by 2 grid.
+
+        Without start, each search begins from the grid points already found, with the last corner guessed
+        as the sum of its neighbours' changes. With start, the brackets of another pin of the class, each
+        is checked at both ends first, shifted by this pin's own offset at the previous grid point, which
+        settles most in two runs. Returns the values in ns and the brackets in s, each the worst over the
+        pin's paths.
+        """
+        load = LOADS[MIDDLE]
+        states = path_states(self.cell, pin)
+        values, brackets = {}, {}
+        for kind in CHECKS:
+            table = [[None, None], [None, None]]
+            found = [[None, None], [None, None]]
+            offset = 0.0
+            for row, clock_slew in enumerate(CONSTRAINT_SLEWS):
+                for column, data_slew in enumerate(CONSTRAINT_SLEWS):
+                    if start is not None:
+                        bad, good = start[kind][row][column]
+                        guess, first, step = good + offset, (good + offset, bad + offset), 0.9 * tolerance(good)
+                    elif row == 0 and column == 0:
+                        guess, first, step = 0.0, (), FIRST_STEP
+                    elif row == 1 and column == 1:
+                        guess = found[0][1][1] + found[1][0][1] - found[0][0][1]
+                        first, step = (), FIRST_STEP / 2
+                    else:
+                        guess, first, step = found[0][0][1], (), 2 * FIRST_STEP
+                    worst = None
+                    for state in states:
+                        figure, lowest, highest, what = self.constraint_figure(kind, pin, state, clock_slew, data_slew,
+                                                                               load, switching)
+                        bracket = least_passing(figure, guess, lowest, highest, tolerance, what, first_step=step,
+                                                limit=SEARCH_RUNS, start=first)
+                        if worst is None or bracket.good > worst.good:
+                            worst = bracket
+                    table[row][column] = worst.good / NANO
+                    found[row][column] = (worst.bad, worst.good)
+                    if start is not None:
+                        offset = worst.good - start[kind][row][column][1]
+            values[kind] = table
+            brackets[kind] = found
+        return values, brackets
+
+    # pulse widths
+
+    def pulse_width_figures(self, switching):
+        """Figures of a CLK pulse width in a given state. A high pulse must let Z cross 90 % of VDD before
+        CLK falls, because a falling-edge flip-flop captures Z there. A low pulse after an evaluation in
+        the state must precharge X, so that the next evaluation with every input low leaves Z low."""
+        # the fastest CLK edge, so the pulse can be shorter than any delay of the cell
+        slew, load = SLEWS[0], LOADS[MIDDLE]
+        length = self.phase(load, slew)
+        rise = LEAD + ramp(slew * NANO) / 2
+
+        def high(state, width):
+            fall = rise + width
+            wave = self.bench.transient(held(state) | clock([(rise, slew), (fall, slew)]) | {"load": load * 1e-12},
+                                        fall + length)
+            return late_evaluation(wave["time"], wave["v(z)"], self.vdd, fall)
+
+        def low(state, width):
+            fall = rise + length
+            again = fall + width
+            values = clock([(rise, slew), (fall, slew), (again, slew)]) | {"load": load * 1e-12}
+            for pin in self.cell.inputs:
+                values |= edge(pin, state[pin], 0, fall, slew)
+            wave = self.bench.transient(values, again + length)
+            after = [value for moment, value in zip(wave["time"], wave["v(z)"])
+                     if moment >= again + ramp(slew * NANO) / 2]
+            return precharged(after, wave["v(xdut.x)"][-1], switching, self.vdd)
+
+        return {"high": high, "low": low, "length": length, "slew": slew}
+
+    def pulse_widths(self, rise_state, switching, representatives):
+        """min_pulse_width_high in the slowest evaluating state, and min_pulse_width_low after the state with
+        every input high, then checked after each path through a class representative and searched again
+        where one fails."""
+        figures = self.pulse_width_figures(switching)
+        # below one full ramp the two edges of a pulse would overlap
+        shortest = ramp(figures["slew"] * NANO) + PICO
+        everything = {pin: 1 for pin in self.cell.inputs}
+        checked = [state for pin in representatives for state in path_states(self.cell, pin)]
+        found = {}
+        for side, candidates in (("high", [rise_state]), ("low", [everything, *checked])):
+            figure = figures[side]
+            worst = None
+            for state in candidates:
+                what = f"{self.cell.name} min_pulse_width_{side} ({label(state)} high)"
+                if worst is not None:
+                    # one run at the value found: a state that passes there needs no search
+                    outcome = figure(state, worst[1].good)
+                    if outcome is not None and outcome <= 0:
+                        continue
+                bracket = least_passing(lambda width, state=state: figure(state, width),
+                                        figures["length"] if worst is None else worst[1].good, shortest,
+                                        figures["length"], tolerance, what, limit=SEARCH_RUNS)
+                if worst is None or bracket.good > worst[1].good:
+                    worst = (state, bracket)
+            found[side] = worst[1].good / NANO
+            found[f"{side}_state"] = worst[0]
+        return found
 
 
-def check_rest(name, clock_level, state, conducting, x, z, switching, vdd):
-    """X must rest above the switching point unless CLK is high and the PDN conducts, and below it then."""
-    where = f"{name}: CLK {'high' if clock_level else 'low'}, {label(state)} high"
-    if conducting:
-        if x >= switching or z < (1 - SETTLED) * vdd:
-            raise SimulationError(f"{where}: X rests at {x:.4g} V and Z at {z:.4g} V, but the PDN conducts")
-        return
-    if x <= switching:
-        raise SimulationError(f"{where}: X rests at {x:.4g} V, below the switching point {switching:.4g} V, "
-                              f"so the operating point is the evaluated state")
-    if z > SETTLED * vdd:
-        raise SimulationError(f"{where}: Z rests at {z:.4g} V with X at {x:.4g} V")
+def tolerance(good):
+    """The widest bracket that a published constraint or pulse width may come from."""
+    return max(min(TOLERANCE, TOLERANCE_SHARE * abs(good)), TOLERANCE_FLOOR)
+
+
+# figures on one run's waves: at most 0 passes, None fails without a number
+
+def glitch(z, vdd):
+    """How far Z rises past 10 % of VDD."""
+    return max(z) - SETTLED * vdd
+
+
+def pushout(time, z, vdd, rise, reference):
+    """CLK to Z past (1 + PUSHOUT) times the reference, or None when Z does not evaluate."""
+    if z[-1] < (1 - SETTLED) * vdd:
+        return None
+    try:
+        delay = waves.crossing(time, z, vdd / 2, True, 0.0, "Z rising") - rise
+    except SimulationError:
+        return None
+    return delay - (1 + PUSHOUT) * reference
+
+
+def precharged(z, x_end, switching, vdd):
+    """How far Z rises past 10 % of VDD or X ends below the switching point, whichever is further."""
+    return max(max(z) - SETTLED * vdd, switching - x_end)
+
+
+def late_evaluation(time, z, vdd, clock_fall):
+    """Time from CLK's fall to Z's crossing of 90 % of VDD, or None when Z never gets there."""
+    try:
+        return waves.crossing(time, z, (1 - SETTLED) * vdd, True, 0.0, "Z rising") - clock_fall
+    except SimulationError:
+        return None

@@ -2,14 +2,14 @@
 
 import math
 
-from .cell import CLOCK
-from .measure import CONSTRAINT_SLEWS, LOADS, SLEWS
-from .spice import SimulationError
+from sim.cell import CLOCK
+from sim.spice import SimulationError
+
+from .measure import CHECKS, CONSTRAINT_SLEWS, LOADS, SLEWS
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy",
           "cell_fall_fastest", "fall_transition_fastest")
 PIN_FIGURES = ("rise_capacitance", "fall_capacitance", "rise_energy", "fall_energy")
-CHECKS = ("setup_fall", "setup_rise", "hold_rise", "hold_fall")
 
 
 def check_result(cell, corner, result):
@@ -72,6 +72,8 @@ def check_result(cell, corner, result):
     widths = get(result, "pulse_widths", "pulse_widths")
     for key in ("high", "low"):
         number(get(widths, key, f"pulse_widths.{key}"), f"pulse_widths.{key}")
+        state(get(widths, f"{key}_state", f"pulse_widths.{key}_state"), f"pulse_widths.{key}_state")
+    number(get(result, "foot_energy", "foot_energy"), "foot_energy")
 
     pins = get(result, "pins", "pins")
     for pin in (CLOCK, *cell.inputs):

@@ -1,101 +1,166 @@
-"""Characterisation jobs: one bench per cell and corner in each worker, with pins split across workers."""
+"""Characterisation jobs, spread over worker processes that each keep one bench open."""
 
 import json
 import os
 import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from multiprocessing.util import Finalize
 from pathlib import Path
 
-import benches.measure as benches
+from sim.bench import Bench
+from sim.cell import read_cell
+from sim.spice import SimulationError
 
-from .bench import Bench
-from .cell import read_cell
+from .classes import input_classes
 from .measure import Runs
-from .spice import SimulationError
 
-# one bench kept open per worker process
+# figures that the benches measured for a cell and corner, which the views quote
+BENCH_FIGURES = ("switching_point", "leakage", "keeper", "hold", "noise")
+
+# benches kept open in a worker process, by cell and corner
 _open = {}
+MOST_OPEN = 12
 
 
 def _bench(cell_paths, corner, work):
+    """The worker's bench for this cell and corner, and whether it was opened for this call."""
     key = (cell_paths, corner.name)
     if key in _open:
-        return _open[key]
-    for bench in _open.values():
-        bench.close()
-    _open.clear()
+        return _open[key], False
+    # a worker keeps its benches open, so it loads a cell and corner's models once however the jobs come
+    if not _open:
+        Finalize(None, close_all, exitpriority=10)
+    if len(_open) >= MOST_OPEN:
+        _open.pop(next(iter(_open))).close()
     cell = read_cell(*cell_paths)
-    folder = Path(work) / f"worker{os.getpid()}" / f"{cell.name}.{corner.name}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    bench = Bench(cell, corner, folder)
+    # a worker that comes back to a cell and corner opens a new folder, so every run stays on record
+    parent = Path(work) / f"worker{os.getpid()}"
+    opened = len(list(parent.glob(f"{cell.name}.{corner.name}.*"))) if parent.exists() else 0
+    bench = Bench(cell, corner, parent / f"{cell.name}.{corner.name}.{opened + 1}")
     _open[key] = bench
-    return bench
+    return bench, True
 
 
-def job(cell_paths, corner, part, work, noise):
-    """One part of one cell at one corner: "main" for arcs, leakage, power, pulse widths and the sign-off
-    benches, or a pin name."""
+def close_all():
+    """Ends every open ngspice session of the worker, which completes each folder's replay.sp."""
+    while _open:
+        _open.pop(next(iter(_open))).close()
+
+
+def spent_since(bench, before):
+    return {kind: [runs - before.get(kind, [0, 0.0])[0], seconds - before.get(kind, [0, 0.0])[1]]
+            for kind, (runs, seconds) in bench.spent.items()
+            if runs != before.get(kind, [0, 0.0])[0] or seconds != before.get(kind, [0, 0.0])[1]}
+
+
+def job(cell_paths, corner, work, measured, part, pin=None, representative=None, shared=None):
+    """One part of one cell at one corner.
+
+    part "main" measures the CLK arcs, pulse widths and energies, "class" a class representative's
+    constraints and input-to-Z tables in full, and "member" another pin of that class from the
+    representative's brackets and tables (shared).
+    """
     started = time.monotonic()
-    bench = _bench(cell_paths, corner, work)
+    bench, opened = _bench(cell_paths, corner, work)
+    before = {} if opened else {kind: list(value) for kind, value in bench.spent.items()}
     runs = Runs(bench)
-    before = bench.runs
-    switching = runs.switching_point()
+    switching = measured["switching_point"]
+    leak_low = max(entry["nw"] for entry in measured["leakage"] if entry["clk"] == 0) * 1e-9
     if part == "main":
-        leakage = benches.leakage(bench, switching)
-        leak_low = max(entry["nw"] for entry in leakage if entry["clk"] == 0) * 1e-9
-        tables = runs.tables(leakage)
-        result = {"switching_point": switching, "leakage": leakage, "tables": tables,
-                  "pulse_widths": runs.pulse_widths(tables["rise_state"], switching),
-                  "pins": {"CLK": runs.pin_power("CLK", leak_low)}}
-        for pin in bench.cell.inputs:
-            result["pins"][pin] = runs.pin_power(pin, leak_low)
-        result["keeper"] = benches.keeper_rest(bench, leakage)
-        result["hold"] = benches.hold(bench, switching, noise)
-        result["noise"] = benches.noise(bench, switching)
+        bench.kind = "main job"
+        tables = runs.tables(measured["leakage"])
+        representatives = [members[0] for members in input_classes(bench.cell.devices, bench.cell.inputs)]
+        result = {"tables": tables, "pulse_widths": runs.pulse_widths(tables["rise_state"], switching, representatives),
+                  "foot_energy": runs.foot_energy()}
+        bench.kind = "input energies"
+        result["pins"] = {"CLK": runs.pin_power("CLK", leak_low)}
+    elif part == "class":
+        bench.kind = "constraint searches"
+        values, brackets = runs.search_constraints(pin, switching)
+        bench.kind = "input arcs"
+        result = {"constraints": {pin: values}, "brackets": {pin: brackets}, "input_arcs": {pin: runs.input_arcs(pin)}}
+        bench.kind = "input energies"
+        result["pins"] = {pin: runs.pin_power(pin, leak_low)}
     else:
-        result = {"constraints": {part: runs.constraints(part, switching)},
-                  "input_arcs": {part: runs.input_arcs(part)}}
-    result["runs"] = {part: bench.runs - before}
-    result["seconds"] = {part: time.monotonic() - started}
+        bench.kind = "class checks"
+        values, brackets = runs.search_constraints(pin, switching, start=shared["brackets"])
+        arcs = runs.input_arcs_of_member(pin, representative, shared["input_arcs"])
+        result = {"constraints": {pin: values}, "brackets": {pin: brackets}, "input_arcs": {pin: arcs},
+                  "pins": {pin: runs.pin_power_of_member(pin, representative, shared["pins"], leak_low)}}
+    label = part if part == "main" else pin
+    result["spent"] = {label: spent_since(bench, before)}
+    result["seconds"] = {label: time.monotonic() - started}
     return result
 
 
-def characterise(cells, corners, work, output, jobs, noise):
-    """Runs every part of every cell at every corner and writes output/CELL/CORNER.json. noise maps each
-    cell to the input level of its hold bench."""
+def read_measured(folder, name, corner):
+    """What the benches measured for one cell and corner."""
+    path = Path(folder) / name / f"{corner}.json"
+    try:
+        found = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: cannot be read ({error}); run python3 -m benches.report first") from None
+    missing = [key for key in (*BENCH_FIGURES, "spent") if key not in found]
+    if missing:
+        raise SimulationError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def characterise(cells, corners, work, output, jobs, measured_folder):
+    """Runs every part of every cell at every corner and writes output/CELL/CORNER.json, with the bench
+    figures of measured_folder/CELL/CORNER.json in it."""
     work, output = Path(work), Path(output)
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    tasks = []
+    results, first, classes = {}, [], {}
     for corner in corners:
         for cell_paths in cells:
             cell = read_cell(*cell_paths)
-            for part in ["main", *cell.inputs]:
-                tasks.append((cell.name, corner, cell_paths, part, noise[cell.name]))
+            measured = read_measured(measured_folder, cell.name, corner.name)
+            classes[cell.name] = input_classes(cell.devices, cell.inputs)
+            results[(cell.name, corner.name)] = {
+                "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+                "classes": classes[cell.name], "constraints": {}, "brackets": {}, "input_arcs": {}, "pins": {},
+                "spent": {"benches": measured["spent"]}, "seconds": {}} | {key: measured[key] for key in BENCH_FIGURES}
+            for members in classes[cell.name]:
+                first.append((cell.name, corner, cell_paths, measured, "class", members[0], None))
+            first.append((cell.name, corner, cell_paths, measured, "main", None, None))
 
-    results = {}
+    failures = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [(name, corner, part, pool.submit(job, cell_paths, corner, part, str(work), level))
-                   for name, corner, cell_paths, part, level in tasks]
-        failures = []
-        for name, corner, part, future in futures:
-            try:
-                result = future.result()
-            except SimulationError as error:
-                failures.append(f"{name} at {corner.name}, {part}: {error}")
-                continue
-            merged = results.setdefault((name, corner.name), {"cell": name, "corner": corner.name, "vdd": corner.vdd,
-                                                               "temp": corner.temp, "constraints": {}, "input_arcs": {}, "runs": {},
-                                                               "seconds": {}})
-            for key, value in result.items():
-                if key in ("constraints", "input_arcs", "runs", "seconds"):
-                    merged[key] |= value
-                else:
-                    merged[key] = value
+        running = {}
+
+        def submit(name, corner, cell_paths, measured, part, pin, representative, shared=None):
+            future = pool.submit(job, cell_paths, corner, str(work), measured, part, pin, representative, shared)
+            running[future] = (name, corner, cell_paths, measured, part, pin)
+
+        # class representatives first, since their members wait for them
+        for task in first:
+            submit(*task)
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                name, corner, cell_paths, measured, part, pin = running.pop(future)
+                try:
+                    result = future.result()
+                except SimulationError as error:
+                    failures.append(f"{name} at {corner.name}, {part} {pin or ''}: {error}")
+                    continue
+                merged = results[(name, corner.name)]
+                for key, value in result.items():
+                    if key in ("constraints", "brackets", "input_arcs", "pins", "spent", "seconds"):
+                        merged[key] |= value
+                    else:
+                        merged[key] = value
+                if part == "class":
+                    shared = {"brackets": result["brackets"][pin], "input_arcs": result["input_arcs"][pin],
+                              "pins": result["pins"][pin]}
+                    members = next(members for members in classes[name] if members[0] == pin)
+                    for member in members[1:]:
+                        submit(name, corner, cell_paths, measured, "member", member, pin, shared)
     if failures:
         raise SimulationError("characterisation failed:\n  " + "\n  ".join(failures))
 
@@ -104,4 +169,3 @@ def characterise(cells, corners, work, output, jobs, noise):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{corner_name}.json").write_text(json.dumps(merged, indent=1) + "\n")
     return results
-

@@ -1,6 +1,7 @@
 """Verilog model of a cell, with specify delays and checks from the typical Liberty tables."""
 
-from .cell import CLOCK, OUTPUT
+from sim.cell import CLOCK, OUTPUT
+
 from .measure import MIDDLE
 
 

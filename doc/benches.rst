@@ -10,8 +10,9 @@ ngspice error, a missing or garbled wave file, a transient that ends short or an
 ``SIGNOFF_`` variable makes it exit non-zero with nothing printed, which signoff counts as a
 failed run.
 
-The characteriser runs the same code at its three corners, and the datasheet gives those figures
-beside the stated values of the rows.
+``python3 -m benches.report CELL ...`` runs the same code at the three locked corners with the
+kit's models, before the characteriser, and writes build/benches/NAME/CORNER.json. The datasheet
+gives those figures beside the stated values of the rows.
 
 Switching point
 ---------------
@@ -82,7 +83,7 @@ Leakage
 
 The leak bench measures every input low, each conducting path alone, every input high and each
 off state that these leave out (for a series stack, all inputs but one high), at both CLK levels.
-The characteriser's Liberty leakage comes from the same states and the same code. Each state is
+The Liberty leakage is the report's, so it comes from the same states and the same code. Each state is
 reached through a precharge phase: a transient precharges X with the inputs at their levels and,
 for the CLK-high states, raises CLK. The leakage is then an operating point solved from where the
 transient left X and Z, clamped to the rails.

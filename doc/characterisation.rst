@@ -28,12 +28,63 @@ committed ones.
 The testbench is one deck a cell and corner. An ideal PWL source drives CLK and each input, Z
 carries a capacitor, VPWR and VPB share one supply and VGND and VNB sit on ground. A worker
 starts ngspice in pipe mode in its own run folder, loads the deck (and the models) once, and
-runs every transient of its job with ``alterparam`` and ``reset``. Jobs are the main part of a
-cell at a corner (arcs, leakage, energy, capacitance, pulse widths, and the hold and noise
-benches of *Benches* for the datasheet) and one job for each input
-(constraints and its input-to-Z arc), so the inputs of a wide cell spread over the workers.
+runs every transient of its jobs in that session. Between runs the PWL sources and the load are
+changed in place with ``alter``, and only a change of the nodeset or of the switch on X takes
+``alterparam`` and ``reset``, because a reset costs about a third of a short transient. The deck
+copies the ``.lib`` section of the corner from the kit's sky130.lib.spice as the ``.param`` and
+``.include`` lines it holds, which loads the same files in 0.3 s where ``.lib`` takes about 7 s.
 Transients run with a 10 ps maximum step. Each edge is a straight ramp whose 20 to 80 % time is
 the table's slew, which is the driver that signoff's arcs check assumes.
+
+Every run folder holds the deck (deck.sp), what ngspice printed (session.log) and replay.sp, the
+deck with every run in a ``.control`` block, each run written as its whole parameter set and a
+reset so that it needs no earlier run. From the folder,
+``SPICE_USERINIT_DIR=init ngspice -b replay.sp`` runs them all again, and a copy with one run
+left in the block gives that figure alone.
+
+The deck, the ngspice pipe, the cell reader, the wave reader and the stimulus live in ``sim/``,
+below both ``char/`` and ``benches/``, and neither of those imports the other. ``make`` runs
+``python3 -m benches.report`` first, which measures the switching point, the leakage of every
+state, the keeper's rest, hold and noise of each cell at each corner into
+build/benches/NAME/CORNER.json. The characteriser reads those figures for the Liberty leakage and
+the datasheet and copies them into its own results.
+
+Jobs and input classes
+----------------------
+
+Two inputs are equivalent when a symmetry of the PDN graph that keeps X and the foot fixed maps
+one onto the other (``char/classes.py``). Parallel devices with the same gate and nets are merged
+first, and a symmetry must keep each device's width, length and fingers. Pin names play no part.
+Every input of an OR is then one class, the two positions of a series stack never are, so
+dom_a21o_mk_1 has three classes and dom_and4_mk_1 four, and an OA22 pairs A1 with A2 and B1 with
+B2.
+
+A cell at a corner is split into jobs that the workers take in turn:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Job
+     - Runs
+   * - main
+     - the CLK arcs, pulse widths, foot energy and CLK's capacitance and energy
+   * - class
+     - for the first input of a class: the full constraint search, the 7 by 7 input-to-Z tables
+       and the input's capacitance and energy
+   * - member
+     - for every other input of the class, after the class job: a short search of each
+       constraint from the representative's brackets, the input-to-Z delay at the middle point
+       and the capacitance and energy at the fastest slew
+
+A member takes its class's input-to-Z tables when its delay at the middle point is within 1 ps or
+2 % of them, and its class's capacitance and energy when they agree within 5 % at the fastest
+slew. Otherwise it is measured in full. Its constraints are always its own.
+
+``make char-cost`` prints the runs and ngspice seconds of the last characterisation by kind of
+work (main job, input energies, input arcs, constraint searches, class checks, benches and model
+loads) and a projection for the library's nine cells, from the measured cost of a cell's main
+job and benches, of an input's energies, of a class and of a class member.
 
 Timing model
 ------------
@@ -63,29 +114,49 @@ CLK rises.
    * - ``setup_rising``, ``rise_constraint``
      - the latest a rising input may arrive before CLK rises and slow CLK to Z by 10 % at most
    * - ``hold_rising``, ``fall_constraint``
-     - the least time after CLK rises an input must stay high for Z to end within 10 % of VDD
+     - the least time after CLK rises an input must stay high so that CLK to Z grows by 10 % at
+       most, like the rising setup
    * - ``hold_falling``, ``rise_constraint``
      - the least time after CLK falls before an input may rise, with Z kept within 10 % of
        ground and X ending above the inverter's switching point
    * - ``min_pulse_width_high``, ``min_pulse_width_low``
-     - the shortest CLK high time in which Z reaches 90 % of VDD, and the shortest low time after
-       which an evaluation with every input low leaves Z low
+     - the shortest CLK high time in which Z crosses 90 % of VDD before CLK falls, in the slowest
+       state, since a falling-edge flip-flop captures Z there, and the shortest low time after an
+       evaluation with every input high after which an evaluation with every input low leaves Z
+       low, checked again after each path through a class representative
    * - ``leakage_power``
      - the supply's power at the operating point of each state with CLK low and high: every input
        low, each path alone, every input high
    * - ``internal_power``
      - energy from VPWR beyond leakage, less the load's C VDD\ :sup:`2` when Z rises, per CLK
-       edge and per input edge
+       edge and per input edge, with the foot energy added to CLK's ``fall_power``
 
-Constraints are found on a 2 by 2 grid of CLK and data slews (0.01 and 0.5 ns). Each search
-widens from the value at the previous grid point until the outcome changes, then bisects in at
-most 8 steps, first to 8 ps and then to 1 ps or 1 % of the value. The value given is the passing
-end of the last bracket. A search that finds no bracket, or does not narrow in its steps, fails
-the run. The pulse widths are searched the same way, down from one CLK phase.
+Constraints are found on a 2 by 2 grid of CLK and data slews (0.01 and 0.5 ns). Each is the
+least value whose run passes, and every kind passes more easily as its value grows. A run gives a
+figure that is at most zero when it passes: the height of Z's glitch past 10 % of VDD, CLK to Z
+past 110 % of the reference with the input held, or, for ``hold_falling``, the glitch or how far
+X ends below the switching point. A run whose Z never gets far enough to measure fails without a
+figure. The search (``char/search.py``) steps out from a guess until the outcome changes, then
+narrows the bracket by false position (Illinois) on the figures, or by bisection where one end
+has none, and places each trial a little to the passing side of the predicted root, so a smooth
+figure closes the bracket in one or two runs once the root is found. The value given is the
+passing end of a bracket no wider than 2 ps or 20 % of the value, whichever is smaller (0.1 ps
+near zero), so it is never optimistic and still fails 30 % short of itself. A search that finds
+no bracket in its range, does not narrow, or is not done after 24 runs fails the
+characterisation.
+
+The representative's first grid point starts from zero, the next two from it, and the last from
+the sum of its neighbours' changes. A member starts each grid point with the representative's
+bracket, shifted by the member's own offset at the previous point, and most take two runs there.
+The pulse widths are searched the same way, down from one CLK phase.
 
 The inputs of an input's energy start high, fall and rise again, so its PDN device finds the
-foot node already charged. The charge that the first input to rise after an evaluation puts on
-the foot node is part of the precharge energy of Z.
+foot node already charged. After an evaluation that leaves Z low, though, the foot node is
+discharged, and the first input to rise in the precharge charges it from X through its PDN
+device, which neither Z's precharge energy nor the input's own energy holds. The characteriser
+measures that foot energy as the supply's energy while every input rises in precharge after such
+an evaluation, less the same rise with the foot and stack nodes already charged, and adds it to
+every entry of CLK's ``fall_power``. It is 4.2 to 7.2 fJ for the two OR8 cells.
 
 The rest state with CLK high
 ----------------------------
@@ -123,9 +194,16 @@ signoff's arcs check re-simulates the delay and slew tables, capacitance, energy
 notes that no input sequence allowed under ``precharge = "!CLK"`` shows the setup and hold
 entries, that it does not simulate ``min_pulse_width``, and that it skips the leakage of states
 its own operating point loses. tests/test_char_checks.py stands in for these, at one point each
-on dom_or8_mk_1 at tt: each constraint and pulse width holds at its value and breaks with 30 %
-less margin, and the leakage of the CLK-high state with every input low agrees with a separate
-DC run. The same file compares the precharge arc and the switching energy with a separate
-transient, the energy at the heaviest load with C VDD\ :sup:`2`, and the input capacitance with
-the gate area, and shows that an operating point solved without the precharge start is caught.
-Each of these has its row in signoff/pending.
+on dom_or8_mk_1 at tt and on A5 of dom_or8_1 at tt, a class member: each constraint and pulse
+width holds at its value and breaks with 30 % less margin, and the leakage of the CLK-high state
+with every input low agrees with a separate DC run. The same file compares the precharge arc and
+the switching energy with a separate transient, the energy at the heaviest load with
+C VDD\ :sup:`2`, and the input capacitance with the gate area, and shows that an operating point
+solved without the precharge start is caught. Each of these has its row in signoff/pending.
+
+signoff compares CLK's rise plus fall energy with a run that toggles CLK alone, with the inputs
+held, in which the foot node never charges. It finds 0.13 to 0.31 fJ where the Liberty, with the
+foot energy, gives 4.3 to 7.4 fJ (signoff's arcs check on the tree of this change), so those six
+items fail by design and stand on signoff/pending as a ``tool:`` row. tests/test_char_checks.py
+stands in: the foot energy of dom_or8_mk_1 at tt agrees with a separate transient's supply
+integral, and CLK's ``fall_power`` less the foot energy is the energy of CLK's fall alone.

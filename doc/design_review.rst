@@ -549,3 +549,44 @@ straight up on met2's 0.46 um pitch; no hd cell has met1 other than rails within
 mcons keep ct.2 through the met1 clearance; the track rows map onto themselves under FS; OpenROAD
 accepted a point where only the turned pad fits; dom_or16_mk_2's FOOT, X and CLK fit rows 0.51,
 0.85 and 1.19 under the pads.
+
+Review of the block's clocking and the characterisation budget
+---------------------------------------------------------------
+
+Findings 18 to 20 of *Review of the block's clocking and the characterisation budget* concern the
+characteriser, and the change that brought input classes answers them. Findings 16 and 17 wait
+for the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 34 8 33 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 18
+     - A1 and A2 of dom_a21o_mk_1 were put in one class, though they are the two positions of one
+       stack, and a shared value is optimistic for one of them.
+     - medium
+     - Fixed. Classes come only from symmetries of the PDN graph that keep X and the foot fixed,
+       with device sizes kept (*Characterisation*, section Jobs and input classes).
+     - tests/test_char_classes.py: OR, AND4, AO21, OA22, two stacks in parallel, unequal widths
+       and a garbled graph.
+   * - 19
+     - A 5 ps allowance of pessimism breaks "disturbed 30 % short" for small values.
+     - medium
+     - Fixed. Every search ends on the passing end of a bracket no wider than 2 ps or 20 % of the
+       value, and every member of a class gets its own short search at each grid point.
+     - ``test_a_class_member_holds_at_its_value_and_breaks_short_of_it`` (A5 of dom_or8_1 at tt)
+       in tests/test_char_checks.py; doc/reports/constraints_ss_100C_1v60.txt, all 256 values of
+       both cells at ss against a full search of each pin, greatest pessimism 1.72 ps.
+   * - 20
+     - The plan's means did not reach its budget, since a transient holding several table points
+       saves little and the ss models take 9.4 s to load.
+     - medium
+     - Fixed. Tables are shared within a class with one point checked, a worker keeps its
+       benches open, the deck copies the model section (0.3 s to load) and sources change in
+       place without a reset.
+     - ``make char-cost``, which .ci/run prints, and the README's budget table.

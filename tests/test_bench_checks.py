@@ -14,11 +14,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import benches.measure as benches
-from benches.inverter import Inverter
-from char.bench import Bench, switching_point
-from char.cell import read_cell
-from char.measure import held
-from char.spice import Session, model_library, read_waves
+from sim.inverter import Inverter
+from sim.bench import Bench, switching_point
+from sim.cell import read_cell
+from sim.stimulus import held
+from sim.spice import Session, model_library, read_waves
 from typical_cell import BUILD, CELL, REPOSITORY, bench, built, cell, corner
 
 

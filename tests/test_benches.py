@@ -11,9 +11,9 @@ REPOSITORY = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPOSITORY))
 
 from benches import measure
-from benches.rows import read_rows
-from char.cell import Cell, parse_function
-from char.spice import SimulationError
+from sim.rows import read_rows
+from sim.cell import Cell, parse_function
+from sim.spice import SimulationError
 
 FAKE = REPOSITORY / "tests/cases/benches/fake_ngspice"
 

@@ -16,9 +16,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import benches.measure as benches
-from char.bench import Bench
-from char.measure import CONSTRAINT_SLEWS, LOADS, MIDDLE, NANO, PICO, SLEWS, Runs
-from char.spice import SPICEINIT, SimulationError, model_library, read_corners
+from char.measure import CHECKS, CONSTRAINT_SLEWS, LOADS, MIDDLE, NANO, PICO, SLEWS, Runs, tolerance
+from sim.bench import Bench, library_section
+from sim.cell import read_cell
+from sim.spice import SPICEINIT, SimulationError, model_library, read_corners
 from typical_cell import BUILD, CELL, REPOSITORY, TYPICAL, bench, built, cell, corner
 
 
@@ -150,24 +151,162 @@ def shorter(value):
     return value - 0.3 * abs(value)
 
 
-@pytest.mark.parametrize("kind", ["setup_fall", "setup_rise", "hold_rise", "hold_fall"])
+def passed(figure):
+    return figure is not None and figure <= 0
+
+
+@pytest.fixture(scope="module")
+def member():
+    """A5 of dom_or8_1 at tt, which is not its class's representative, with its bench and result."""
+    name = "dom_or8_1"
+    found = read_cell(built(BUILD / f"cells/{name}/{name}.json"), built(BUILD / f"extracted/{name}.spice"))
+    outcome = json.loads(built(BUILD / f"char/{name}/{TYPICAL}.json").read_text())
+    return found, outcome
+
+
+@pytest.fixture(scope="module")
+def member_bench(member, corner, tmp_path_factory):
+    opened = Bench(member[0], corner, tmp_path_factory.mktemp("member"))
+    yield opened
+    opened.close()
+
+
+def constraint_runs(runs, cell, result, pin, kind):
+    state = {name: int(name == pin) for name in cell.inputs}
+    figure, _, _, _ = runs.constraint_figure(kind, pin, state, CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[0],
+                                             LOADS[MIDDLE], result["switching_point"])
+    value = result["constraints"][pin][kind][0][0] * NANO
+    return figure, value
+
+
+@pytest.mark.parametrize("kind", CHECKS)
 def test_constraint_holds_at_its_value_and_breaks_short_of_it(bench, result, cell, kind):
+    figure, value = constraint_runs(Runs(bench), cell, result, "A0", kind)
+    assert passed(figure(value))
+    assert not passed(figure(shorter(value)))
+
+
+@pytest.mark.parametrize("kind", CHECKS)
+def test_a_class_member_holds_at_its_value_and_breaks_short_of_it(member, member_bench, kind):
+    found, outcome = member
+    assert ["A5"] != [members[0] for members in outcome["classes"] if "A5" in members]
+    figure, value = constraint_runs(Runs(member_bench), found, outcome, "A5", kind)
+    assert passed(figure(value))
+    assert not passed(figure(shorter(value)))
+
+
+@pytest.mark.parametrize("kind", CHECKS)
+def test_constraint_bracket_passes_at_its_good_end_and_fails_just_past_it(bench, result, cell, kind):
+    # the published value is the passing end of a bracket no wider than the tolerance
+    figure, value = constraint_runs(Runs(bench), cell, result, "A0", kind)
+    bad, good = result["brackets"]["A0"][kind][0][0]
+    assert good == pytest.approx(value, abs=1e-15)
+    assert 0 < good - bad <= tolerance(good) + 1e-15
+    assert not passed(figure(bad))
+
+
+def test_hold_rising_is_bounded_by_the_clock_to_z_push_out(bench, result, cell):
+    # at the published hold the input falls while X discharges, and CLK to Z may grow by 10 % at most
     runs = Runs(bench)
-    value = result["constraints"]["A0"][kind][0][0] * NANO
-    state = {pin: int(pin == "A0") for pin in cell.inputs}
-    passes, _, _, _ = runs.constraint_test(kind, "A0", state, CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[0],
-                                           LOADS[MIDDLE], result["switching_point"])
-    assert passes(value)
-    assert not passes(shorter(value))
+    state = {name: int(name == "A0") for name in cell.inputs}
+    reference = runs.reference(state, CONSTRAINT_SLEWS[0], LOADS[MIDDLE])
+    figure, value = constraint_runs(runs, cell, result, "A0", "hold_rise")
+    assert -0.1 * reference <= figure(value) <= 0
 
 
 def test_pulse_widths_hold_and_break_short_of_them(bench, result, cell):
     runs = Runs(bench)
     widths = result["pulse_widths"]
-    checks = runs.pulse_width_tests(result["tables"]["rise_state"], result["switching_point"])
+    figures = runs.pulse_width_figures(result["switching_point"])
     for side in ("high", "low"):
-        assert checks[side](widths[side] * NANO)
-        assert not checks[side](0.7 * widths[side] * NANO)
+        value = widths[side] * NANO
+        assert passed(figures[side](widths[f"{side}_state"], value))
+        assert not passed(figures[side](widths[f"{side}_state"], value - tolerance(value)))
+        assert not passed(figures[side](widths[f"{side}_state"], 0.7 * value))
+
+
+def test_pulse_width_low_is_taken_after_every_input_high(bench, result, cell):
+    runs = Runs(bench)
+    widths = result["pulse_widths"]
+    figures = runs.pulse_width_figures(result["switching_point"])
+    assert widths["low_state"] == {name: 1 for name in cell.inputs}
+    one_high = {name: int(name == "A3") for name in cell.inputs}
+    assert passed(figures["low"](one_high, widths["low"] * NANO))
+
+
+# the foot node's charge, which CLK's fall_power holds
+
+def foot_deck(cell, corner, stop, arrive, full):
+    """Every input rises in precharge, after an evaluation with every input low (evaluated=1) or with the
+    inputs high before it (evaluated=0)."""
+    ports = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "CLK": "clk", "Z": "z"}
+    ports |= {pin: pin for pin in cell.inputs}
+    rise, fall = 0.3e-9 + full / 2, 2.5e-9
+    lines = [f"* foot energy of {cell.name}", f".lib {model_library()} {corner.process}",
+             f".include {cell.netlist.resolve()}", f".temp {corner.temp}", f".param vdd={corner.vdd} evaluated=1",
+             "vpwr vpwr 0 {vdd}",
+             f"vclk clk 0 pwl(0 0 {rise - full / 2:.6e} 0 {rise + full / 2:.6e} {{vdd*evaluated}} "
+             f"{fall - full / 2:.6e} {{vdd*evaluated}} {fall + full / 2:.6e} 0)"]
+    for pin in cell.inputs:
+        lines.append(f"v{pin} {pin} 0 pwl(0 {{vdd*(1-evaluated)}} {rise - full / 2:.6e} {{vdd*(1-evaluated)}} "
+                     f"{rise + full / 2:.6e} 0 {arrive - full / 2:.6e} 0 {arrive + full / 2:.6e} {{vdd}})")
+    lines += [f"xdut {' '.join(ports[port] for port in cell.ports)} {cell.name}", f"cload z 0 {LOADS[MIDDLE]}p",
+              ".control"]
+    for evaluated in (1, 0):
+        lines += [f"alterparam evaluated={evaluated}", "reset", f"tran 10p {stop:.6e} 0 10p",
+                  f"meas tran charge{evaluated} integ i(vpwr) from={arrive - full / 2:.6e} to={stop:.6e}",
+                  f"echo charge{evaluated} $&charge{evaluated}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def test_foot_energy_against_a_separate_transient(cell, corner, result, tmp_path):
+    full = SLEWS[MIDDLE] * 1e-9 / 0.6
+    arrive, stop = 3.2e-9, 5.5e-9
+    (tmp_path / "init").mkdir()
+    (tmp_path / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (tmp_path / "foot.sp").write_text(foot_deck(cell, corner, stop, arrive, full))
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(tmp_path / "init"), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "foot.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True,
+                          errors="replace", stdin=subprocess.DEVNULL)
+    charges = {}
+    for evaluated in (1, 0):
+        found = re.findall(rf"(?m)^charge{evaluated} (\S+)\s*$", done.stdout)
+        assert len(found) == 1, done.stdout[-2000:]
+        charges[evaluated] = float(found[0])
+    energy = -(charges[1] - charges[0]) * corner.vdd
+    # a foot node of a few fF charged by about a volt: several fJ
+    assert 2e-15 < energy < 20e-15
+    assert energy == pytest.approx(result["foot_energy"] * PICO, rel=0.05)
+
+
+def test_clk_fall_power_holds_the_foot_energy(result):
+    library = (BUILD / f"lib/ibkeep__{TYPICAL}.lib").read_text()
+    group = library[library.index(f'cell ("{CELL}")'):]
+    clock = group[group.index('pin ("CLK")'):]
+    falling = clock[clock.index("fall_power"):]
+    values = [float(value) for value in re.search(r'values \("([^"]+)"\)', falling).group(1).split(",")]
+    measured = result["pins"]["CLK"]["fall_energy"]
+    assert values == pytest.approx([value + result["foot_energy"] for value in measured], abs=1e-6)
+
+
+# the model library as the deck copies it
+
+def test_copied_library_section_gives_the_same_operating_point(corner, tmp_path):
+    body = ["vdd d 0 1.8", "xn z d 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            "xp z d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15", "vdrain vdd 0 1.8", "rload d z 10k",
+            ".control", "op", "print v(z) i(vdd)", ".endc", ".end"]
+    printed = {}
+    (tmp_path / "init").mkdir()
+    (tmp_path / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(tmp_path / "init"), "OMP_NUM_THREADS": "1"}
+    for name, models in (("lib", [f".lib {model_library()} {corner.process}"]),
+                         ("copied", library_section(model_library(), corner.process))):
+        (tmp_path / f"{name}.sp").write_text("\n".join([f"* {name}", *models, f".temp {corner.temp}", *body]) + "\n")
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, env=environment, capture_output=True,
+                              text=True, errors="replace", stdin=subprocess.DEVNULL)
+        printed[name] = re.findall(r"(?m)^(v\(z\)|i\(vdd\)) = (\S+)", done.stdout)
+        assert len(printed[name]) == 2, done.stdout[-2000:]
+    assert printed["lib"] == printed["copied"]
 
 
 def test_clk_high_rest_state_started_in_the_evaluated_state_is_caught(cell, corner, tmp_path):

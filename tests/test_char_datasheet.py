@@ -8,10 +8,10 @@ import pytest
 # char is a folder at the repository root, not an installed package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.rows import Row
-from char.cell import Cell, Device, parse_function
+from sim.rows import Row
+from sim.cell import Cell, Device, parse_function
 from char.datasheet import datasheet
-from char.spice import SimulationError
+from sim.spice import SimulationError
 
 NAME = "dom_test_1"
 COMMAND = f"python3 -m char {NAME}"
@@ -54,7 +54,9 @@ def make_result(low=LOW_LEAKAGE, high=HIGH_LEAKAGE):
                        "cell_fall_fastest": grid(0.35), "fall_transition_fastest": grid(0.09),
                        "rise_state": {"A": 1, "B": 0}, "fall_state": {"A": 1, "B": 1},
                        "fastest_fall_state": {"A": 0, "B": 1}},
-            "pulse_widths": {"high": 0.2168, "low": 0.384},
+            "pulse_widths": {"high": 0.2168, "low": 0.384, "high_state": {"A": 1, "B": 0},
+                             "low_state": {"A": 1, "B": 1}},
+            "foot_energy": 0.0049,
             "pins": {"CLK": pin, "A": pin, "B": pin},
             "constraints": {"A": constraint, "B": constraint},
             "input_arcs": {pin: {"cell_rise": grid(0.15), "rise_transition": grid(0.1)} for pin in ("A", "B")},
@@ -194,7 +196,7 @@ def shorten(result):
     result["tables"]["cell_rise"].pop()
 
 
-@pytest.mark.parametrize("change", [drop("pulse_widths"), drop("tables", "cell_fall"), drop("pins", "B"),
+@pytest.mark.parametrize("change", [drop("pulse_widths"), drop("foot_energy"), drop("pulse_widths", "low_state"), drop("tables", "cell_fall"), drop("pins", "B"),
                                     drop("constraints", "A", "hold_fall"), drop("switching_point"),
                                     drop("input_arcs", "B"), drop("hold", "x_end"), drop("noise", "ung"),
                                     drop("keeper", "inverter_nw"), shorten])

@@ -8,9 +8,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from char.bench import Bench
-from char.cell import Cell, Device
-from char.spice import Corner, SimulationError
+from sim.bench import Bench
+from sim.cell import Cell, Device
+from sim.spice import Corner, SimulationError
 
 FAKE = Path(__file__).resolve().parent / "cases/char/fake_ngspice"
 
@@ -35,7 +35,7 @@ def bench_with(mode, cell, corner, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     library = tmp_path / "pdk/sky130A/libs.tech/combined/sky130.lib.spice"
     library.parent.mkdir(parents=True)
-    library.write_text("* empty\n")
+    library.write_text(".lib tt\n.endl tt\n")
     monkeypatch.setenv("FAKE_NGSPICE", mode)
     return Bench(cell, corner, tmp_path / "run", program=str(FAKE))
 

@@ -7,11 +7,13 @@ from pathlib import Path
 
 import pytest
 
-# char is a folder at the repository root, not an installed package
+# char and sim are folders at the repository root, not an installed package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from char import cell, liberty, measure, spice, verilog, waves
-from char.spice import SimulationError
+from benches.measure import check_rest
+from char import compare, cost, liberty, measure, verilog
+from sim import bench, cell, spice, stimulus, waves
+from sim.spice import SimulationError
 
 NANO = 1e-9
 PICO = 1e-12
@@ -35,15 +37,33 @@ def make_cell(function, inputs):
                      Path("unused.spice"), cell.parse_function(function))
 
 
-def step_test(threshold):
-    """A pass test that holds from threshold upward, with the values it was asked about."""
-    calls = []
+# bench.library_section
 
-    def passes(value):
-        calls.append(value)
-        return value >= threshold
+def library(tmp_path, body):
+    (tmp_path / "models").mkdir(exist_ok=True)
+    (tmp_path / "models/fet.spice").write_text("* models\n")
+    path = tmp_path / "kit.lib.spice"
+    path.write_text(body)
+    return path
 
-    return passes, calls
+
+def test_library_section_copies_params_and_includes(tmp_path):
+    path = library(tmp_path, ".lib tt\n.param corner_factor=1\n* note\n.include models/fet.spice\n.endl tt\n"
+                             ".lib ss\n.param corner_factor=2\n.endl ss\n")
+    found = bench.library_section(path, "tt")
+    assert found[1:] == [".param corner_factor=1", f".include {tmp_path / 'models/fet.spice'}"]
+
+
+@pytest.mark.parametrize("body, message", [
+    (".lib tt\n.endl tt\n", "no section ss"),
+    (".lib ss\n.param a=1\n", "no .endl"),
+    (".lib ss\n.lib other.spice tt\n.endl ss\n", "is not expanded"),
+    (".lib ss\n.include models/none.spice\n.endl ss\n", "does not exist"),
+    (".lib ss\n.endl ss\n.lib ss\n.endl ss\n", "begins twice")],
+    ids=["missing", "open", "nested", "no_file", "twice"])
+def test_library_section_refuses(tmp_path, body, message):
+    with pytest.raises(SimulationError, match=message):
+        bench.library_section(library(tmp_path, body), "ss")
 
 
 # spice.read_waves
@@ -467,84 +487,72 @@ def test_slowest_refuses_no_candidates():
         measure.slowest([], lambda name: 0.0)
 
 
-# measure.boundary
+# measure.tolerance
 
-LOWEST, HIGHEST = -90 * PICO, 90 * PICO
-
-
-def bounded(threshold, guess=0.0, **options):
-    passes, calls = step_test(threshold)
-    found = measure.boundary(passes, guess, LOWEST, HIGHEST, "test", relative=0.0, **options)
-    return found, calls
+@pytest.mark.parametrize("good, width", [(300 * PICO, 2 * PICO), (-300 * PICO, 2 * PICO), (5 * PICO, 1 * PICO),
+                                         (-5 * PICO, 1 * PICO), (0.2 * PICO, 0.1 * PICO)])
+def test_tolerance_is_the_smaller_of_2_ps_and_a_fifth(good, width):
+    assert measure.tolerance(good) == pytest.approx(width)
 
 
-@pytest.mark.parametrize("threshold", [37.3 * PICO, -37.3 * PICO, 0.4 * PICO, -0.4 * PICO])
-def test_boundary_returns_the_passing_end_within_the_resolution(threshold):
-    found, calls = bounded(threshold)
-    assert threshold <= found <= threshold + 1 * PICO
-    assert len(calls) <= 1 + 8 + 8
+def test_tolerance_turns_at_10_ps():
+    assert measure.tolerance(10.01 * PICO) == pytest.approx(2 * PICO)
+    assert measure.tolerance(9.99 * PICO) < 2 * PICO
 
 
-@pytest.mark.parametrize("threshold", [LOWEST + 0.5 * PICO, HIGHEST - 0.5 * PICO], ids=["lowest", "highest"])
-def test_boundary_finds_a_threshold_just_inside_the_limits(threshold):
-    found, _ = bounded(threshold)
-    assert threshold <= found <= threshold + 1 * PICO
+# figures of one run
+
+def evaluating(delay, top=VDD, rise=1 * NANO):
+    """Z rising as a 100 ps ramp whose 50 % point comes delay after rise, then holding at top."""
+    time = [0.0, rise + delay - 50 * PICO, rise + delay + 50 * PICO, 5 * NANO]
+    return time, [0.0, 0.0, top, top]
 
 
-@pytest.mark.parametrize("threshold", [LOWEST, LOWEST - 0.5 * PICO, HIGHEST + 0.5 * PICO],
-                         ids=["at_lowest", "past_lowest", "past_highest"])
-def test_boundary_refuses_a_threshold_past_the_limits(threshold):
-    with pytest.raises(SimulationError, match="no bracket"):
-        bounded(threshold)
+@pytest.mark.parametrize("delay, passes", [(329 * PICO, True), (331 * PICO, False)])
+def test_pushout_passes_up_to_a_tenth_more_than_the_reference(delay, passes):
+    time, z = evaluating(delay)
+    figure = measure.pushout(time, z, VDD, 1 * NANO, 300 * PICO)
+    assert (figure <= 0) is passes
 
 
-def test_boundary_takes_the_relative_tolerance_when_it_is_wider():
-    passes, _ = step_test(-61 * PICO)
-    found = measure.boundary(passes, 0.0, LOWEST, HIGHEST, "test", relative=0.1)
-    assert -61 * PICO <= found <= -61 * PICO + 0.1 * abs(found)
+def test_pushout_of_a_z_that_ends_short_of_90_percent_has_no_number():
+    time, z = evaluating(200 * PICO, top=0.89 * VDD)
+    assert measure.pushout(time, z, VDD, 1 * NANO, 300 * PICO) is None
 
 
-@pytest.mark.parametrize("threshold", [-1.0, 1.0], ids=["always_passes", "never_passes"])
-def test_boundary_refuses_an_outcome_that_never_changes(threshold):
-    passes, calls = step_test(threshold)
-    with pytest.raises(SimulationError, match="after 3 widenings"):
-        measure.boundary(passes, 0.0, -2.0, 2.0, "test", widenings=3)
-    assert len(calls) == 1 + 3
+def test_pushout_of_a_z_that_never_rises_has_no_number():
+    assert measure.pushout([0.0, 5 * NANO], [0.0, 0.0], VDD, 1 * NANO, 300 * PICO) is None
 
 
-def test_boundary_refuses_a_bracket_too_wide_to_narrow():
-    with pytest.raises(SimulationError, match="after 2 steps"):
-        bounded(50 * PICO, steps=2)
+@pytest.mark.parametrize("peak, passes", [(0.179, True), (0.181, False)])
+def test_glitch_passes_below_a_tenth_of_vdd(peak, passes):
+    assert (measure.glitch([0.0, peak, 0.0], VDD) <= 0) is passes
 
 
-@pytest.mark.parametrize("threshold", [-437.3 * PICO, 0.3 * PICO, 612.9 * PICO])
-def test_least_passing_reaches_a_far_threshold_to_the_resolution(threshold):
-    passes, calls = step_test(threshold)
-    found = measure.least_passing(passes, 0.0, -2 * NANO, 2 * NANO, "test")
-    assert threshold <= found <= threshold + max(1 * PICO, 0.01 * abs(found))
-    assert len(calls) <= 2 * (1 + 8 + 8)
+@pytest.mark.parametrize("peak, x_end, passes", [(0.179, 0.86, True), (0.181, 0.86, False), (0.179, 0.84, False)])
+def test_precharged_needs_z_low_and_x_above_the_switching_point(peak, x_end, passes):
+    assert (measure.precharged([0.0, peak, 0.0], x_end, 0.85, VDD) <= 0) is passes
 
 
-def test_least_passing_refuses_a_threshold_past_its_range():
-    passes, _ = step_test(2.5 * NANO)
-    with pytest.raises(SimulationError, match="coarse"):
-        measure.least_passing(passes, 0.0, -2 * NANO, 2 * NANO, "test")
+@pytest.mark.parametrize("fall, passes", [(1.5 * NANO + 1 * PICO, True), (1.5 * NANO - 1 * PICO, False)])
+def test_late_evaluation_needs_z_at_90_percent_before_clk_falls(fall, passes):
+    # Z crosses 90 % of VDD at 1.5 ns
+    time, z = [0.0, 1 * NANO, 1.5 * NANO, 2 * NANO], [0.0, 0.0, 0.9 * VDD, VDD]
+    assert (measure.late_evaluation(time, z, VDD, fall) <= 0) is passes
 
 
-def test_boundary_narrows_a_bracket_within_enough_steps():
-    found, calls = bounded(50 * PICO, steps=6)
-    assert 50 * PICO <= found <= 51 * PICO
-    assert len(calls) <= 1 + 8 + 6
+def test_late_evaluation_of_a_z_that_stops_short_has_no_number():
+    assert measure.late_evaluation([0.0, 2 * NANO], [0.0, 0.89 * VDD], VDD, 3 * NANO) is None
 
 
-# measure.check_rest
+# check_rest
 
 SWITCHING = 0.85
 HIGH_A = {"A": 1, "B": 0}
 
 
 def rest(conducting, x, z, clock_level=1):
-    measure.check_rest(NAME, clock_level, HIGH_A, conducting, x, z, SWITCHING, VDD)
+    check_rest(NAME, clock_level, HIGH_A, conducting, x, z, SWITCHING, VDD)
 
 
 @pytest.mark.parametrize("x, z", [(1.8, 0.0), (SWITCHING + 0.01, 0.1 * VDD)])
@@ -579,26 +587,26 @@ def test_check_rest_refuses_the_pdn_on_without_evaluation(x, z):
 # measure stimulus and states
 
 def test_leakage_states_lists_low_each_path_and_high():
-    found = measure.leakage_states(make_cell("(A1 & A2) | B1", ["A1", "A2", "B1"]))
+    found = stimulus.leakage_states(make_cell("(A1 & A2) | B1", ["A1", "A2", "B1"]))
     assert found == [{"A1": 0, "A2": 0, "B1": 0}, {"A1": 1, "A2": 1, "B1": 0}, {"A1": 0, "A2": 0, "B1": 1},
                      {"A1": 1, "A2": 1, "B1": 1}]
 
 
 def test_leakage_states_drops_repeats():
-    assert measure.leakage_states(make_cell("A & B", ["A", "B"])) == [{"A": 0, "B": 0}, {"A": 1, "B": 1}]
+    assert stimulus.leakage_states(make_cell("A & B", ["A", "B"])) == [{"A": 0, "B": 0}, {"A": 1, "B": 1}]
 
 
 def test_path_states_raises_one_path_at_a_time():
-    found = measure.path_states(make_cell("A0 | A1", ["A0", "A1"]))
+    found = stimulus.path_states(make_cell("A0 | A1", ["A0", "A1"]))
     assert found == [{"A0": 1, "A1": 0}, {"A0": 0, "A1": 1}]
 
 
 def test_held_fixes_every_level():
-    assert measure.held({"A0": 1, "B": 0}) == {"a0_v0": 1, "a0_v1": 1, "a0_v2": 1, "b_v0": 0, "b_v1": 0, "b_v2": 0}
+    assert stimulus.held({"A0": 1, "B": 0}) == {"a0_v0": 1, "a0_v1": 1, "a0_v2": 1, "b_v0": 0, "b_v1": 0, "b_v2": 0}
 
 
 def test_edge_centres_its_ramp_on_the_time():
-    found = measure.edge("A0", 1, 0, 2 * NANO, 0.06)
+    found = stimulus.edge("A0", 1, 0, 2 * NANO, 0.06)
     assert found.keys() == {"a0_v0", "a0_v1", "a0_v2", "a0_t", "a0_r"}
     assert (found["a0_v0"], found["a0_v1"], found["a0_v2"]) == (1, 0, 0)
     assert found["a0_r"] == pytest.approx(0.1 * NANO)
@@ -606,7 +614,7 @@ def test_edge_centres_its_ramp_on_the_time():
 
 
 def test_dip_falls_and_rises_on_its_times():
-    found = measure.dip("B", 1 * NANO, 3 * NANO, 0.06)
+    found = stimulus.dip("B", 1 * NANO, 3 * NANO, 0.06)
     assert (found["b_v0"], found["b_v1"], found["b_v2"]) == (1, 0, 1)
     assert found["b_t"] == pytest.approx(0.95 * NANO)
     assert found["b_t2"] == pytest.approx(2.95 * NANO)
@@ -614,7 +622,7 @@ def test_dip_falls_and_rises_on_its_times():
 
 
 def test_clock_turns_edges_into_centred_ramps():
-    found = measure.clock([(1 * NANO, 0.06), (4 * NANO, 0.6)])
+    found = stimulus.clock([(1 * NANO, 0.06), (4 * NANO, 0.6)])
     assert found["clk_c0"] == 0
     assert (found["clk_c1"], found["clk_c2"], found["clk_c3"]) == (1, 0, 0)
     assert found["clk_r1"] == pytest.approx(0.06 * NANO / 0.6)
@@ -625,13 +633,13 @@ def test_clock_turns_edges_into_centred_ramps():
 
 
 def test_clock_without_edges_holds_its_level_far_away():
-    found = measure.clock([])
+    found = stimulus.clock([])
     assert [found[f"clk_c{number}"] for number in range(4)] == [0, 0, 0, 0]
     assert all(found[f"clk_t{number}"] >= 1.0 for number in (1, 2, 3))
 
 
 def test_clock_alternates_three_edges():
-    found = measure.clock([(1 * NANO, 0.01), (2 * NANO, 0.01), (3 * NANO, 0.01)])
+    found = stimulus.clock([(1 * NANO, 0.01), (2 * NANO, 0.01), (3 * NANO, 0.01)])
     assert [found[f"clk_c{number}"] for number in range(4)] == [0, 1, 0, 1]
     assert found["clk_t3"] < 3 * NANO
 
@@ -691,3 +699,79 @@ def test_model_writes_the_module_delays_and_checks():
     assert "        (posedge CLK => (Z +: 1'b1)) = (0.123, 0.123);" in lines
     assert "        $setuphold(posedge CLK, negedge A, 0.050, 0.000);" in lines
     assert "        $setuphold(posedge CLK, negedge B, 0.070, 0.040);" in lines
+
+
+# compare.judge
+
+@pytest.mark.parametrize("published, bad, faults", [
+    (-100.0 * PICO, -101.9 * PICO, []),
+    (-100.0 * PICO, -102.1 * PICO, ["pessimistic"]),
+    (5.0 * PICO, 4.05 * PICO, []),
+    (5.0 * PICO, 3.95 * PICO, ["pessimistic"]),
+    (5.0 * PICO, 5.0 * PICO, ["optimistic"])],
+    ids=["inside_2_ps", "past_2_ps", "inside_a_fifth", "past_a_fifth", "optimistic"])
+def test_judge_bounds_the_pessimism(published, bad, faults):
+    found = compare.judge(published, bad + 0.1 * PICO, bad, True, True)
+    assert [fault.split(":")[0].split(" ")[0] for fault in found] == faults
+
+
+@pytest.mark.parametrize("holds, breaks, fault", [(False, True, "fails at its value"),
+                                                  (True, False, "still passes 30 % short")])
+def test_judge_needs_the_runs_at_the_value_and_short_of_it(holds, breaks, fault):
+    assert compare.judge(-100.0 * PICO, -100.5 * PICO, -100.6 * PICO, holds, breaks) == [fault]
+
+
+@pytest.mark.parametrize("published, good, bad", [(float("nan"), 1e-12, 0.0), (1e-12, 0.0, 1e-12), ("1", 1e-12, 0.0)],
+                         ids=["nan", "empty", "text"])
+def test_judge_refuses_garbled_values(published, good, bad):
+    with pytest.raises(SimulationError):
+        compare.judge(published, good, bad, True, True)
+
+
+# cost
+
+def spent_result(cell, corner, classes, spent):
+    return {"cell": cell, "corner": corner, "classes": classes, "spent": spent}
+
+
+def test_totals_keep_model_loads_apart_from_runs():
+    result = spent_result("dom_test_1", "tt", [["A"]], {"main": {"main job": [10, 2.0], "model loads": [1, 0.5]},
+                                                        "A": {"constraint searches": [20, 3.0]}})
+    assert cost.totals(result) == (30, 5.5, 1)
+
+
+def test_an_unknown_kind_of_work_fails():
+    result = spent_result("dom_test_1", "tt", [["A"]], {"main": {"main jobs": [10, 2.0]}})
+    with pytest.raises(SimulationError, match="unknown kind"):
+        cost.by_kind(result)
+
+
+def test_unit_costs_against_a_hand_count():
+    # one OR3 (one class of three) and one AND2 (two classes): 2 cells, 7 pins with CLK, 3 classes, 2 members
+    results = [spent_result("or3", "tt", [["A", "B", "C"]],
+                            {"main": {"main job": [1, 10.0], "input energies": [1, 4.0]},
+                             "A": {"constraint searches": [1, 6.0], "input arcs": [1, 3.0]},
+                             "B": {"class checks": [1, 2.0]}, "C": {"class checks": [1, 4.0]},
+                             "benches": {"benches": [1, 5.0], "model loads": [1, 1.0]}}),
+               spent_result("and2", "tt", [["A"], ["B"]],
+                            {"main": {"main job": [1, 20.0], "input energies": [1, 3.0]},
+                             "A": {"constraint searches": [1, 9.0]}, "B": {"constraint searches": [1, 12.0]},
+                             "benches": {"benches": [1, 7.0], "model loads": [1, 3.0]}})]
+    costs = cost.unit_costs(results, "tt")
+    assert costs == pytest.approx({"main": 15.0, "pin": 1.0, "class": 10.0, "member": 3.0, "benches": 6.0,
+                                   "loads": 2.0})
+
+
+def test_unit_costs_need_a_member():
+    results = [spent_result("and2", "tt", [["A"], ["B"]], {"main": {"main job": [1, 20.0]}})]
+    with pytest.raises(SimulationError, match="no class member"):
+        cost.unit_costs(results, "tt")
+
+
+def test_cost_refuses_a_garbled_result(tmp_path):
+    (tmp_path / "char/dom_test_1").mkdir(parents=True)
+    (tmp_path / "char/dom_test_1/tt_025C_1v80.json").write_text("{not json")
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
+    with pytest.raises(SimulationError, match="cannot be read"):
+        cost.read(tmp_path, limits)

@@ -16,8 +16,8 @@ from legal_table import GRID, MODELS, Box, read_table, template_path
 REPOSITORY = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPOSITORY))
 
-from char.spice import SPICEINIT, SimulationError, model_library
-from char.spice import read_corners as read_limits
+from sim.spice import SPICEINIT, SimulationError, model_library
+from sim.spice import read_corners as read_limits
 
 # The models have no bin under W = 0.42 um, so ngspice must refuse this size at every corner.
 PAST_LIMIT = ("nfet_01v8", 415, 150)

@@ -11,9 +11,9 @@ TYPICAL = "tt_025C_1v80"
 
 sys.path.insert(0, str(REPOSITORY))
 
-from char.bench import Bench
-from char.cell import read_cell
-from char.spice import read_corners
+from sim.bench import Bench
+from sim.cell import read_cell
+from sim.spice import read_corners
 
 
 @pytest.fixture(scope="module")

@@ -175,9 +175,9 @@ The cell is 8.28 um wide (18 sites of 0.46 um) and 2.72 um high, an area of 22.5
 Timing and energy
 -----------------
 
-Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A4 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high.
+Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A4 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A7 high at ss_100C_1v60, A0 high at ff_n40C_1v95.
 
-Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. The minimum pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
+Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
 
 .. list-table::
    :header-rows: 1
@@ -217,16 +217,21 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - 56.00
      - 45.00
      - 64.83
+   * - Foot energy, on CLK's fall
+     - fJ
+     - 6.61
+     - 5.46
+     - 7.24
    * - Minimum CLK pulse width high
      - ps
-     - 229.0
-     - 373.0
-     - 174.1
+     - 333.1
+     - 530.7
+     - 255.7
    * - Minimum CLK pulse width low
      - ps
-     - 316.4
-     - 546.0
-     - 213.5
+     - 383.7
+     - 651.9
+     - 262.2
 
 Setup and hold
 --------------
@@ -235,7 +240,7 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
 
 - Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.
 - Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at most.
-- Hold after CLK rise: how long after CLK rises a falling input must stay high for Z to still reach 90 % of VDD.
+- Hold after CLK rise: how long after CLK rises a falling input must stay high so that CLK to Z grows by 10 % at most.
 - Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and X precharges.
 
 .. list-table::
@@ -251,147 +256,147 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
    * - A0
      - tt_025C_1v80
      - -106.0
-     - 259.0
-     - 476.0
-     - -89.0
+     - 259.8
+     - 531.9
+     - -87.8
    * -
      - ss_100C_1v60
-     - -198.0
-     - 222.0
-     - 673.0
-     - -169.0
+     - -197.7
+     - 221.6
+     - 706.5
+     - -169.3
    * -
      - ff_n40C_1v95
-     - -67.0
-     - 263.0
-     - 340.0
-     - -54.0
+     - -65.7
+     - 262.6
+     - 424.4
+     - -53.2
    * - A1
      - tt_025C_1v80
-     - -108.0
+     - -107.7
      - 260.0
-     - 477.0
-     - -88.0
+     - 533.3
+     - -87.8
    * -
      - ss_100C_1v60
-     - -200.0
+     - -198.8
      - 220.0
-     - 672.0
-     - -168.0
+     - 707.3
+     - -167.5
    * -
      - ff_n40C_1v95
-     - -67.0
-     - 262.0
-     - 340.0
-     - -54.0
+     - -67.1
+     - 262.6
+     - 425.2
+     - -53.2
    * - A2
      - tt_025C_1v80
-     - -108.0
-     - 260.0
-     - 477.0
-     - -88.0
+     - -107.7
+     - 258.2
+     - 533.3
+     - -87.8
    * -
      - ss_100C_1v60
-     - -200.0
+     - -198.8
      - 220.0
-     - 672.0
-     - -168.0
+     - 707.3
+     - -167.5
    * -
      - ff_n40C_1v95
-     - -67.0
-     - 262.0
-     - 340.0
-     - -54.0
+     - -67.1
+     - 262.6
+     - 425.2
+     - -53.2
    * - A3
      - tt_025C_1v80
-     - -108.0
-     - 260.0
-     - 477.0
-     - -88.0
+     - -107.7
+     - 258.2
+     - 533.5
+     - -87.8
    * -
      - ss_100C_1v60
-     - -200.0
+     - -198.8
      - 220.0
-     - 676.0
-     - -167.0
+     - 708.4
+     - -167.5
    * -
      - ff_n40C_1v95
-     - -67.0
-     - 262.0
-     - 340.0
-     - -54.0
+     - -67.1
+     - 262.6
+     - 425.2
+     - -53.2
    * - A4
      - tt_025C_1v80
-     - -108.0
-     - 259.0
-     - 478.0
-     - -87.0
+     - -107.7
+     - 258.2
+     - 534.0
+     - -87.8
    * -
      - ss_100C_1v60
-     - -200.0
-     - 221.5
-     - 673.0
-     - -167.0
+     - -200.6
+     - 220.0
+     - 708.6
+     - -167.5
    * -
      - ff_n40C_1v95
-     - -68.0
-     - 262.0
-     - 340.0
-     - -53.0
+     - -67.1
+     - 262.8
+     - 425.2
+     - -53.2
    * - A5
      - tt_025C_1v80
-     - -108.0
-     - 260.0
-     - 477.0
-     - -88.0
+     - -107.7
+     - 258.2
+     - 533.5
+     - -87.8
    * -
      - ss_100C_1v60
-     - -200.0
+     - -198.8
      - 220.0
-     - 672.0
-     - -167.0
+     - 708.4
+     - -167.5
    * -
      - ff_n40C_1v95
-     - -67.0
-     - 262.0
-     - 340.0
-     - -54.0
+     - -67.1
+     - 262.6
+     - 425.2
+     - -53.2
    * - A6
      - tt_025C_1v80
-     - -108.0
+     - -107.7
      - 260.0
-     - 477.0
-     - -88.0
+     - 533.3
+     - -87.8
    * -
      - ss_100C_1v60
-     - -200.0
+     - -198.8
      - 220.0
-     - 672.0
-     - -168.0
+     - 707.3
+     - -167.5
    * -
      - ff_n40C_1v95
-     - -67.0
-     - 262.0
-     - 340.0
-     - -54.0
+     - -67.1
+     - 262.6
+     - 425.2
+     - -53.2
    * - A7
      - tt_025C_1v80
-     - -108.0
-     - 260.0
-     - 477.0
-     - -88.0
+     - -107.7
+     - 258.2
+     - 533.5
+     - -87.8
    * -
      - ss_100C_1v60
-     - -200.0
+     - -198.8
      - 220.0
-     - 672.0
-     - -167.0
+     - 708.4
+     - -167.5
    * -
      - ff_n40C_1v95
-     - -67.0
-     - 262.0
-     - 340.0
-     - -54.0
+     - -67.1
+     - 262.6
+     - 425.2
+     - -53.2
 
 Leakage
 -------

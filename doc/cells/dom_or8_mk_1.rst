@@ -40,8 +40,8 @@ Input capacitance is in fF, the larger of the rise and fall values at the fastes
    * - A2
      - input
      - 0.71
+     - 0.70
      - 0.71
-     - 0.72
    * - A3
      - input
      - 0.73
@@ -183,7 +183,7 @@ Timing and energy
 
 Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A3 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A0 high at ss_100C_1v60, A7 high at ff_n40C_1v95.
 
-Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. The minimum pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
+Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
    * - Z fall transition
      - ps
      - 129.0
-     - 211.2
+     - 211.3
      - 94.5
    * - CLK fall to Z fall, fastest state
      - ps
@@ -220,19 +220,24 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - 304.8
    * - Energy per cycle
      - fJ
-     - 69.70
+     - 69.71
      - 55.15
      - 79.68
+   * - Foot energy, on CLK's fall
+     - fJ
+     - 4.88
+     - 4.20
+     - 5.09
    * - Minimum CLK pulse width high
      - ps
-     - 266.3
-     - 420.7
-     - 205.4
+     - 395.9
+     - 613.3
+     - 308.2
    * - Minimum CLK pulse width low
      - ps
-     - 418.3
-     - 715.7
-     - 280.4
+     - 486.2
+     - 819.7
+     - 333.7
 
 Setup and hold
 --------------
@@ -241,7 +246,7 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
 
 - Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.
 - Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at most.
-- Hold after CLK rise: how long after CLK rises a falling input must stay high for Z to still reach 90 % of VDD.
+- Hold after CLK rise: how long after CLK rises a falling input must stay high so that CLK to Z grows by 10 % at most.
 - Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and X precharges.
 
 .. list-table::
@@ -256,148 +261,148 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
      - Hold after CLK fall
    * - A0
      - tt_025C_1v80
-     - -107.0
-     - 219.5
-     - 390.0
+     - -106.6
+     - 220.1
+     - 466.5
      - -72.0
    * -
      - ss_100C_1v60
-     - -147.0
-     - 182.0
-     - 622.0
-     - -129.0
+     - -146.4
+     - 183.1
+     - 683.3
+     - -128.8
    * -
      - ff_n40C_1v95
-     - -74.0
-     - 231.0
-     - 265.0
-     - -45.5
+     - -72.8
+     - 231.1
+     - 381.4
+     - -45.0
    * - A1
      - tt_025C_1v80
-     - -107.0
-     - 219.5
-     - 390.0
+     - -106.6
+     - 220.1
+     - 466.5
      - -72.0
    * -
      - ss_100C_1v60
-     - -146.0
-     - 182.0
-     - 622.0
-     - -129.0
+     - -146.4
+     - 183.1
+     - 683.3
+     - -128.8
    * -
      - ff_n40C_1v95
-     - -74.0
-     - 231.0
-     - 265.0
-     - -45.5
+     - -72.8
+     - 231.1
+     - 381.4
+     - -45.0
    * - A2
      - tt_025C_1v80
-     - -107.0
-     - 219.5
-     - 390.0
+     - -106.6
+     - 220.1
+     - 466.5
      - -72.0
    * -
      - ss_100C_1v60
-     - -147.0
-     - 182.0
-     - 622.0
-     - -129.0
+     - -146.4
+     - 183.1
+     - 683.3
+     - -128.8
    * -
      - ff_n40C_1v95
-     - -74.0
-     - 231.0
-     - 265.0
-     - -45.5
+     - -72.8
+     - 231.1
+     - 381.4
+     - -45.0
    * - A3
      - tt_025C_1v80
-     - -107.0
-     - 219.5
-     - 390.0
+     - -106.6
+     - 220.1
+     - 466.5
      - -72.0
    * -
      - ss_100C_1v60
-     - -147.0
-     - 182.0
-     - 622.0
-     - -129.0
+     - -146.4
+     - 183.1
+     - 683.3
+     - -128.8
    * -
      - ff_n40C_1v95
-     - -74.0
-     - 231.0
-     - 265.0
-     - -45.5
+     - -72.8
+     - 231.1
+     - 381.4
+     - -45.0
    * - A4
      - tt_025C_1v80
-     - -107.0
-     - 219.5
-     - 390.0
+     - -106.6
+     - 220.1
+     - 466.5
      - -72.0
    * -
      - ss_100C_1v60
-     - -146.0
-     - 182.0
-     - 622.0
-     - -129.0
+     - -146.4
+     - 183.1
+     - 683.3
+     - -128.8
    * -
      - ff_n40C_1v95
-     - -74.0
-     - 231.0
-     - 265.0
-     - -45.5
+     - -72.8
+     - 231.1
+     - 381.4
+     - -45.0
    * - A5
      - tt_025C_1v80
-     - -107.0
-     - 219.5
-     - 390.0
+     - -106.6
+     - 220.1
+     - 466.5
      - -72.0
    * -
      - ss_100C_1v60
-     - -147.0
-     - 182.0
-     - 622.0
-     - -129.0
+     - -146.4
+     - 183.1
+     - 683.3
+     - -128.8
    * -
      - ff_n40C_1v95
-     - -74.0
-     - 231.0
-     - 265.0
-     - -45.5
+     - -72.8
+     - 231.1
+     - 381.4
+     - -45.0
    * - A6
      - tt_025C_1v80
-     - -107.0
-     - 219.5
-     - 390.0
+     - -106.6
+     - 220.1
+     - 466.5
      - -72.0
    * -
      - ss_100C_1v60
-     - -147.0
-     - 182.0
-     - 622.0
-     - -129.0
+     - -146.4
+     - 183.1
+     - 683.3
+     - -128.8
    * -
      - ff_n40C_1v95
-     - -74.0
-     - 231.0
-     - 265.0
-     - -45.5
+     - -72.8
+     - 231.1
+     - 381.4
+     - -45.0
    * - A7
      - tt_025C_1v80
-     - -107.0
-     - 219.5
-     - 390.0
+     - -106.6
+     - 220.1
+     - 466.5
      - -72.0
    * -
      - ss_100C_1v60
-     - -147.0
-     - 182.0
-     - 622.0
-     - -129.0
+     - -146.4
+     - 183.1
+     - 683.3
+     - -128.8
    * -
      - ff_n40C_1v95
-     - -74.0
-     - 231.0
-     - 265.0
-     - -45.5
+     - -72.8
+     - 231.1
+     - 381.4
+     - -45.0
 
 Leakage
 -------

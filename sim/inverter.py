@@ -3,9 +3,9 @@
 import re
 from pathlib import Path
 
-from char.bench import model_lines, switching_point
-from char.cell import INVERTER_PORTS, inverter_lines
-from char.spice import Session, SimulationError, read_waves
+from .bench import model_lines, switching_point
+from .cell import INVERTER_PORTS, inverter_lines
+from .spice import Session, SimulationError, read_waves
 
 
 class Inverter:

@@ -89,6 +89,7 @@ class Session:
     """
 
     def __init__(self, folder, deck, name="deck.sp", program="ngspice"):
+        started = time.monotonic()
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "init").mkdir(exist_ok=True)
@@ -96,6 +97,11 @@ class Session:
         (self.folder / name).write_text(deck)
         self.serial = 0
         self.log = open(self.folder / "session.log", "w")
+
+        # replay.sp is the deck with every batch in a .control block, for ngspice -b
+        self.replay = open(self.folder / "replay.sp", "w")
+        body = [line for line in deck.splitlines() if line.strip().lower() != ".end"]
+        self.replay.write("\n".join(body) + "\n.control\n")
         environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder / "init"), "OMP_NUM_THREADS": "1"}
         try:
             self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", program, "-p"], cwd=self.folder,
@@ -104,19 +110,26 @@ class Session:
         except OSError as error:
             raise SimulationError(f"{program} cannot be started: {error}") from None
         self.command([f"source {name}"], allowed=re.compile(r"(?i)warning: .*(gmin|source) stepping"))
+        self.load_seconds = time.monotonic() - started
 
         # a start-up file that ngspice did not find would leave it multi-threaded and with other defaults
         reply = self.command(["echo start-up $ngbehavior $num_threads"])
         if reply.strip() != "start-up hsa 1":
             raise SimulationError(f"ngspice in {self.folder} did not read its start-up file: {reply.strip()[:200]}")
 
-    def command(self, lines, allowed=None):
-        """Sends lines, returns what ngspice printed for them. Any problem line fails the batch."""
+    def command(self, lines, allowed=None, replay=None):
+        """Sends lines, returns what ngspice printed for them. Any problem line fails the batch.
+
+        replay, if given, stands for lines in replay.sp: the same commands in a form that needs no earlier
+        batch, so one run can be cut out and rerun alone.
+        """
         self.serial += 1
         started = time.monotonic()
         mark = f"@@batch {self.serial} done"
         text = "\n".join(lines) + f"\necho {mark}\n"
         self.log.write(text)
+        if not (lines and lines[0].startswith("source ")):
+            self.replay.write(f"* batch {self.serial}\n" + "\n".join(lines if replay is None else replay) + "\n")
         try:
             self.process.stdin.write(text)
             self.process.stdin.flush()
@@ -156,6 +169,8 @@ class Session:
                 pass
             self.process.wait()
         self.log.close()
+        self.replay.write(".endc\n.end\n")
+        self.replay.close()
 
 
 def read_waves(path, names, scale="time"):

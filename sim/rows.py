@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from char.spice import SimulationError, read_tables
+from .spice import SimulationError, read_tables
 
 # row name pattern, bench figure, and the bound a row must give
 KINDS = {"hold": ("hold_{cell}_ms", "hold_{cell}.hold_ms", "min"),

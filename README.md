@@ -8,9 +8,11 @@ The first two cells are dom_or8_mk_1, an 8-input OR with the modified keeper (a 
 
 ```
 make        # build the generator, generate and check every cell, extract it with
-            # signoff extract and characterise it at three corners
+            # signoff extract, run the benches and characterise it at three corners
 make test   # on what make built: the family, ctest, pytest, signoff run signoff/ibkeep.toml
             # and signoff run signoff/family.toml --only drc,abutment,lvs,lef
+make char-cost          # runs and ngspice seconds of the last characterisation by kind
+make constraint-report  # every constraint at ss against a full search of its pin
 ```
 
 `make` stops if `ibkeep check` finds an open, a short, an off-grid shape, a pin without an li1 track point, a signal pin with fewer than two access points for OpenROAD's router, a width that is not a whole number of sites, or a break of the PSDM and NPC rules that Magic's own rules leave out (psdm.1, psdm.2, npc.1, npc.2, npc.4, licon.4 and licon.9). `build/cmake/ibkeep spec FILE` reads a spec and prints its devices without drawing, and doc/generator.rst describes how the generator places, routes and checks a cell. `make update` copies the built views (.mag, .lef, .cdl, .v) over the committed ones in cells/, the Liberty files over lib/ and the datasheets over doc/cells/, and `make clean` removes build/.
@@ -47,14 +49,15 @@ tests/test_openroad_access.py places every library and family cell in a sky130hd
 |---|---|
 | src/ | the generator, with every layout number in src/hd_template.hpp |
 | cells/NAME/ | NAME.spec and the committed views NAME.cdl, NAME.mag, NAME.lef and NAME.v |
+| sim/ | the testbench deck, the ngspice pipe, the cell, wave and spec-row readers, which char/ and benches/ share |
 | char/ | the characteriser, with the Liberty, Verilog and datasheet writers (`python3 -m char CELL ...`) |
-| benches/ | the hold, noise and leak benches that signoff's spec rows run (`python3 -m benches BENCH CELL`) |
+| benches/ | the hold, noise and leak benches that signoff's spec rows run (`python3 -m benches BENCH CELL`), and `python3 -m benches.report CELL ...`, which gives the characteriser their figures |
 | tests/faults/ | planted faults, each a patch that signoff's faults check applies to a copy |
 | lib/ | the committed Liberty, ibkeep__CORNER.lib for each locked corner |
 | tests/unit/ | C++ unit tests, run by ctest |
 | tests/ | pytest tests, with tests/cases/ for inputs we wrote (specs, the family and the fuzz seeds) |
 | signoff/ | ibkeep.toml, family.toml, the locked ibkeep.limits.toml, and pending |
-| doc/ | the generator's and the characteriser's pages, the design review tables, and the datasheets in doc/cells/ |
+| doc/ | the generator's and the characteriser's pages, the design review tables, the datasheets in doc/cells/ and generated reports in doc/reports/ |
 | .ci/run | the CI script |
 | build/ | everything that `make` writes, never committed |
 

@@ -6,7 +6,7 @@ from sim import waves
 from sim.bench import ramp
 from sim.inverter import Inverter
 from sim.spice import SimulationError
-from sim.stimulus import NANO, SETTLED, clock, held, label, leakage_states
+from sim.stimulus import NANO, SETTLED, clock, held, label, leakage_states, off_states
 
 # hold window, and the noise level the characteriser uses for a cell that has no hold row
 WINDOW = 10e-3
@@ -20,33 +20,6 @@ NOISE_START = 10e-9
 REST_DRIFT = 0.002
 NOISE_RAMP = 100e-6
 NOISE_POINTS = 2000
-MOST_INPUTS = 20
-
-
-# input states
-
-def off_states(cell):
-    """Input states with the PDN off that no other such state contains: each keeps as many inputs high as
-    it can. For an OR that is every input low; for a series stack, each pattern with all inputs but one
-    high."""
-    pins = cell.inputs
-    if len(pins) > MOST_INPUTS:
-        raise SimulationError(f"{cell.name}: {len(pins)} inputs, more than the {MOST_INPUTS} the bench enumerates")
-    masks = [sum(1 << pins.index(pin) for pin in path) for path in cell.paths]
-
-    def conducts(mask):
-        return any(path & mask == path for path in masks)
-
-    found = []
-    for mask in range(1 << len(pins)):
-        if conducts(mask):
-            continue
-        if any(not conducts(mask | 1 << bit) for bit in range(len(pins)) if not mask >> bit & 1):
-            continue
-        found.append({pin: mask >> bit & 1 for bit, pin in enumerate(pins)})
-    if not found:
-        raise SimulationError(f"{cell.name}: no input state leaves the PDN off")
-    return found
 
 
 def levels(cell, state, noise, vdd):

@@ -131,8 +131,7 @@ def main(arguments=None):
     print(f"characterisation of {' '.join(cells)} at {len(corners)} corners")
     print(f"{'kind':22s} {'runs':>7s} {'ngspice s':>10s}")
     for kind, (count, spent) in kinds.items():
-        label = "loads" if kind == "model loads" else ""
-        print(f"{kind:22s} {count:7d} {spent:10.1f} {label}")
+        print(f"{kind:22s} {count:7d} {spent:10.1f}" + (" (loads, not runs)" if kind == "model loads" else ""))
     runs = sum(count for kind, (count, _) in kinds.items() if kind != "model loads")
     seconds = sum(spent for _, spent in kinds.values())
     print(f"{'total':22s} {runs:7d} {seconds:10.1f}")

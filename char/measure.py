@@ -3,7 +3,7 @@
 from sim import waves
 from sim.bench import ramp, switching_point
 from sim.spice import SimulationError
-from sim.stimulus import LEAD, NANO, PICO, SETTLED, clock, dip, edge, held, label, path_states
+from sim.stimulus import LEAD, NANO, PICO, SETTLED, clock, dip, edge, held, label, off_states, path_states
 
 from .search import least_passing
 
@@ -443,7 +443,8 @@ class Runs:
     def pulse_width_figures(self, switching):
         """Figures of a CLK pulse width in a given state. A high pulse must let Z cross 90 % of VDD before
         CLK falls, because a falling-edge flip-flop captures Z there. A low pulse after an evaluation in
-        the state must precharge X, so that the next evaluation with every input low leaves Z low."""
+        one state must precharge X and the stack nodes, so that the next evaluation in an off state (the
+        inputs change as CLK falls) leaves Z low and X above the switching point."""
         # the fastest CLK edge, so the pulse can be shorter than any delay of the cell
         slew, load = SLEWS[0], LOADS[MIDDLE]
         length = self.phase(load, slew)
@@ -455,34 +456,37 @@ class Runs:
                                         fall + length)
             return late_evaluation(wave["time"], wave["v(z)"], self.vdd, fall)
 
-        def low(state, width):
+        def low(states, width):
+            before, after = states
             fall = rise + length
             again = fall + width
             values = clock([(rise, slew), (fall, slew), (again, slew)]) | {"load": load * 1e-12}
             for pin in self.cell.inputs:
-                values |= edge(pin, state[pin], 0, fall, slew)
+                values |= edge(pin, before[pin], after[pin], fall, slew)
             wave = self.bench.transient(values, again + length)
-            after = [value for moment, value in zip(wave["time"], wave["v(z)"])
+            later = [value for moment, value in zip(wave["time"], wave["v(z)"])
                      if moment >= again + ramp(slew * NANO) / 2]
-            return precharged(after, wave["v(xdut.x)"][-1], switching, self.vdd)
+            return precharged(later, wave["v(xdut.x)"][-1], switching, self.vdd)
 
         return {"high": high, "low": low, "length": length, "slew": slew}
 
     def pulse_widths(self, rise_state, switching, representatives):
-        """min_pulse_width_high in the slowest evaluating state, and min_pulse_width_low after the state with
-        every input high, then checked after each path through a class representative and searched again
-        where one fails."""
+        """min_pulse_width_high in the slowest evaluating state. min_pulse_width_low after an evaluation
+        with every input high and then in each off state, checked again after each path through a class
+        representative, and searched again where one fails."""
         figures = self.pulse_width_figures(switching)
         # below one full ramp the two edges of a pulse would overlap
         shortest = ramp(figures["slew"] * NANO) + PICO
         everything = {pin: 1 for pin in self.cell.inputs}
+        offs = off_states(self.cell)
         checked = [state for pin in representatives for state in path_states(self.cell, pin)]
+        lows = [(everything, off) for off in offs] + [(state, off) for state in checked for off in offs]
         found = {}
-        for side, candidates in (("high", [rise_state]), ("low", [everything, *checked])):
+        for side, candidates in (("high", [rise_state]), ("low", lows)):
             figure = figures[side]
             worst = None
             for state in candidates:
-                what = f"{self.cell.name} min_pulse_width_{side} ({label(state)} high)"
+                what = f"{self.cell.name} min_pulse_width_{side} ({describe(state)})"
                 if worst is not None:
                     # one run at the value found: a state that passes there needs no search
                     outcome = figure(state, worst[1].good)
@@ -494,8 +498,18 @@ class Runs:
                 if worst is None or bracket.good > worst[1].good:
                     worst = (state, bracket)
             found[side] = worst[1].good / NANO
-            found[f"{side}_state"] = worst[0]
+            if side == "high":
+                found["high_state"] = worst[0]
+            else:
+                found["low_state"], found["low_next_state"] = worst[0]
         return found
+
+
+def describe(state):
+    """A state, or an evaluation's state and the next one, for messages."""
+    if isinstance(state, tuple):
+        return f"{label(state[0])} high, then {label(state[1])} high"
+    return f"{label(state)} high"
 
 
 def tolerance(good):

@@ -73,6 +73,7 @@ def check_result(cell, corner, result):
     for key in ("high", "low"):
         number(get(widths, key, f"pulse_widths.{key}"), f"pulse_widths.{key}")
         state(get(widths, f"{key}_state", f"pulse_widths.{key}_state"), f"pulse_widths.{key}_state")
+    state(get(widths, "low_next_state", "pulse_widths.low_next_state"), "pulse_widths.low_next_state")
     number(get(result, "foot_energy", "foot_energy"), "foot_energy")
 
     pins = get(result, "pins", "pins")

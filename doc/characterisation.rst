@@ -84,7 +84,10 @@ slew. Otherwise it is measured in full. Its constraints are always its own.
 ``make char-cost`` prints the runs and ngspice seconds of the last characterisation by kind of
 work (main job, input energies, input arcs, constraint searches, class checks, benches and model
 loads) and a projection for the library's nine cells, from the measured cost of a cell's main
-job and benches, of an input's energies, of a class and of a class member.
+job and benches, of an input's energies, of a class and of a class member. For the two OR8 cells at three
+corners it gave 303 s of ngspice work with six workers on this machine and a projection of 23.8
+CPU minutes for the nine cells, against the plan's 36 (the run of this change). The README's
+budget table gives the figures of the CI runs.
 
 Timing model
 ------------
@@ -122,8 +125,9 @@ CLK rises.
    * - ``min_pulse_width_high``, ``min_pulse_width_low``
      - the shortest CLK high time in which Z crosses 90 % of VDD before CLK falls, in the slowest
        state, since a falling-edge flip-flop captures Z there, and the shortest low time after an
-       evaluation with every input high after which an evaluation with every input low leaves Z
-       low, checked again after each path through a class representative
+       evaluation with every input high after which an evaluation in any off state leaves Z low
+       and X above the switching point, checked again after each path through a class
+       representative
    * - ``leakage_power``
      - the supply's power at the operating point of each state with CLK low and high: every input
        low, each path alone, every input high
@@ -148,7 +152,15 @@ characterisation.
 The representative's first grid point starts from zero, the next two from it, and the last from
 the sum of its neighbours' changes. A member starts each grid point with the representative's
 bracket, shifted by the member's own offset at the previous point, and most take two runs there.
-The pulse widths are searched the same way, down from one CLK phase.
+The pulse widths are searched the same way, down from one CLK phase, with the fastest CLK edge
+(0.01 ns) and the middle load (9 fF). The high width grows with the load on Z, but the path from
+CLK's rise through Z to a falling-edge flip-flop is timed by STA with the CLK-to-Z arc at the real
+load, so the Liberty's single width is the cell's own bound at that load. The low width takes
+each off state (for an OR every input low, for a series stack each pattern with one input of
+the stack low) as the next evaluation, because a stack whose nodes are not recharged shares
+charge with X. After every input high, dom_fam_ao31_mk needs 609 ps at ss before an evaluation
+with A1 and A2 high and 565 ps before one with every input low (a probe on the tree of this
+change).
 
 The inputs of an input's energy start high, fall and rise again, so its PDN device finds the
 foot node already charged. After an evaluation that leaves Z low, though, the foot node is

@@ -590,3 +590,84 @@ for the block.
        benches open, the deck copies the model section (0.3 s to load) and sources change in
        place without a reset.
      - ``make char-cost``, which .ci/run prints, and the README's budget table.
+
+Review of the characterisation budget
+-------------------------------------
+
+The characteriser now characterises one input of each class in full, searches by false position,
+alters its sources in place, copies the model section into its deck, measures the foot energy and
+defines hold_rising and the pulse widths anew (*Characterisation*). One reviewer who had no part in
+the change read only the specification, the plan and that page, and worked the cases with schematic
+OR8 and AND4 cells of their own in ngspice at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 34 8 33 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - min_pulse_width_low was checked only by an evaluation with every input low. In the
+       reviewer's AND4 the low time that passed that check (160 ps) let an evaluation with A, B and
+       C high fail by charge sharing up to 205 ps.
+     - high
+     - Fixed. The next evaluation takes every off state of the PDN and the longest low time wins.
+       On the extracted dom_fam_ao31_mk at ss the width grows from 565 to 609 ps.
+     - ``test_pulse_width_low_takes_the_worst_off_state_of_a_stack`` in tests/test_char_checks.py.
+   * - 2
+     - min_pulse_width_high grows with the load on Z (281 to 2,602 ps from 5 to 100 fF in the
+       reviewer's OR8), and the page named no load.
+     - medium
+     - Not changed. The path from CLK's rise through Z to a falling-edge flip-flop is timed by STA
+       with the CLK-to-Z arc at its real load, so the width is the cell's bound at the middle load
+       (9 fF) and the fastest CLK edge, which the page and the datasheet now state.
+     - The block's timing at three corners, when the block is built.
+   * - 3
+     - The 10 ps time step moves a constraint's root by up to 1.2 ps against a 1 ps step, so a value
+       that is never optimistic at 10 ps can be short of a finer simulation.
+     - medium
+     - Not fixed. On the extracted cells 4 of 32 values were 0.23 to 0.86 ps short of a 1 ps-step
+       search. A confirming run at a finer step would take about a third of the budget again.
+     - ``test_constraints_hold_at_a_1_ps_step``, a listed miss, and ``ibkeep-char:step_bias`` on
+       signoff/pending.
+   * - 4
+     - A stack input's rising setup is searched with the function true. With the function false a
+       late rise shares charge with X, and the reviewer's AND4 came within 35 mV of the switching
+       point.
+     - medium
+     - Not fixed. The OR cells have no stack, and the search waits for dom_and4_mk_1 and
+       dom_a21o_mk_1.
+     - ``ibkeep-char:stack_rise_false`` on signoff/pending.
+   * - 5
+     - The foot energy on CLK's fall_power makes an idle clock cost 4.3 to 7.4 fJ where signoff's
+       run of CLK alone finds 0.13 to 0.31 fJ, and its six arcs items stand as ``tool:`` rows.
+     - medium
+     - Not changed. The charge is spent only after an evaluation that left Z low, when an input
+       next rises, and no pin's energy that signoff simulates with the other pins held can show
+       it. CLK's fall is the one event of every cycle, so the figure stays there, pessimistic for
+       a cycle that switches Z. The ``tool:`` rows name each item and our own checks stand in.
+     - ``test_foot_energy_against_a_separate_transient`` and
+       ``test_clk_fall_power_holds_the_foot_energy``.
+   * - 6
+     - The page did not say how SLEEP of dom_or8_ss_1 enters the classes, constraints, leakage
+       states and sleep state.
+     - low
+     - Not fixed. The characteriser refuses an input that the PDN function leaves out, so the cell
+       cannot be characterised by mistake. Its row lists what SLEEP needs.
+     - ``ibkeep-cells:dom_or8_ss_1`` on signoff/pending.
+   * - 7
+     - By the plan's own figures the main jobs stay at about 12.5 CPU minutes, and the page gave no
+       measured projection.
+     - medium
+     - Measured instead. The change already halves the precharge runs in other states, and the page
+       now gives ``make char-cost``'s projection (23.8 CPU minutes for the nine cells).
+     - ``make char-cost`` in .ci/run and the README's budget table.
+
+Checked and held, by the reviewer's runs: the copied model section gives the same operating point
+as ``.lib`` to every printed digit and loads in 0.33 s against 6.7 s; a run after ``alter`` matches
+a fresh run to six digits; the push-out of CLK to Z falls smoothly with the hold time (about 2.5 ps
+a ps), so false position suits it; no run that passed the new hold_rising left Z falling back; and
+no symmetry that keeps X and the foot fixed swaps two positions of a series chain.

@@ -1,6 +1,7 @@
 """Stimulus for the bench: CLK edges, held inputs, input edges and input states."""
 
 from .bench import FAR, ramp
+from .spice import SimulationError
 
 NANO = 1e-9
 PICO = 1e-12
@@ -9,6 +10,9 @@ PICO = 1e-12
 SETTLED = 0.1
 
 LEAD = 0.3 * NANO
+
+# off states are found by enumerating every input pattern
+MOST_INPUTS = 20
 
 
 def clock(edges, start=0):
@@ -71,3 +75,27 @@ def leakage_states(cell):
         if state not in unique:
             unique.append(state)
     return unique
+
+
+def off_states(cell):
+    """Input states with the PDN off that no other such state contains: each keeps as many inputs high as
+    it can. For an OR that is every input low; for a series stack, each pattern with all inputs but one
+    high."""
+    pins = cell.inputs
+    if len(pins) > MOST_INPUTS:
+        raise SimulationError(f"{cell.name}: {len(pins)} inputs, more than the {MOST_INPUTS} the bench enumerates")
+    masks = [sum(1 << pins.index(pin) for pin in path) for path in cell.paths]
+
+    def conducts(mask):
+        return any(path & mask == path for path in masks)
+
+    found = []
+    for mask in range(1 << len(pins)):
+        if conducts(mask):
+            continue
+        if any(not conducts(mask | 1 << bit) for bit in range(len(pins)) if not mask >> bit & 1):
+            continue
+        found.append({pin: mask >> bit & 1 for bit, pin in enumerate(pins)})
+    if not found:
+        raise SimulationError(f"{cell.name}: no input state leaves the PDN off")
+    return found

@@ -218,11 +218,12 @@ def test_pulse_widths_hold_and_break_short_of_them(bench, result, cell):
     runs = Runs(bench)
     widths = result["pulse_widths"]
     figures = runs.pulse_width_figures(result["switching_point"])
+    states = {"high": widths["high_state"], "low": (widths["low_state"], widths["low_next_state"])}
     for side in ("high", "low"):
         value = widths[side] * NANO
-        assert passed(figures[side](widths[f"{side}_state"], value))
-        assert not passed(figures[side](widths[f"{side}_state"], value - tolerance(value)))
-        assert not passed(figures[side](widths[f"{side}_state"], 0.7 * value))
+        assert passed(figures[side](states[side], value))
+        assert not passed(figures[side](states[side], value - tolerance(value)))
+        assert not passed(figures[side](states[side], 0.7 * value))
 
 
 def test_pulse_width_low_is_taken_after_every_input_high(bench, result, cell):
@@ -230,8 +231,61 @@ def test_pulse_width_low_is_taken_after_every_input_high(bench, result, cell):
     widths = result["pulse_widths"]
     figures = runs.pulse_width_figures(result["switching_point"])
     assert widths["low_state"] == {name: 1 for name in cell.inputs}
+    assert widths["low_next_state"] == {name: 0 for name in cell.inputs}
     one_high = {name: int(name == "A3") for name in cell.inputs}
-    assert passed(figures["low"](one_high, widths["low"] * NANO))
+    assert passed(figures["low"]((one_high, widths["low_next_state"]), widths["low"] * NANO))
+
+
+def test_pulse_width_low_takes_the_worst_off_state_of_a_stack(tmp_path):
+    # after every input high, dom_fam_ao31_mk needs a longer low time before an evaluation with A1 and A2
+    # high than before one with every input low, because the stack nodes must charge again
+    name = "dom_fam_ao31_mk"
+    built(BUILD / f"family/{name}/{name}.json")
+    done = subprocess.run(["signoff", "extract", "signoff/family.toml", name, "--to", str(tmp_path)], cwd=REPOSITORY,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    slow = next(entry for entry in read_corners(REPOSITORY / "signoff/ibkeep.limits.toml")
+                if entry.name == "ss_100C_1v60")
+    found = read_cell(BUILD / f"family/{name}/{name}.json", tmp_path / f"{name}.spice")
+    stack = Bench(found, slow, tmp_path / "bench")
+    try:
+        runs = Runs(stack)
+        switching = runs.switching_point()
+        state = {pin: int(pin in ("A1", "A2", "A3")) for pin in found.inputs}
+        widths = runs.pulse_widths(state, switching, ["A1", "B1"])
+        figure = runs.pulse_width_figures(switching)["low"]
+        quiet = {pin: 0 for pin in found.inputs}
+        assert widths["low_next_state"] != quiet
+        assert not passed(figure((widths["low_state"], widths["low_next_state"]), widths["low"] * NANO - 10 * PICO))
+        assert passed(figure((widths["low_state"], quiet), widths["low"] * NANO - 10 * PICO))
+    finally:
+        stack.close()
+
+
+# the 10 ps time step of every run
+
+@pytest.mark.xfail(reason="listed miss ibkeep-char:step_bias: a constraint searched at the 10 ps step can be up "
+                          "to 0.9 ps short of the same search at a 1 ps step", strict=False)
+def test_constraints_hold_at_a_1_ps_step(result, cell, corner, tmp_path):
+    fine = Bench(cell, corner, tmp_path)
+    coarse_transient = fine.transient
+    fine.transient = lambda values, stop, probes=("v(clk)", "v(z)", "v(xdut.x)", "i(vpwr)"), step=None, max_step=None: \
+        coarse_transient(values, stop, probes, step=1e-12, max_step=1e-12)
+    try:
+        runs = Runs(fine)
+        failed = []
+        for kind in CHECKS:
+            for row, clock_slew in enumerate(CONSTRAINT_SLEWS):
+                for column, data_slew in enumerate(CONSTRAINT_SLEWS):
+                    state = {name: int(name == "A0") for name in cell.inputs}
+                    figure, _, _, _ = runs.constraint_figure(kind, "A0", state, clock_slew, data_slew, LOADS[MIDDLE],
+                                                             result["switching_point"])
+                    value = result["constraints"]["A0"][kind][row][column] * NANO
+                    if not passed(figure(value)):
+                        failed.append(f"{kind} {clock_slew}/{data_slew}")
+    finally:
+        fine.close()
+    assert not failed
 
 
 # the foot node's charge, which CLK's fall_power holds

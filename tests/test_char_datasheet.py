@@ -55,7 +55,7 @@ def make_result(low=LOW_LEAKAGE, high=HIGH_LEAKAGE):
                        "rise_state": {"A": 1, "B": 0}, "fall_state": {"A": 1, "B": 1},
                        "fastest_fall_state": {"A": 0, "B": 1}},
             "pulse_widths": {"high": 0.2168, "low": 0.384, "high_state": {"A": 1, "B": 0},
-                             "low_state": {"A": 1, "B": 1}},
+                             "low_state": {"A": 1, "B": 1}, "low_next_state": {"A": 0, "B": 0}},
             "foot_energy": 0.0049,
             "pins": {"CLK": pin, "A": pin, "B": pin},
             "constraints": {"A": constraint, "B": constraint},

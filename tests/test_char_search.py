@@ -123,6 +123,16 @@ def test_root_just_above_lowest_is_found():
     assert all(LOWEST <= value <= HIGHEST for value, _ in bracket.points)
 
 
+# a bracket that cannot narrow
+
+def test_a_bracket_down_to_the_float_step_does_not_narrow():
+    # a zero tolerance halves the bracket of a step until its midpoint is one of its ends
+    figure = counted(lambda value: -1.0 if value >= 300 * PICO else None)
+    with pytest.raises(SimulationError, match=r"dom_test setup_rise: the search does not narrow"):
+        search(figure, tolerance=lambda good: 0.0, limit=500)
+    assert figure.calls < 500
+
+
 # run limit
 
 def test_random_outcome_stops_at_the_limit():

@@ -54,6 +54,11 @@ def test_library_section_copies_params_and_includes(tmp_path):
     assert found[1:] == [".param corner_factor=1", f".include {tmp_path / 'models/fet.spice'}"]
 
 
+def test_library_section_takes_the_whole_name_only(tmp_path):
+    path = library(tmp_path, ".lib ss_mm\n.param mismatch=1\n.endl ss_mm\n.lib ss\n.param corner=2\n.endl ss\n")
+    assert bench.library_section(path, "ss")[1:] == [".param corner=2"]
+
+
 @pytest.mark.parametrize("body, message", [
     (".lib tt\n.endl tt\n", "no section ss"),
     (".lib ss\n.param a=1\n", "no .endl"),

@@ -383,6 +383,25 @@ class Runs:
                 return pushout(wave["time"], wave["v(z)"], vdd, rise, reference)
             return figure, -length, length, what
 
+        if kind == "setup_rise_false":
+            # After an evaluation with every input high the stack nodes are discharged. The inputs then
+            # take the off state with the pin low, and the pin rises s before the next CLK rise: the
+            # function stays false, so Z must stay low and X above the switching point.
+            def figure(setup):
+                first = LEAD + clock_half
+                fall = first + length
+                rise = fall + length
+                values = clock([(first, clock_slew), (fall, clock_slew), (rise, clock_slew)]) | \
+                    {"load": load * 1e-12} | dip(pin, fall, rise - setup, data_slew)
+                for other in self.cell.inputs:
+                    if other != pin:
+                        values |= edge(other, 1, state[other], fall, clock_slew)
+                stop = max(rise, rise - setup + data_half) + length
+                wave = self.bench.transient(values, stop)
+                later = [value for moment, value in zip(wave["time"], wave["v(z)"]) if moment >= rise - clock_half]
+                return precharged(later, wave["v(xdut.x)"][-1], switching, vdd)
+            return figure, -length, length - 2 * data_half - clock_half - 10 * PICO, what
+
         # hold_fall: data rises h after CLK falls, with the rest of its path on
         def figure(hold):
             rise = LEAD + clock_half
@@ -401,12 +420,15 @@ class Runs:
         as the sum of its neighbours' changes. With start, the brackets of another pin of the class, each
         is checked at both ends first, shifted by this pin's own offset at the previous grid point, which
         settles most in two runs. Returns the values in ns and the brackets in s, each the worst over the
-        pin's paths.
+        pin's paths and, for the rising setup of a stack input, over the off states with the pin high.
         """
         load = LOADS[MIDDLE]
-        states = path_states(self.cell, pin)
         values, brackets = {}, {}
         for kind in CHECKS:
+            cases = [(kind, state) for state in path_states(self.cell, pin)]
+            if kind == "setup_rise":
+                # a stack input may also rise late while the function stays false
+                cases += [("setup_rise_false", state) for state in off_states(self.cell) if state[pin]]
             table = [[None, None], [None, None]]
             found = [[None, None], [None, None]]
             offset = 0.0
@@ -423,9 +445,14 @@ class Runs:
                     else:
                         guess, first, step = found[0][0][1], (), 2 * FIRST_STEP
                     worst = None
-                    for state in states:
-                        figure, lowest, highest, what = self.constraint_figure(kind, pin, state, clock_slew, data_slew,
+                    for case, state in cases:
+                        figure, lowest, highest, what = self.constraint_figure(case, pin, state, clock_slew, data_slew,
                                                                                load, switching)
+                        if case == "setup_rise_false":
+                            # a pin that may rise as late as the end of the evaluation sets no bound here
+                            outcome = figure(lowest)
+                            if outcome is not None and outcome <= 0:
+                                continue
                         bracket = least_passing(figure, guess, lowest, highest, tolerance, what, first_step=step,
                                                 limit=SEARCH_RUNS, start=first)
                         if worst is None or bracket.good > worst.good:

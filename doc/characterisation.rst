@@ -115,7 +115,10 @@ CLK rises.
      - the latest a falling input may change before CLK rises with Z staying below 10 % of
        VDD through the evaluation
    * - ``setup_rising``, ``rise_constraint``
-     - the latest a rising input may arrive before CLK rises and slow CLK to Z by 10 % at most
+     - the latest a rising input may arrive before CLK rises and slow CLK to Z by 10 % at most,
+       and, for an input of a series stack, the latest it may rise in each off state that keeps it
+       high, after an evaluation that discharged the stack nodes, with Z kept within 10 % of ground
+       and X above the switching point
    * - ``hold_rising``, ``fall_constraint``
      - the least time after CLK rises an input must stay high so that CLK to Z grows by 10 % at
        most, like the rising setup

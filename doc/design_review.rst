@@ -638,9 +638,12 @@ OR8 and AND4 cells of their own in ngspice at ss.
        late rise shares charge with X, and the reviewer's AND4 came within 35 mV of the switching
        point.
      - medium
-     - Not fixed. The OR cells have no stack, and the search waits for dom_and4_mk_1 and
-       dom_a21o_mk_1.
-     - ``ibkeep-char:stack_rise_false`` on signoff/pending.
+     - Fixed. For each off state with the input high, the rising setup is also searched after an
+       evaluation with every input high (stack nodes discharged), with Z kept low and X above the
+       switching point, and the later value wins. On the extracted dom_fam_ao31_mk and
+       dom_fam_and4_k021 at ss no input sets a bound that way (X falls to 1.37 V at the latest rise
+       of A1, against a switching point of 0.77 V).
+     - ``test_a_stack_input_rising_late_with_the_function_false_shares_charge_and_keeps_z_low``.
    * - 5
      - The foot energy on CLK's fall_power makes an idle clock cost 4.3 to 7.4 fJ where signoff's
        run of CLK alone finds 0.13 to 0.31 fJ, and its six arcs items stand as ``tool:`` rows.

@@ -236,30 +236,55 @@ def test_pulse_width_low_is_taken_after_every_input_high(bench, result, cell):
     assert passed(figures["low"]((one_high, widths["low_next_state"]), widths["low"] * NANO))
 
 
-def test_pulse_width_low_takes_the_worst_off_state_of_a_stack(tmp_path):
-    # after every input high, dom_fam_ao31_mk needs a longer low time before an evaluation with A1 and A2
-    # high than before one with every input low, because the stack nodes must charge again
+@pytest.fixture(scope="module")
+def stack(tmp_path_factory):
+    """dom_fam_ao31_mk at ss on its extracted netlist, ((A1 & A2 & A3) | B1) with the modified keeper."""
     name = "dom_fam_ao31_mk"
+    folder = tmp_path_factory.mktemp("stack")
     built(BUILD / f"family/{name}/{name}.json")
-    done = subprocess.run(["signoff", "extract", "signoff/family.toml", name, "--to", str(tmp_path)], cwd=REPOSITORY,
+    done = subprocess.run(["signoff", "extract", "signoff/family.toml", name, "--to", str(folder)], cwd=REPOSITORY,
                           capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
     slow = next(entry for entry in read_corners(REPOSITORY / "signoff/ibkeep.limits.toml")
                 if entry.name == "ss_100C_1v60")
-    found = read_cell(BUILD / f"family/{name}/{name}.json", tmp_path / f"{name}.spice")
-    stack = Bench(found, slow, tmp_path / "bench")
+    opened = Bench(read_cell(BUILD / f"family/{name}/{name}.json", folder / f"{name}.spice"), slow, folder / "bench")
+    yield opened
+    opened.close()
+
+
+def test_pulse_width_low_takes_the_worst_off_state_of_a_stack(stack):
+    # after every input high, the cell needs a longer low time before an evaluation with A1 and A2 high
+    # than before one with every input low, because the stack nodes must charge again
+    runs = Runs(stack)
+    switching = runs.switching_point()
+    inputs = stack.cell.inputs
+    state = {pin: int(pin in ("A1", "A2", "A3")) for pin in inputs}
+    widths = runs.pulse_widths(state, switching, ["A1", "B1"])
+    figure = runs.pulse_width_figures(switching)["low"]
+    quiet = {pin: 0 for pin in inputs}
+    assert widths["low_next_state"] != quiet
+    assert not passed(figure((widths["low_state"], widths["low_next_state"]), widths["low"] * NANO - 10 * PICO))
+    assert passed(figure((widths["low_state"], quiet), widths["low"] * NANO - 10 * PICO))
+
+
+def test_a_stack_input_rising_late_with_the_function_false_shares_charge_and_keeps_z_low(stack):
+    # A1 rises at the end of the evaluation with A2 high and A3 low, after an evaluation that discharged
+    # the stack nodes: X shares its charge with them but stays above the switching point
+    runs = Runs(stack)
+    switching = runs.switching_point()
+    state = {"A1": 1, "A2": 1, "A3": 0, "B1": 0}
+    figure, lowest, _, _ = runs.constraint_figure("setup_rise_false", "A1", state, CONSTRAINT_SLEWS[0],
+                                                  CONSTRAINT_SLEWS[0], LOADS[MIDDLE], switching)
+    waves = []
+    transient = stack.transient
+    stack.transient = lambda *arguments, **options: waves.append(transient(*arguments, **options)) or waves[-1]
     try:
-        runs = Runs(stack)
-        switching = runs.switching_point()
-        state = {pin: int(pin in ("A1", "A2", "A3")) for pin in found.inputs}
-        widths = runs.pulse_widths(state, switching, ["A1", "B1"])
-        figure = runs.pulse_width_figures(switching)["low"]
-        quiet = {pin: 0 for pin in found.inputs}
-        assert widths["low_next_state"] != quiet
-        assert not passed(figure((widths["low_state"], widths["low_next_state"]), widths["low"] * NANO - 10 * PICO))
-        assert passed(figure((widths["low_state"], quiet), widths["low"] * NANO - 10 * PICO))
+        assert passed(figure(lowest))
     finally:
-        stack.close()
+        stack.transient = transient
+    wave = waves[-1]
+    late = [value for moment, value in zip(wave["time"], wave["v(xdut.x)"]) if moment > 0.6 * wave["time"][-1]]
+    assert switching < min(late) < stack.vdd - 0.1
 
 
 # the 10 ps time step of every run

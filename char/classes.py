@@ -4,7 +4,7 @@ import math
 import numbers
 from collections import defaultdict
 
-from sim.cell import TOKEN, Device
+from sim.cell import Device, parse_tree
 from sim.spice import SimulationError
 
 MODEL = "sky130_fd_pr__nfet_01v8"
@@ -286,50 +286,7 @@ def pdn_devices(function, width=0.42, length=0.15):
     Series operands go from the top down in the order written and internal nets are N1, N2 and on in the order
     they are made. Devices are M1, M2 and on.
     """
-    tokens = []
-    position = 0
-    text = function.strip()
-    while position < len(text):
-        found = TOKEN.match(text, position)
-        if not found or found.end() == position:
-            raise SimulationError(f"function {text!r}: cannot read {text[position:]!r}")
-        tokens.append(found.group(1) or found.group(2))
-        position = found.end()
-
-    # trees are ("pin", name), ("&", parts) or ("|", parts)
-    def chain(index, operator, below):
-        parts = []
-        while True:
-            part, index = below(index)
-            parts.extend(part[1] if part[0] == operator else [part])
-            if index >= len(tokens) or tokens[index] != operator:
-                break
-            index += 1
-        return (parts[0] if len(parts) == 1 else (operator, parts)), index
-
-    def expression(index):
-        return chain(index, "|", term)
-
-    def term(index):
-        return chain(index, "&", factor)
-
-    def factor(index):
-        if index >= len(tokens):
-            raise SimulationError(f"function {text!r} ends early")
-        token = tokens[index]
-        if token == "(":
-            tree, index = expression(index + 1)
-            if index >= len(tokens) or tokens[index] != ")":
-                raise SimulationError(f"function {text!r}: unbalanced parentheses")
-            return tree, index + 1
-        if token in "&|)":
-            raise SimulationError(f"function {text!r}: {token!r} where a pin was expected")
-        return ("pin", token), index + 1
-
-    tree, index = expression(0)
-    if index != len(tokens):
-        raise SimulationError(f"function {text!r}: {tokens[index]!r} after the end")
-
+    tree = parse_tree(function)
     devices, nets = [], []
 
     def place(tree, upper, lower):

@@ -53,11 +53,10 @@ class Cell:
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([&|()]))")
 
 
-def parse_function(text):
-    """Series-parallel PDN expression to its conducting paths, each a tuple of pins in series.
+def parse_tree(text):
+    """Series-parallel PDN expression to its tree: ("pin", name), ("&", parts) or ("|", parts).
 
-    An OR of paths is their union and an AND is every pairing of its operands' paths, so the result lists
-    every way X can reach the foot with the fewest inputs high.
+    A chain of one operator is one node, so A & B & C is one stack of three.
     """
     tokens = []
     position = 0
@@ -69,37 +68,59 @@ def parse_function(text):
         tokens.append(match.group(1) or match.group(2))
         position = match.end()
 
+    def chain(index, operator, below):
+        parts = []
+        while True:
+            part, index = below(index)
+            parts.extend(part[1] if part[0] == operator else [part])
+            if index >= len(tokens) or tokens[index] != operator:
+                break
+            index += 1
+        return (parts[0] if len(parts) == 1 else (operator, parts)), index
+
     def expression(index):
-        paths, index = term(index)
-        while index < len(tokens) and tokens[index] == "|":
-            more, index = term(index + 1)
-            paths = paths + more
-        return paths, index
+        return chain(index, "|", term)
 
     def term(index):
-        paths, index = factor(index)
-        while index < len(tokens) and tokens[index] == "&":
-            more, index = factor(index + 1)
-            paths = [left + right for left, right in itertools.product(paths, more)]
-        return paths, index
+        return chain(index, "&", factor)
 
     def factor(index):
         if index >= len(tokens):
             raise SimulationError(f"function {text!r} ends early")
         token = tokens[index]
         if token == "(":
-            paths, index = expression(index + 1)
+            tree, index = expression(index + 1)
             if index >= len(tokens) or tokens[index] != ")":
                 raise SimulationError(f"function {text!r}: unbalanced parentheses")
-            return paths, index + 1
+            return tree, index + 1
         if token in "&|)":
             raise SimulationError(f"function {text!r}: {token!r} where a pin was expected")
-        return [(token,)], index + 1
+        return ("pin", token), index + 1
 
-    paths, index = expression(0)
+    tree, index = expression(0)
     if index != len(tokens):
         raise SimulationError(f"function {text!r}: {tokens[index]!r} after the end")
-    return paths
+    return tree
+
+
+def parse_function(text):
+    """Series-parallel PDN expression to its conducting paths, each a tuple of pins in series.
+
+    An OR of paths is their union and an AND is every pairing of its operands' paths, so the result lists
+    every way X can reach the foot with the fewest inputs high.
+    """
+    def paths(tree):
+        kind, body = tree
+        if kind == "pin":
+            return [(body,)]
+        if kind == "|":
+            return [path for part in body for path in paths(part)]
+        found = [()]
+        for part in body:
+            found = [left + right for left, right in itertools.product(found, paths(part))]
+        return found
+
+    return paths(parse_tree(text))
 
 
 # files

@@ -1,4 +1,4 @@
-"""Characterisation jobs, spread over worker processes that each keep one bench open."""
+"""Characterisation jobs, spread over worker processes that keep their benches open."""
 
 import json
 import os
@@ -18,40 +18,43 @@ from .measure import Runs
 # figures that the benches measured for a cell and corner, which the views quote
 BENCH_FIGURES = ("switching_point", "leakage", "keeper", "hold", "noise")
 
-# benches kept open in a worker process, by cell and corner
+# the runs of each bench kept open in a worker process, by cell and corner, so that the models are loaded
+# and Z's settling time is calibrated once however the jobs come
 _open = {}
 MOST_OPEN = 12
 
 
-def _bench(cell_paths, corner, work):
-    """The worker's bench for this cell and corner, and whether it was opened for this call."""
+def _runs(cell_paths, corner, work):
+    """The worker's runs on this cell and corner, and whether their bench was opened for this call."""
     key = (cell_paths, corner.name)
     if key in _open:
         return _open[key], False
-    # a worker keeps its benches open, so it loads a cell and corner's models once however the jobs come
     if not _open:
         Finalize(None, close_all, exitpriority=10)
     if len(_open) >= MOST_OPEN:
-        _open.pop(next(iter(_open))).close()
+        _open.pop(next(iter(_open))).bench.close()
     cell = read_cell(*cell_paths)
     # a worker that comes back to a cell and corner opens a new folder, so every run stays on record
     parent = Path(work) / f"worker{os.getpid()}"
     opened = len(list(parent.glob(f"{cell.name}.{corner.name}.*"))) if parent.exists() else 0
-    bench = Bench(cell, corner, parent / f"{cell.name}.{corner.name}.{opened + 1}")
-    _open[key] = bench
-    return bench, True
+    runs = Runs(Bench(cell, corner, parent / f"{cell.name}.{corner.name}.{opened + 1}"))
+    _open[key] = runs
+    return runs, True
 
 
 def close_all():
     """Ends every open ngspice session of the worker, which completes each folder's replay.sp."""
     while _open:
-        _open.pop(next(iter(_open))).close()
+        _open.pop(next(iter(_open))).bench.close()
 
 
 def spent_since(bench, before):
-    return {kind: [runs - before.get(kind, [0, 0.0])[0], seconds - before.get(kind, [0, 0.0])[1]]
-            for kind, (runs, seconds) in bench.spent.items()
-            if runs != before.get(kind, [0, 0.0])[0] or seconds != before.get(kind, [0, 0.0])[1]}
+    found = {}
+    for kind, (runs, seconds) in bench.spent.items():
+        earlier_runs, earlier_seconds = before.get(kind, (0, 0.0))
+        if runs != earlier_runs or seconds != earlier_seconds:
+            found[kind] = [runs - earlier_runs, seconds - earlier_seconds]
+    return found
 
 
 def job(cell_paths, corner, work, measured, part, pin=None, representative=None, shared=None):
@@ -62,9 +65,9 @@ def job(cell_paths, corner, work, measured, part, pin=None, representative=None,
     representative's brackets and tables (shared).
     """
     started = time.monotonic()
-    bench, opened = _bench(cell_paths, corner, work)
+    runs, opened = _runs(cell_paths, corner, work)
+    bench = runs.bench
     before = {} if opened else {kind: list(value) for kind, value in bench.spent.items()}
-    runs = Runs(bench)
     switching = measured["switching_point"]
     leak_low = max(entry["nw"] for entry in measured["leakage"] if entry["clk"] == 0) * 1e-9
     if part == "main":

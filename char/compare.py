@@ -105,7 +105,11 @@ def main(arguments=None):
                 result = json.loads(path.read_text())
             except (OSError, ValueError) as error:
                 raise SimulationError(f"{path}: cannot be read: {error}") from None
-            for pin, published in result["constraints"].items():
+            cell = read_cell(json_path, netlist)
+            for pin in cell.inputs:
+                if pin not in result.get("constraints", {}):
+                    raise SimulationError(f"{path}: no constraints of {pin}")
+                published = result["constraints"][pin]
                 folder = build / "compare" / f"{name}.{pin}"
                 tasks.append((name, (json_path, netlist, corners[0], folder, result, published, pin)))
         with ProcessPoolExecutor(max_workers=options.jobs) as pool:

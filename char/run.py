@@ -118,12 +118,13 @@ def characterise(cells, corners, work, output, jobs, measured_folder):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    results, first, classes = {}, [], {}
+    results, first, classes, inputs = {}, [], {}, {}
     for corner in corners:
         for cell_paths in cells:
             cell = read_cell(*cell_paths)
             measured = read_measured(measured_folder, cell.name, corner.name)
             classes[cell.name] = input_classes(cell.devices, cell.inputs)
+            inputs[cell.name] = cell.inputs
             results[(cell.name, corner.name)] = {
                 "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
                 "classes": classes[cell.name], "constraints": {}, "brackets": {}, "input_arcs": {}, "pins": {},
@@ -168,6 +169,11 @@ def characterise(cells, corners, work, output, jobs, measured_folder):
         raise SimulationError("characterisation failed:\n  " + "\n  ".join(failures))
 
     for (name, corner_name), merged in results.items():
+        # pins in the cell's order, whichever job ended first
+        order = ["CLK", *[pin for members in classes[name] for pin in members]]
+        order.sort(key=lambda pin: -1 if pin == "CLK" else inputs[name].index(pin))
+        for key in ("constraints", "brackets", "input_arcs", "pins"):
+            merged[key] = {pin: merged[key][pin] for pin in order if pin in merged[key]}
         folder = output / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{corner_name}.json").write_text(json.dumps(merged, indent=1) + "\n")

@@ -85,9 +85,8 @@ slew. Otherwise it is measured in full. Its constraints are always its own.
 work (main job, input energies, input arcs, constraint searches, class checks, benches and model
 loads) and a projection for the library's nine cells, from the measured cost of a cell's main
 job and benches, of an input's energies, of a class and of a class member. For the two OR8 cells at three
-corners it gave 303 s of ngspice work with six workers on this machine and a projection of 23.8
-CPU minutes for the nine cells, against the plan's 36 (the run of this change). The README's
-budget table gives the figures of the CI runs.
+corners it gave 253 s of ngspice work and a projection of 20.3 CPU minutes for the nine cells,
+against the plan's 36, in the two-core CI run of commit 2dbd2f7 (the README's budget table).
 
 Timing model
 ------------
@@ -218,7 +217,8 @@ solved without the precharge start is caught. Each of these has its row in signo
 
 signoff compares CLK's rise plus fall energy with a run that toggles CLK alone, with the inputs
 held, in which the foot node never charges. It finds 0.13 to 0.31 fJ where the Liberty, with the
-foot energy, gives 4.3 to 7.4 fJ (signoff's arcs check on the tree of this change), so those six
-items fail by design and stand on signoff/pending as a ``tool:`` row. tests/test_char_checks.py
-stands in: the foot energy of dom_or8_mk_1 at tt agrees with a separate transient's supply
-integral, and CLK's ``fall_power`` less the foot energy is the energy of CLK's fall alone.
+foot energy, gives 4.3 to 7.4 fJ (signoff's arcs check in the two-core CI run of commit 2dbd2f7),
+so those six items fail by design and stand on signoff/pending as ``tool:`` rows.
+tests/test_char_checks.py stands in: the foot energy of dom_or8_mk_1 at tt agrees with a separate
+transient's supply integral, and CLK's ``fall_power`` less the foot energy is the energy of CLK's
+fall alone.

@@ -666,7 +666,8 @@ OR8 and AND4 cells of their own in ngspice at ss.
        measured projection.
      - medium
      - Measured instead. The change already halves the precharge runs in other states, and the page
-       now gives ``make char-cost``'s projection (23.8 CPU minutes for the nine cells).
+       now gives ``make char-cost``'s projection (20.3 CPU minutes for the nine cells in the two-core CI
+       run of commit 2dbd2f7).
      - ``make char-cost`` in .ci/run and the README's budget table.
 
 Checked and held, by the reviewer's runs: the copied model section gives the same operating point

@@ -71,28 +71,44 @@ signoff/pending holds one row for each item that is not met yet. A row keyed `ib
 
 `.ci/run` installs what is missing, builds with `make` and then runs `make test`. It works with an empty HOME by pointing HOME at a scratch folder under build/. It prints the wall time of each step as it ends and a table of all of them with the total at the end, including when a step fails.
 
-CI must end within 60 minutes on a 2-core machine. The table holds the wall times that `.ci/run` printed for fresh clones of commit 9da0d1d with an empty HOME on this 8-core machine, one limited to six of its cores with `taskset -c 2-7` and one limited to two with `taskset -c 0,1`, run side by side. `nproc` and every `-j` saw 6 and 2. No run has been made on a real 2-core machine yet.
+CI must end within 60 minutes on a 2-core machine. The table holds the wall times that `.ci/run` printed for fresh clones of commit 2dbd2f7 with an empty HOME on this 8-core machine, one limited to six of its cores with `taskset -c 2-7` and one limited to two with `taskset -c 0,1`, run side by side. `nproc` and every `-j` saw 6 and 2. No run has been made on a real 2-core machine yet.
 
 | step | 6 cores (taskset) | 2 cores (taskset) |
 |---|---|---|
-| install (apt packages present, venv and pytest) | 8 s | 8 s |
-| build: generator, both cells generated and checked | 26 s | 51 s |
-| build: extract both cells (signoff extract) | 2 s | 2 s |
-| build: characterise both cells at three corners, with the benches for the datasheets | 317 s | 872 s |
-| family (nineteen specs generated and checked) | 7 s | 16 s |
-| tests (ctest, then pytest with the fuzz, the undrawn family specs, the OpenROAD routing test, the Magic test, the characteriser's and the benches' checks) | 305 s | 310 s |
-| signoff run of signoff/ibkeep.toml, with the spec rows and the keeper_shrunk fault | 120 s | 156 s |
-| signoff run of signoff/family.toml, drc, abutment, lvs and lef | 37 s | 41 s |
-| total | 822 s | 1456 s |
+| install (apt packages present, venv and pytest) | 8 s | 9 s |
+| build: generator, both cells generated and checked, and the cost report | 25 s | 43 s |
+| build: extract both cells (signoff extract) | 3 s | 3 s |
+| build: benches for the views at three corners (`python3 -m benches.report`) | 5 s | 14 s |
+| build: characterise both cells at three corners | 43 s | 117 s |
+| family (nineteen specs generated and checked) | 8 s | 13 s |
+| tests (ctest, then pytest with the fuzz, the undrawn family specs, the OpenROAD routing test, the Magic test, the characteriser's and the benches' checks) | 275 s | 305 s |
+| signoff run of signoff/ibkeep.toml, with the spec rows and the keeper_shrunk fault | 112 s | 160 s |
+| signoff run of signoff/family.toml, drc, abutment, lvs and lef | 38 s | 52 s |
+| total | 517 s | 716 s |
 | inc16 through ORFS | not built yet | not built yet |
 | signoff run of signoff/inc16.toml | not built yet | not built yet |
 
-Characterisation is the largest step and is over its share of the budget. On two cores the two OR8 cells took 14,168 runs and 1,641 s of ngspice work at commit 05c5e06 (about 0.12 s a run), of which 258 runs a corner go to each input. At that rate the nine cells (67 inputs) would take about 115 CPU minutes, about 57 minutes on two cores (signoff/pending, `ibkeep-review:char_budget`). The benches add about 11 s of that work to each cell at each corner (measured for dom_or8_mk_1 at ss), of which 7.5 s load the models for the deck that holds the output inverter alone. Most of the test time is pytest. The fuzz and the family's checks (tests/test_fuzz.py and tests/test_family.py) take about 60 s on two cores, and every spec among them that the router refuses is refused within 10 s on this machine. `build/venv/bin/python tests/refusal_times.py` times each such refusal five times, one at a time. On the tree of eae7aa1 with the budget bound and the 40 million-step budget that followed it, the one refusal left in the fuzz took:
+`make char-cost`, which `.ci/run` calls after the build, prints the work of the benches and the characteriser by kind. In the two-core run of 2dbd2f7 it printed:
+
+| kind | runs | ngspice s |
+|---|---|---|
+| main job (CLK arcs, pulse widths, foot energy) | 1,137 | 69.1 |
+| input energies | 84 | 3.1 |
+| input arcs of the class representatives | 294 | 18.9 |
+| constraint searches of the class representatives | 740 | 38.8 |
+| class checks (every other input of a class) | 1,939 | 93.5 |
+| benches (leakage, keeper rest, hold, noise) | 264 | 22.5 |
+| model loads (24 loads, not runs) | | 7.5 |
+| total | 4,458 | 253.3 |
+
+That is 253 s of ngspice work for both cells at three corners, against 400 s allowed and 1,641 s (14,168 runs) at commit 05c5e06. From the measured cost of a cell's main job and benches, of an input's energies, of a class and of a class member, the projection for the nine cells of the library is 20.3 CPU minutes against the plan's 36 (ten minutes on two cores against eighteen). The six-core run printed 264.6 s and 20.8 CPU minutes. The projection assumes that the other seven cells cost what the OR8 cells cost for each class and member, which they will not exactly (a stack input's paths and off states add runs). doc/characterisation.rst describes the jobs and the classes.
+
+Most of the test time is pytest. The fuzz and the family's checks (tests/test_fuzz.py and tests/test_family.py) take about 60 s on two cores, and every spec among them that the router refuses is refused within 10 s on this machine. `build/venv/bin/python tests/refusal_times.py` times each such refusal five times, one at a time. On the tree of eae7aa1 with the budget bound and the 40 million-step budget that followed it, the one refusal left in the fuzz took:
 
 | spec | result | steps | min s | median s | max s |
 |---|---|---|---|---|---|
 | fuzz g04 (004-factor-mk, keeper nfet 4.2 um) | search budget spent | 40,000,704 | 4.47 | 4.69 | 5.78 |
 
-Four more measurements of g04 within about 15 minutes gave medians of 4.5 to 7.1 s, so this host's speed drifts. The three undrawn family specs are refused at the budget in 5.4 to 7.0 s each (one run each on the final tree). The OpenROAD routing test takes about 90 s (21 cells in four orientations, two at a time), the characteriser's checks against second simulations about 30 s, and the benches' checks about 90 s. In the sign-off run the keeper_shrunk fault takes about 85 s, most of it rebuilding the generator in signoff's copy of the project.
+Four more measurements of g04 within about 15 minutes gave medians of 4.5 to 7.1 s, so this host's speed drifts. The three undrawn family specs are refused at the budget in 5.4 to 7.0 s each (one run each on the final tree). The OpenROAD routing test takes about 90 s (21 cells in four orientations, two at a time), the characteriser's checks against second simulations about 60 s (14 s of it the listed miss at a 1 ps step), and the benches' checks about 90 s. In the sign-off run the keeper_shrunk fault takes about 85 s, most of it rebuilding the generator in signoff's copy of the project.
 
 `make` generates, extracts and characterises each cell once, and `make test` runs on what it built. Generating dom_or8_1 takes about 1.2 s (5.5 million search steps) and dom_or8_mk_1 about 4.7 s (25.8 million).

@@ -13,6 +13,8 @@ FAR = 1.0
 
 # parameters that only a reset of the circuit puts into effect
 RESET_PARAMETERS = ("force", "forced", "start_x", "start_z")
+# parameters that keep their last value when a run does not name them
+CARRIED = ("load", "clk_t1", "clk_r1", "clk_t2", "clk_r2", "clk_t3", "clk_r3")
 
 RAMP_PER_SLEW = 1 / (SLEW_UPPER - SLEW_LOWER)
 
@@ -93,6 +95,7 @@ class Bench:
         self.runs = 0
         # runs and ngspice seconds by kind of work, which the characteriser's cost report adds up
         self.kind = "main job"
+        self.defaults = self.initial()
         self.session = Session(folder, self.deck(nodeset), program=program)
         self.spent = {"model loads": [1, self.session.load_seconds]}
         self.session.command(["set wr_singlescale", "set wr_vecnames"])
@@ -101,8 +104,8 @@ class Bench:
         self.values = dict(self.defaults)
         self.held = self.sources(self.state)
 
-    @property
-    def defaults(self):
+    def initial(self):
+        """The deck's parameters."""
         found = {"load": 1e-15, "force": 0, "forced": 0, "start_x": self.vdd, "start_z": 0}
         found |= {"clk_c0": 0, "clk_t1": 1e-9, "clk_r1": 1e-11, "clk_c1": 0, "clk_t2": 2e-9, "clk_r2": 1e-11,
                   "clk_c2": 0, "clk_t3": 3e-9, "clk_r3": 1e-11, "clk_c3": 0}
@@ -144,13 +147,9 @@ class Bench:
     # runs
 
     def merged(self, values):
-        """Every parameter of the next run. Unnamed inputs are held low."""
-        merged = {f"clk_{key}": 0 for key in ("c0", "c1", "c2", "c3")} | {"force": 0, "forced": 0,
-                                                                       "start_x": self.vdd, "start_z": 0}
-        for pin in self.cell.inputs:
-            merged |= {f"{node(pin)}_v0": 0, f"{node(pin)}_v1": 0, f"{node(pin)}_v2": 0, f"{node(pin)}_t": 1e-9,
-                       f"{node(pin)}_r": 1e-11, f"{node(pin)}_t2": FAR, f"{node(pin)}_r2": 1e-11}
-        return merged | values
+        """Every parameter of the next run. The load and CLK's edge times carry over from the last run, and
+        unnamed inputs are held low."""
+        return {key: value for key, value in self.defaults.items() if key not in CARRIED} | values
 
     def sources(self, state):
         """The PWL points of every source and the load's value, as the deck's expressions give them."""

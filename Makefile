@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-CELLS := dom_or8_mk_1 dom_or8_1
+CELLS := dom_or8_mk_1 dom_or8_1 dom_or16_mk_2 dom_a21o_mk_1 dom_and4_mk_1
 VIEWS := mag lef cdl
 
 NPROC := $(shell nproc)
@@ -24,7 +24,8 @@ FAMILY := $(shell sed -n 's/^ *"\(dom_fam_[A-Za-z0-9_]*\)",*$$/\1/p' $(FAMILY_CO
 FAMILY_TARGETS := $(addprefix family-,$(FAMILY))
 FAMILY_OUTPUT := $(BUILD)/signoff_family.log
 
-.PHONY: all generator cells $(CELL_TARGETS) extract characterise char-cost constraint-report family $(FAMILY_TARGETS) test ctest pytest signoff \
+.PHONY: all generator cells $(CELL_TARGETS) extract characterise char-cost constraint-report sizing sizing-sweep \
+	comparison family $(FAMILY_TARGETS) test ctest pytest signoff \
 	signoff-family update clean
 
 all: characterise
@@ -60,6 +61,21 @@ constraint-report:
 	mkdir -p doc/reports
 	$(PYTHON) -m char.compare $(CELLS) --corner ss_100C_1v60 --build $(BUILD) --jobs $(NPROC) \
 	  --output doc/reports/constraints_ss_100C_1v60.txt
+
+# the sizing bench at the drawn sizes of every cell, and each cell's sweep over cells/NAME/sizing.toml
+sizing: extract
+	@$(call timed,sizing,for cell in $(CELLS); do $(PYTHON) -m benches.size $$cell --drawn --build $(BUILD) --jobs $(NPROC) > /dev/null || exit 1; done)
+
+sizing-sweep: extract
+	mkdir -p doc/reports/sizing
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m benches.size $$cell --build $(BUILD) --jobs $(NPROC) --report doc/reports/sizing/$$cell.txt > /dev/null || exit 1; \
+	done
+
+# the central cells beside the kit logic they replace, in doc/comparison.rst
+comparison: sizing
+	$(PYTHON) -m benches.anchors --build $(BUILD) --jobs $(NPROC)
+	$(PYTHON) -m benches.comparison --build $(BUILD)
 
 family: $(FAMILY_TARGETS)
 

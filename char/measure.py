@@ -27,6 +27,15 @@ FIRST_STEP = 50 * PICO
 # a pin's input-to-Z table is its class's when their delays at the middle point agree this closely
 ARC_SHARED = 1 * PICO
 ARC_SHARED_SHARE = 0.02
+# A Z transition shorter than FINE_BELOW is measured again at a FINE_STEP maximum step: at the 10 ps
+# step an OR8's 20 ps transition at 0.5 fF came out 2 ps long, and its delay 0.3 ps.
+FINE_BELOW = 60 * PICO
+FINE_STEP = 1 * PICO
+FAR_SLEW = 1.0
+
+# table points at which a class member's input-to-Z arc is held to its representative's: the middle,
+# and every slew at the least load
+SHARE_CHECKS = ((MIDDLE, MIDDLE), *((index, 0) for index in range(len(SLEWS))))
 # and its capacitance and energy are its class's when they agree at the fastest slew
 ENERGY_SHARED = 0.05
 
@@ -111,7 +120,6 @@ class Runs:
         """
         length = self.phase(load_pf, slew_ns)
         full = ramp(slew_ns * NANO)
-        vdd = self.vdd
         values = held(state) | {"load": load_pf * 1e-12}
         if phases == "fall":
             fall = LEAD + full / 2
@@ -123,7 +131,17 @@ class Runs:
             # a run that ends on a breakpoint of the CLK source can stop ngspice with "timestep too small"
             stop = fall - full / 2 + 10 * PICO if phases == "rise" else fall + length
             values |= clock([(rise, slew_ns), (fall, slew_ns)])
-        wave = self.bench.transient(values, stop)
+        for step in (None, FINE_STEP):
+            wave = self.bench.transient(values, stop) if step is None else \
+                self.bench.transient(values, stop, step=step, max_step=step)
+            found = self.clock_figures(wave, phases, state, rise if phases != "fall" else None, fall, full, stop,
+                                       load_pf, slew_ns, leak_high, leak_low)
+            if min(found.get("rise_slew", FAR_SLEW), found.get("fall_slew", FAR_SLEW)) >= FINE_BELOW:
+                break
+        return found
+
+    def clock_figures(self, wave, phases, state, rise, fall, full, stop, load_pf, slew_ns, leak_high, leak_low):
+        vdd = self.vdd
         time, z, supply = wave["time"], wave["v(z)"], wave["i(vpwr)"]
         start_low = fall - full / 2
         where = f"({label(state)} high, slew {slew_ns} ns, load {load_pf} pF)"
@@ -259,12 +277,18 @@ class Runs:
         arrive = clock_rise + ramp(SLEWS[0] * NANO) + 0.3 * NANO
         at = arrive + ramp(slew * NANO) / 2
         values = held(state) | edge(pin, 0, 1, at, slew) | clock([(clock_rise, SLEWS[0])]) | {"load": load * 1e-12}
-        wave = self.bench.transient(values, at + self.phase(load, slew))
-        time, z = wave["time"], wave["v(z)"]
-        if z[-1] < (1 - 0.02) * self.vdd:
-            raise SimulationError(f"{self.cell.name}: Z reaches only {z[-1]:.4g} V after {pin} rises")
-        delay = waves.crossing(time, z, self.vdd / 2, True, arrive, "Z rising") - at
-        return delay, waves.transition(time, z, self.vdd, True, arrive, what="Z rising")
+        stop = at + self.phase(load, slew)
+        for step in (None, FINE_STEP):
+            wave = self.bench.transient(values, stop) if step is None else \
+                self.bench.transient(values, stop, step=step, max_step=step)
+            time, z = wave["time"], wave["v(z)"]
+            if z[-1] < (1 - 0.02) * self.vdd:
+                raise SimulationError(f"{self.cell.name}: Z reaches only {z[-1]:.4g} V after {pin} rises")
+            delay = waves.crossing(time, z, self.vdd / 2, True, arrive, "Z rising") - at
+            transition = waves.transition(time, z, self.vdd, True, arrive, what="Z rising")
+            if transition >= FINE_BELOW:
+                break
+        return delay, transition
 
     def input_arc_worst(self, pin, slew, load):
         """The slowest of the pin's paths at one point."""
@@ -285,13 +309,25 @@ class Runs:
         return tables
 
     def input_arcs_of_member(self, pin, representative, shared):
-        """A class member's input-to-Z tables: the representative's, when the member's delay at the middle
-        point agrees with them, or its own."""
-        delay, _ = self.input_arc_worst(pin, SLEWS[MIDDLE], LOADS[MIDDLE])
-        theirs = shared["cell_rise"][MIDDLE][MIDDLE] * NANO
-        agrees = abs(delay - theirs) <= max(ARC_SHARED, ARC_SHARED_SHARE * theirs)
+        """A class member's input-to-Z tables: the representative's, when the member's delay and transition
+        agree with them at every check point, or its own. The least load is checked at every slew because
+        there the member's own wiring weighs most: an OR8 member's transition was 2 ps off a shared table
+        at 53 ps and 0.5 fF while it agreed at the middle."""
+        agrees, middle = True, None
+        for slew_index, load_index in SHARE_CHECKS:
+            found = self.input_arc_worst(pin, SLEWS[slew_index], LOADS[load_index])
+            if (slew_index, load_index) == (MIDDLE, MIDDLE):
+                middle = found[0]
+            for value, table in zip(found, ("cell_rise", "rise_transition")):
+                theirs = shared[table][slew_index][load_index] * NANO
+                if abs(value - theirs) > max(ARC_SHARED, ARC_SHARED_SHARE * theirs):
+                    agrees = False
+            if not agrees:
+                break
         tables = shared if agrees else self.input_arcs(pin)
-        return tables | {"shared_with": representative if agrees else None, "middle_delay": delay / NANO}
+        if middle is None:
+            middle = tables["cell_rise"][MIDDLE][MIDDLE] * NANO
+        return tables | {"shared_with": representative if agrees else None, "middle_delay": middle / NANO}
 
     # energy of the foot node
 

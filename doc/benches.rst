@@ -142,13 +142,14 @@ partly on with X at 1.16 V (ss).
 Keeper faults
 -------------
 
-The fault keeper_shrunk (tests/faults/keeper_shrunk.patch) gates the modified keeper's pfet by
-CLK instead of Z in the generator's netlist stage, so the CDL and the layout agree. The pfet is
-then off while CLK is high and the series nfet is off while CLK is low, so the keeper never
-conducts. The plan put the gate on VPWR, but the router draws no gate contact to a rail, and CLK
-stops the keeper just the same. The fault's build regenerates the cells and signoff's faults
-check runs row hold_dom_or8_mk_1_ms on the re-extracted cell. In the run on commit 05c5e06, X fell
-through the switching point 15 us (tt), 8 us (ss) and 80 us (ff) after CLK rose.
+The fault keeper_shrunk (tests/faults/keeper_shrunk.patch) gates the modified keeper's series
+nfet by Z instead of CLK in the generator's netlist stage, so the CDL and the layout agree. The nfet
+is then off while Z is low and the pfet is off while Z is high, so the keeper never conducts. The
+plan put the pfet's gate on VPWR, but the router draws no gate contact to a rail. The first form of
+the fault gated the pfet by CLK, which the generator no longer routes at dom_or8_mk_1's present
+sizes (PDN 0.65, foot 1.95, inverter 2.00/0.65 um), and a fault whose build fails is no catch. The
+fault's build regenerates the cells and signoff's faults check runs row hold_dom_or8_mk_1_ms on
+the re-extracted cell.
 
 No legal shrink of the keeper pfet fails the hold row. The series nfet sets the keeper's current,
 and X ended the window at the same level to 1 mV with the pfet at 0.42/0.15, 0.42/0.65 and

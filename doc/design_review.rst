@@ -66,8 +66,9 @@ or run, and that part's rows are on ``signoff/pending``.
        at tt, ss and ff, and at ss at 125 C, with 0.3 V on every input),
        and the fault keeper_shrunk, which signoff's faults check caught
        with X falling through the switching point 15, 8 and 80 us after CLK
-       rose (tt, ss, ff). The router draws no gate on VPWR, so the fault
-       gates the keeper pfet by CLK, which keeps it off in both phases.
+       rose (tt, ss, ff) on the first sizes. The router draws no gate on
+       VPWR, so the fault gates the keeper's series nfet by Z, which keeps
+       the keeper off in both phases.
        The legal-shrink case is a listed miss on the pending list with its
        measured levels.
    * - 5

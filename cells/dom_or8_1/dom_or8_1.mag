@@ -3,213 +3,222 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 261 1694 582
+rect -38 261 1602 582
 << pwell >>
-rect 0 -17 1656 203
+rect 0 -17 1564 203
 << ndiff >>
-rect 67 47 123 131
-rect 153 47 215 131
-rect 245 47 307 131
-rect 337 47 399 131
-rect 429 47 491 131
-rect 521 47 583 131
-rect 613 47 675 131
-rect 705 47 767 131
-rect 797 47 853 131
-rect 941 47 997 131
-rect 1027 47 1083 131
-rect 1171 47 1227 131
-rect 1257 47 1313 131
-rect 1401 47 1457 131
-rect 1487 47 1543 131
+rect 398 47 491 177
+rect 297 47 353 131
+rect 383 47 491 131
+rect 521 47 583 177
+rect 613 47 675 177
+rect 705 47 767 177
+rect 797 47 859 177
+rect 889 47 951 177
+rect 981 47 1043 177
+rect 1073 47 1135 177
+rect 1165 47 1227 177
+rect 1257 47 1319 177
+rect 1349 47 1411 177
+rect 1441 47 1497 177
 << pdiff >>
-rect 941 297 997 497
-rect 1027 297 1083 497
-rect 1171 413 1227 497
-rect 1257 413 1319 497
-rect 1349 413 1451 497
+rect 168 297 261 497
+rect 67 413 123 497
+rect 153 413 261 497
+rect 291 297 353 497
+rect 383 297 476 497
+rect 383 413 491 497
+rect 521 413 577 497
 << poly >>
-rect 123 21 153 282
-rect 105 228 171 282
-rect 215 21 245 378
-rect 197 324 263 378
-rect 307 21 337 282
-rect 289 228 355 282
-rect 399 21 429 378
-rect 381 324 447 378
-rect 491 21 521 282
-rect 473 228 539 282
-rect 583 21 613 378
-rect 565 324 631 378
-rect 675 21 705 282
-rect 657 228 723 282
-rect 767 21 797 378
-rect 749 324 815 378
-rect 997 21 1027 523
-rect 979 160 1045 214
-rect 1227 21 1257 523
-rect 1209 160 1275 214
-rect 1319 315 1349 523
-rect 1309 315 1363 381
-rect 1457 21 1487 282
-rect 1439 228 1505 282
+rect 123 199 153 523
+rect 109 199 163 265
+rect 261 199 291 523
+rect 247 199 301 265
+rect 353 21 383 523
+rect 343 200 397 266
+rect 491 21 521 523
+rect 473 206 539 260
+rect 583 21 613 356
+rect 565 302 631 356
+rect 675 21 705 452
+rect 657 398 723 452
+rect 767 21 797 282
+rect 749 228 815 282
+rect 859 21 889 378
+rect 841 324 907 378
+rect 951 21 981 282
+rect 933 228 999 282
+rect 1043 21 1073 378
+rect 1025 324 1091 378
+rect 1135 21 1165 282
+rect 1117 228 1183 282
+rect 1227 21 1257 378
+rect 1209 324 1275 378
+rect 1319 21 1349 282
+rect 1301 228 1367 282
+rect 1411 21 1441 378
+rect 1393 324 1459 378
 << scnmos >>
-rect 123 47 153 131
-rect 215 47 245 131
-rect 307 47 337 131
-rect 399 47 429 131
-rect 491 47 521 131
-rect 583 47 613 131
-rect 675 47 705 131
-rect 767 47 797 131
-rect 997 47 1027 131
-rect 1227 47 1257 131
-rect 1457 47 1487 131
+rect 353 47 383 131
+rect 491 47 521 177
+rect 583 47 613 177
+rect 675 47 705 177
+rect 767 47 797 177
+rect 859 47 889 177
+rect 951 47 981 177
+rect 1043 47 1073 177
+rect 1135 47 1165 177
+rect 1227 47 1257 177
+rect 1319 47 1349 177
+rect 1411 47 1441 177
 << scpmoshvt >>
-rect 997 297 1027 497
-rect 1227 413 1257 497
-rect 1319 413 1349 497
+rect 123 413 153 497
+rect 261 297 291 497
+rect 353 297 383 497
+rect 491 413 521 497
 << ndiffc >>
-rect 75 67 109 101
-rect 167 67 201 101
-rect 259 67 293 101
-rect 351 67 385 101
-rect 443 67 477 101
+rect 305 67 339 101
+rect 420 67 454 101
 rect 535 67 569 101
 rect 627 67 661 101
 rect 719 67 753 101
 rect 811 67 845 101
-rect 949 67 983 101
-rect 1041 67 1075 101
+rect 903 67 937 101
+rect 995 67 1029 101
+rect 1087 67 1121 101
 rect 1179 67 1213 101
 rect 1271 67 1305 101
-rect 1409 67 1443 101
-rect 1501 67 1535 101
+rect 1363 67 1397 101
+rect 1455 67 1489 101
 << pdiffc >>
-rect 949 375 983 409
-rect 949 443 983 477
-rect 1041 375 1075 409
-rect 1041 443 1075 477
-rect 1179 443 1213 477
-rect 1271 443 1305 477
-rect 1409 443 1443 477
+rect 75 443 109 477
+rect 190 443 224 477
+rect 305 375 339 409
+rect 305 443 339 477
+rect 420 443 454 477
+rect 535 443 569 477
 << polycont >>
-rect 121 238 155 272
-rect 213 334 247 368
-rect 305 238 339 272
-rect 397 334 431 368
-rect 489 238 523 272
-rect 581 334 615 368
-rect 673 238 707 272
-rect 765 334 799 368
-rect 995 170 1029 204
-rect 1225 170 1259 204
-rect 1319 331 1353 365
-rect 1455 238 1489 272
+rect 119 215 153 249
+rect 257 215 291 249
+rect 353 216 387 250
+rect 489 216 523 250
+rect 581 312 615 346
+rect 673 408 707 442
+rect 765 238 799 272
+rect 857 334 891 368
+rect 949 238 983 272
+rect 1041 334 1075 368
+rect 1133 238 1167 272
+rect 1225 334 1259 368
+rect 1317 238 1351 272
+rect 1409 334 1443 368
 << locali >>
-rect 0 -17 1656 17
-rect 0 527 1656 561
-rect 75 51 109 119
-rect 167 51 201 119
-rect 259 51 293 119
-rect 351 51 385 119
-rect 443 51 477 119
+rect 0 -17 1564 17
+rect 0 527 1564 561
+rect 305 51 339 119
+rect 420 0 454 119
 rect 535 51 569 119
-rect 627 51 661 119
+rect 627 0 661 119
 rect 719 51 753 119
 rect 811 51 845 119
-rect 949 0 983 119
-rect 1041 51 1075 119
-rect 1179 0 1213 119
+rect 903 51 937 119
+rect 995 51 1029 119
+rect 1087 51 1121 119
+rect 1179 51 1213 119
 rect 1271 51 1305 119
-rect 1409 51 1443 119
-rect 1501 0 1535 119
-rect 949 357 983 544
-rect 1041 357 1075 493
-rect 1179 425 1213 544
-rect 1271 425 1305 493
-rect 1409 425 1443 544
-rect 121 221 155 289
-rect 213 289 247 391
-rect 305 221 339 289
-rect 397 289 431 391
-rect 489 221 523 289
+rect 1363 51 1397 119
+rect 1455 51 1489 119
+rect 75 425 109 493
+rect 190 425 224 544
+rect 305 357 339 493
+rect 420 425 454 544
+rect 535 425 569 493
+rect 75 187 155 289
+rect 213 187 293 289
+rect 351 187 431 289
+rect 489 187 523 289
 rect 581 289 615 391
-rect 673 221 707 289
-rect 765 289 799 391
-rect 995 153 1029 221
-rect 1225 153 1259 221
-rect 1317 289 1397 391
-rect 1455 221 1489 289
-rect 673 289 707 357
-rect 673 323 707 391
-rect 673 221 753 255
-rect 719 221 799 255
-rect 765 221 845 255
-rect 811 221 891 255
-rect 857 221 891 289
-rect 857 255 891 323
-rect 305 289 339 357
-rect 305 323 339 391
-rect 75 289 155 323
-rect 29 289 109 323
-rect 29 323 63 391
-rect 489 289 523 357
-rect 489 323 523 391
-rect 1455 289 1535 323
-rect 1501 323 1535 391
-rect 1041 85 1121 119
-rect 1087 85 1121 153
-rect 1087 119 1121 187
-rect 1087 153 1121 221
-rect 1087 187 1121 255
-rect 1087 221 1121 289
-rect 1041 255 1121 289
-rect 1041 255 1075 323
-rect 1041 289 1075 357
-rect 1271 255 1351 289
-rect 1225 255 1305 289
-rect 1179 255 1259 289
-rect 1133 255 1213 289
-rect 1087 255 1167 289
-rect 167 119 201 187
-rect 167 153 247 187
-rect 213 153 293 187
-rect 259 153 339 187
-rect 305 153 385 187
-rect 351 119 385 187
-rect 535 119 569 187
-rect 489 153 569 187
-rect 443 153 523 187
-rect 397 153 477 187
-rect 351 153 431 187
-rect 719 119 753 187
-rect 673 153 753 187
-rect 627 153 707 187
-rect 581 153 661 187
-rect 535 153 615 187
-rect 1271 425 1305 459
-rect 995 187 1029 221
-rect 719 153 799 187
-rect 765 153 845 187
+rect 673 391 707 459
+rect 765 221 799 289
+rect 857 289 891 391
+rect 949 221 983 289
+rect 1041 289 1075 391
+rect 1133 221 1167 289
+rect 1225 289 1259 391
+rect 1317 221 1351 289
+rect 1409 289 1443 391
+rect 949 289 983 357
+rect 949 323 983 391
+rect 719 289 799 323
+rect 673 289 753 323
+rect 765 323 799 391
+rect 1133 289 1167 357
+rect 1133 323 1167 391
+rect 1317 289 1351 357
+rect 1317 323 1351 391
+rect 1317 221 1397 255
+rect 1363 221 1443 255
+rect 1409 221 1489 255
+rect 1455 221 1535 255
+rect 1501 221 1535 289
+rect 1501 255 1535 323
+rect 811 119 845 187
 rect 811 153 891 187
 rect 857 153 937 187
 rect 903 153 983 187
 rect 949 153 1029 187
-rect 75 85 109 119
-rect 259 85 293 119
-rect 443 85 477 119
-rect 627 85 661 119
-rect 811 85 845 119
-rect 1271 51 1351 85
-rect 1317 51 1397 85
-rect 1363 51 1443 85
-rect 1409 119 1443 153
-rect 1225 187 1305 221
-rect 1271 187 1351 221
-rect 1317 187 1397 221
-rect 1363 187 1443 221
-rect 1409 187 1489 221
+rect 995 119 1029 187
+rect 1179 119 1213 187
+rect 1133 153 1213 187
+rect 1087 153 1167 187
+rect 1041 153 1121 187
+rect 995 153 1075 187
+rect 1363 119 1397 187
+rect 1317 153 1397 187
+rect 1271 153 1351 187
+rect 1225 153 1305 187
+rect 1179 153 1259 187
+rect 75 357 109 425
+rect 75 323 109 391
+rect 75 323 155 357
+rect 121 323 201 357
+rect 167 323 247 357
+rect 213 289 247 357
+rect 489 425 569 459
+rect 489 391 523 459
+rect 489 357 523 425
+rect 489 323 523 391
+rect 443 323 523 357
+rect 397 323 477 357
+rect 397 289 431 357
+rect 765 153 845 187
+rect 719 153 799 187
+rect 673 153 753 187
+rect 627 153 707 187
+rect 581 153 661 187
+rect 581 153 615 221
+rect 581 187 615 221
+rect 397 187 431 221
+rect 259 153 339 187
+rect 305 153 385 187
+rect 489 255 569 289
+rect 535 255 615 289
+rect 627 357 707 391
+rect 581 357 661 391
+rect 259 85 339 119
+rect 213 85 293 119
+rect 167 85 247 119
+rect 121 85 201 119
+rect 121 85 155 153
+rect 121 119 155 187
+rect 305 323 339 357
+rect 121 255 155 289
+rect 535 85 569 119
+rect 719 85 753 119
+rect 903 85 937 119
+rect 1087 85 1121 119
+rect 1271 85 1305 119
+rect 1455 85 1489 119
 << viali >>
 rect 29 -17 63 17
 rect 29 527 63 561
@@ -245,76 +254,63 @@ rect 1409 -17 1443 17
 rect 1409 527 1443 561
 rect 1501 -17 1535 17
 rect 1501 527 1535 561
-rect 1593 -17 1627 17
-rect 1593 527 1627 561
-rect 1271 425 1305 459
-rect 995 187 1029 221
-rect 75 85 109 119
-rect 259 85 293 119
-rect 443 85 477 119
-rect 627 85 661 119
-rect 811 85 845 119
-rect 1409 119 1443 153
+rect 581 187 615 221
+rect 397 187 431 221
+rect 305 323 339 357
+rect 121 255 155 289
+rect 535 85 569 119
+rect 719 85 753 119
+rect 903 85 937 119
+rect 1087 85 1121 119
+rect 1271 85 1305 119
+rect 1455 85 1489 119
 << metal1 >>
-rect 0 -48 1656 48
-rect 0 496 1656 592
-rect 1259 385 1317 465
-rect 1259 351 1317 431
-rect 1259 317 1317 397
-rect 1259 283 1317 363
-rect 1259 249 1317 329
-rect 1259 215 1317 295
-rect 1259 181 1317 261
-rect 1213 181 1317 227
-rect 1167 181 1271 227
-rect 1121 181 1225 227
-rect 1075 181 1179 227
-rect 1029 181 1133 227
-rect 983 181 1087 227
-rect 63 79 167 125
-rect 109 79 213 125
-rect 155 79 259 125
-rect 201 79 305 125
-rect 385 79 489 125
-rect 339 79 443 125
-rect 293 79 397 125
-rect 569 79 673 125
+rect 0 -48 1564 48
+rect 0 496 1564 592
+rect 523 181 627 227
+rect 477 181 581 227
+rect 431 181 535 227
+rect 385 181 489 227
+rect 293 283 351 363
+rect 247 283 351 329
+rect 201 283 305 329
+rect 155 283 259 329
+rect 109 283 213 329
+rect 109 249 167 329
 rect 523 79 627 125
-rect 477 79 581 125
-rect 753 79 857 125
-rect 707 79 811 125
+rect 569 79 673 125
+rect 615 79 719 125
 rect 661 79 765 125
 rect 845 79 949 125
-rect 891 79 995 125
-rect 937 79 1041 125
-rect 983 79 1087 125
+rect 799 79 903 125
+rect 753 79 857 125
 rect 1029 79 1133 125
-rect 1075 79 1179 125
-rect 1121 79 1225 125
-rect 1167 79 1271 125
+rect 983 79 1087 125
+rect 937 79 1041 125
 rect 1213 79 1317 125
-rect 1259 79 1363 125
-rect 1305 79 1409 125
+rect 1167 79 1271 125
+rect 1121 79 1225 125
+rect 1397 79 1501 125
 rect 1351 79 1455 125
-rect 1397 79 1455 159
+rect 1305 79 1409 125
 << labels >>
-flabel locali s 673 221 707 255 0 FreeSans 200 0 0 0 A0
+flabel locali s 949 221 983 255 0 FreeSans 200 0 0 0 A0
 port 1 nsew signal input
-flabel locali s 305 221 339 255 0 FreeSans 200 0 0 0 A1
+flabel locali s 765 221 799 255 0 FreeSans 200 0 0 0 A1
 port 2 nsew signal input
-flabel locali s 765 289 799 323 0 FreeSans 200 0 0 0 A2
+flabel locali s 1409 289 1443 323 0 FreeSans 200 0 0 0 A2
 port 3 nsew signal input
-flabel locali s 213 289 247 323 0 FreeSans 200 0 0 0 A3
+flabel locali s 1041 289 1075 323 0 FreeSans 200 0 0 0 A3
 port 4 nsew signal input
-flabel locali s 121 221 155 255 0 FreeSans 200 0 0 0 A4
+flabel locali s 1133 221 1167 255 0 FreeSans 200 0 0 0 A4
 port 5 nsew signal input
-flabel locali s 397 289 431 323 0 FreeSans 200 0 0 0 A5
+flabel locali s 857 289 891 323 0 FreeSans 200 0 0 0 A5
 port 6 nsew signal input
-flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 A6
+flabel locali s 1225 289 1259 323 0 FreeSans 200 0 0 0 A6
 port 7 nsew signal input
-flabel locali s 581 289 615 323 0 FreeSans 200 0 0 0 A7
+flabel locali s 1317 221 1351 255 0 FreeSans 200 0 0 0 A7
 port 8 nsew signal input
-flabel locali s 1225 153 1259 187 0 FreeSans 200 0 0 0 CLK
+flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 CLK
 port 9 nsew clock input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 10 nsew ground bidirectional abutment
@@ -324,14 +320,14 @@ flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 12 nsew power bidirectional
 flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 13 nsew power bidirectional abutment
-flabel locali s 1041 85 1075 119 0 FreeSans 200 0 0 0 Z
+flabel locali s 121 85 155 119 0 FreeSans 200 0 0 0 Z
 port 14 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1656 544
-string MASKHINTS_NSDM 0 -38 1656 203
-string MASKHINTS_HVTP 0 250 1656 544
-string MASKHINTS_NPC 157 218 303 276 341 218 487 276 525 218 671 276 709 218 763 276 101 276 819 330 157 330 211 388 249 330 395 388 433 330 579 388 617 330 763 388
-string MASKHINTS_PSDM 0 271 99 582 99 294 191 582 191 390 269 582 269 294 375 582 375 390 453 582 453 294 559 582 559 390 637 582 637 294 743 582 743 390 821 582 821 271 1297 582 1297 387 1375 582 1375 294 1511 582 1511 271 1656 582
+string FIXED_BBOX 0 0 1564 544
+string MASKHINTS_NSDM 0 -38 1564 203
+string MASKHINTS_HVTP 0 250 1564 544
+string MASKHINTS_NPC 295 195 349 270 525 196 628 218 525 218 763 254 801 218 947 276 985 218 1131 276 1169 218 1315 276 1353 218 1407 276 469 254 763 276 469 276 1463 308 525 308 579 350 617 308 1463 330 617 330 855 350 893 330 1039 388 1077 330 1223 388 1261 330 1407 388 525 350 855 366 561 366 855 388 561 388 809 404 617 404 671 462 709 404 809 462
+string MASKHINTS_PSDM 0 271 331 582 331 272 559 582 559 368 651 582 651 464 729 582 729 294 835 582 835 390 913 582 913 294 1019 582 1019 390 1097 582 1097 294 1203 582 1203 390 1281 582 1281 294 1387 582 1387 390 1465 582 1465 271 1564 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -1,4 +1,4 @@
-// dom_or8_mk_1, written by python3 -m char dom_or8_mk_1 dom_or8_1 from the tt_025C_1v80 Liberty
+// dom_or8_mk_1, written by python3 -m char dom_or8_mk_1 dom_or8_1 dom_or16_mk_2 dom_a21o_mk_1 dom_and4_mk_1 from the tt_025C_1v80 Liberty
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -15,43 +15,43 @@ module dom_or8_mk_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, Z);
     output Z;
 
     // Z falls one precharge delay after CLK, so a falling-edge flip-flop still samples the evaluated value
-    assign #(0, 0.496) Z = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7);
+    assign #(0, 0.581) Z = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7);
 
     specify
-        (posedge CLK => (Z +: 1'b1)) = (0.291, 0.291);
-        (negedge CLK => (Z -: 1'b0)) = (0.496, 0.496);
-        (A0 +=> Z) = (0.291, 0.291);
-        (A1 +=> Z) = (0.291, 0.291);
-        (A2 +=> Z) = (0.291, 0.291);
-        (A3 +=> Z) = (0.291, 0.291);
-        (A4 +=> Z) = (0.291, 0.291);
-        (A5 +=> Z) = (0.291, 0.291);
-        (A6 +=> Z) = (0.291, 0.291);
-        (A7 +=> Z) = (0.291, 0.291);
-        $setuphold(posedge CLK, negedge A0, -0.107, 0.467);
-        $setup(posedge A0, posedge CLK, 0.220);
-        $hold(negedge CLK, posedge A0, -0.072);
-        $setuphold(posedge CLK, negedge A1, -0.107, 0.467);
-        $setup(posedge A1, posedge CLK, 0.220);
-        $hold(negedge CLK, posedge A1, -0.072);
-        $setuphold(posedge CLK, negedge A2, -0.107, 0.467);
-        $setup(posedge A2, posedge CLK, 0.220);
-        $hold(negedge CLK, posedge A2, -0.072);
-        $setuphold(posedge CLK, negedge A3, -0.107, 0.467);
-        $setup(posedge A3, posedge CLK, 0.220);
-        $hold(negedge CLK, posedge A3, -0.072);
-        $setuphold(posedge CLK, negedge A4, -0.107, 0.467);
-        $setup(posedge A4, posedge CLK, 0.220);
-        $hold(negedge CLK, posedge A4, -0.072);
-        $setuphold(posedge CLK, negedge A5, -0.107, 0.467);
-        $setup(posedge A5, posedge CLK, 0.220);
-        $hold(negedge CLK, posedge A5, -0.072);
-        $setuphold(posedge CLK, negedge A6, -0.107, 0.467);
-        $setup(posedge A6, posedge CLK, 0.220);
-        $hold(negedge CLK, posedge A6, -0.072);
-        $setuphold(posedge CLK, negedge A7, -0.107, 0.467);
-        $setup(posedge A7, posedge CLK, 0.220);
-        $hold(negedge CLK, posedge A7, -0.072);
+        (posedge CLK => (Z +: 1'b1)) = (0.170, 0.170);
+        (negedge CLK => (Z -: 1'b0)) = (0.581, 0.581);
+        (A0 +=> Z) = (0.180, 0.180);
+        (A1 +=> Z) = (0.180, 0.180);
+        (A2 +=> Z) = (0.180, 0.180);
+        (A3 +=> Z) = (0.180, 0.180);
+        (A4 +=> Z) = (0.180, 0.180);
+        (A5 +=> Z) = (0.180, 0.180);
+        (A6 +=> Z) = (0.180, 0.180);
+        (A7 +=> Z) = (0.180, 0.180);
+        $setuphold(posedge CLK, negedge A0, -0.061, 0.400);
+        $setup(posedge A0, posedge CLK, 0.255);
+        $hold(negedge CLK, posedge A0, -0.035);
+        $setuphold(posedge CLK, negedge A1, -0.061, 0.400);
+        $setup(posedge A1, posedge CLK, 0.255);
+        $hold(negedge CLK, posedge A1, -0.035);
+        $setuphold(posedge CLK, negedge A2, -0.061, 0.400);
+        $setup(posedge A2, posedge CLK, 0.255);
+        $hold(negedge CLK, posedge A2, -0.035);
+        $setuphold(posedge CLK, negedge A3, -0.061, 0.400);
+        $setup(posedge A3, posedge CLK, 0.255);
+        $hold(negedge CLK, posedge A3, -0.035);
+        $setuphold(posedge CLK, negedge A4, -0.061, 0.400);
+        $setup(posedge A4, posedge CLK, 0.255);
+        $hold(negedge CLK, posedge A4, -0.035);
+        $setuphold(posedge CLK, negedge A5, -0.061, 0.400);
+        $setup(posedge A5, posedge CLK, 0.255);
+        $hold(negedge CLK, posedge A5, -0.035);
+        $setuphold(posedge CLK, negedge A6, -0.061, 0.400);
+        $setup(posedge A6, posedge CLK, 0.255);
+        $hold(negedge CLK, posedge A6, -0.035);
+        $setuphold(posedge CLK, negedge A7, -0.061, 0.400);
+        $setup(posedge A7, posedge CLK, 0.255);
+        $hold(negedge CLK, posedge A7, -0.035);
     endspecify
 endmodule
 

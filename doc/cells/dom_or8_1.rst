@@ -1,4 +1,4 @@
-.. written by python3 -m char dom_or8_mk_1 dom_or8_1
+.. written by python3 -m char dom_or8_mk_1 dom_or8_1 dom_or16_mk_2 dom_a21o_mk_1 dom_and4_mk_1
 
 dom_or8_1
 =========
@@ -29,49 +29,49 @@ Input capacitance is in fF, the larger of the rise and fall values at the fastes
      - ff_n40C_1v95
    * - A0
      - input
-     - 0.86
-     - 0.86
-     - 0.87
+     - 0.83
+     - 0.82
+     - 0.84
    * - A1
      - input
-     - 0.69
-     - 0.69
-     - 0.70
+     - 0.89
+     - 0.87
+     - 0.90
    * - A2
      - input
-     - 0.70
-     - 0.70
-     - 0.71
+     - 0.84
+     - 0.82
+     - 0.85
    * - A3
      - input
-     - 0.71
-     - 0.70
-     - 0.71
+     - 0.85
+     - 0.84
+     - 0.87
    * - A4
      - input
-     - 0.67
-     - 0.67
-     - 0.68
+     - 0.83
+     - 0.82
+     - 0.84
    * - A5
      - input
-     - 0.72
-     - 0.71
-     - 0.72
+     - 0.86
+     - 0.84
+     - 0.87
    * - A6
      - input
-     - 0.69
-     - 0.69
-     - 0.70
+     - 0.85
+     - 0.84
+     - 0.87
    * - A7
      - input
-     - 0.72
-     - 0.72
-     - 0.72
+     - 0.97
+     - 0.95
+     - 0.98
    * - CLK
      - input (clock)
-     - 2.33
-     - 2.26
-     - 2.38
+     - 3.86
+     - 3.75
+     - 3.94
    * - Z
      - output
      -
@@ -81,7 +81,7 @@ Input capacitance is in fF, the larger of the rise and fall values at the fastes
 Size and devices
 ----------------
 
-The cell is 8.28 um wide (18 sites of 0.46 um) and 2.72 um high, an area of 22.5216 um2. W is the total width of a device over all its fingers.
+The cell is 7.82 um wide (17 sites of 0.46 um) and 2.72 um high, an area of 21.2704 um2. W is the total width of a device over all its fingers.
 
 .. list-table::
    :header-rows: 1
@@ -96,57 +96,57 @@ The cell is 8.28 um wide (18 sites of 0.46 um) and 2.72 um high, an area of 22.5
    * - MN_PDN_A0
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A1
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A2
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A3
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A4
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A5
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A6
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A7
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_FOOT
      - foot
      - nfet_01v8
-     - 0.84
+     - 1.95
      - 0.15
-     - 2
+     - 3
    * - MP_PRE
      - precharge
      - pfet_01v8_hvt
@@ -162,9 +162,9 @@ The cell is 8.28 um wide (18 sites of 0.46 um) and 2.72 um high, an area of 22.5
    * - MP_INV
      - inverter
      - pfet_01v8_hvt
-     - 1.00
+     - 2.00
      - 0.15
-     - 1
+     - 2
    * - MN_INV
      - inverter
      - nfet_01v8
@@ -175,7 +175,7 @@ The cell is 8.28 um wide (18 sites of 0.46 um) and 2.72 um high, an area of 22.5
 Timing and energy
 -----------------
 
-Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A4 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A7 high at ss_100C_1v60, A0 high at ff_n40C_1v95.
+Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A2 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high.
 
 Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
 
@@ -189,49 +189,49 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - ff_n40C_1v95
    * - CLK rise to Z rise (evaluate)
      - ps
-     - 256.0
-     - 422.3
-     - 182.7
+     - 161.9
+     - 252.5
+     - 113.1
    * - Z rise transition
      - ps
-     - 129.9
-     - 185.0
-     - 111.6
+     - 68.7
+     - 98.1
+     - 58.3
    * - CLK fall to Z fall (precharge)
      - ps
-     - 440.1
-     - 701.3
-     - 319.2
+     - 589.9
+     - 966.6
+     - 420.4
    * - Z fall transition
      - ps
-     - 105.7
-     - 172.5
-     - 77.4
+     - 124.7
+     - 201.5
+     - 93.6
    * - CLK fall to Z fall, fastest state
      - ps
-     - 368.8
-     - 591.7
-     - 266.8
+     - 483.0
+     - 798.0
+     - 342.8
    * - Energy per cycle
      - fJ
-     - 56.00
-     - 45.00
-     - 64.83
+     - 69.46
+     - 55.75
+     - 79.99
    * - Foot energy, on CLK's fall
      - fJ
-     - 6.61
-     - 5.46
-     - 7.24
+     - 8.12
+     - 7.13
+     - 8.52
    * - Minimum CLK pulse width high
      - ps
-     - 333.1
-     - 530.7
-     - 255.7
+     - 194.1
+     - 295.8
+     - 148.4
    * - Minimum CLK pulse width low
      - ps
-     - 383.7
-     - 651.9
-     - 262.2
+     - 508.7
+     - 870.1
+     - 342.1
 
 Setup and hold
 --------------
@@ -255,148 +255,148 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
      - Hold after CLK fall
    * - A0
      - tt_025C_1v80
-     - -106.0
-     - 259.8
-     - 531.9
-     - -87.8
+     - -67.5
+     - 283.5
+     - 441.7
+     - -43.3
    * -
      - ss_100C_1v60
-     - -197.7
-     - 221.6
-     - 706.5
-     - -169.3
+     - -108.4
+     - 259.5
+     - 546.9
+     - -70.8
    * -
      - ff_n40C_1v95
-     - -65.7
-     - 262.6
-     - 424.4
-     - -53.2
+     - -43.7
+     - 282.3
+     - 369.7
+     - -27.2
    * - A1
      - tt_025C_1v80
-     - -107.7
-     - 260.0
-     - 533.3
-     - -87.8
+     - -67.5
+     - 283.5
+     - 441.7
+     - -43.3
    * -
      - ss_100C_1v60
-     - -198.8
-     - 220.0
-     - 707.3
-     - -167.5
+     - -108.4
+     - 259.5
+     - 546.9
+     - -70.8
    * -
      - ff_n40C_1v95
-     - -67.1
-     - 262.6
-     - 425.2
-     - -53.2
+     - -43.7
+     - 284.1
+     - 369.7
+     - -27.2
    * - A2
      - tt_025C_1v80
-     - -107.7
-     - 258.2
-     - 533.3
-     - -87.8
+     - -67.5
+     - 283.5
+     - 441.7
+     - -43.3
    * -
      - ss_100C_1v60
-     - -198.8
-     - 220.0
-     - 707.3
-     - -167.5
+     - -108.4
+     - 259.5
+     - 548.7
+     - -70.8
    * -
      - ff_n40C_1v95
-     - -67.1
-     - 262.6
-     - 425.2
-     - -53.2
+     - -43.7
+     - 282.3
+     - 369.7
+     - -27.2
    * - A3
      - tt_025C_1v80
-     - -107.7
-     - 258.2
-     - 533.5
-     - -87.8
+     - -67.5
+     - 283.5
+     - 441.7
+     - -43.3
    * -
      - ss_100C_1v60
-     - -198.8
-     - 220.0
-     - 708.4
-     - -167.5
+     - -108.4
+     - 259.5
+     - 548.7
+     - -70.8
    * -
      - ff_n40C_1v95
-     - -67.1
-     - 262.6
-     - 425.2
-     - -53.2
+     - -43.7
+     - 282.3
+     - 369.7
+     - -27.2
    * - A4
      - tt_025C_1v80
-     - -107.7
-     - 258.2
-     - 534.0
-     - -87.8
+     - -67.5
+     - 283.5
+     - 441.7
+     - -43.3
    * -
      - ss_100C_1v60
-     - -200.6
-     - 220.0
-     - 708.6
-     - -167.5
+     - -108.4
+     - 259.5
+     - 546.9
+     - -70.8
    * -
      - ff_n40C_1v95
-     - -67.1
-     - 262.8
-     - 425.2
-     - -53.2
+     - -43.7
+     - 282.3
+     - 369.7
+     - -27.2
    * - A5
      - tt_025C_1v80
-     - -107.7
-     - 258.2
-     - 533.5
-     - -87.8
+     - -67.5
+     - 283.5
+     - 441.7
+     - -43.3
    * -
      - ss_100C_1v60
-     - -198.8
-     - 220.0
-     - 708.4
-     - -167.5
+     - -108.4
+     - 259.5
+     - 548.7
+     - -70.8
    * -
      - ff_n40C_1v95
-     - -67.1
-     - 262.6
-     - 425.2
-     - -53.2
+     - -43.7
+     - 282.3
+     - 369.7
+     - -27.2
    * - A6
      - tt_025C_1v80
-     - -107.7
-     - 260.0
-     - 533.3
-     - -87.8
+     - -67.5
+     - 283.5
+     - 441.7
+     - -43.3
    * -
      - ss_100C_1v60
-     - -198.8
-     - 220.0
-     - 707.3
-     - -167.5
+     - -108.4
+     - 259.5
+     - 548.7
+     - -70.8
    * -
      - ff_n40C_1v95
-     - -67.1
-     - 262.6
-     - 425.2
-     - -53.2
+     - -43.7
+     - 282.3
+     - 369.7
+     - -27.2
    * - A7
      - tt_025C_1v80
-     - -107.7
-     - 258.2
-     - 533.5
-     - -87.8
+     - -67.5
+     - 283.5
+     - 441.7
+     - -43.3
    * -
      - ss_100C_1v60
-     - -198.8
-     - 220.0
-     - 708.4
-     - -167.5
+     - -108.4
+     - 259.5
+     - 546.9
+     - -70.8
    * -
      - ff_n40C_1v95
-     - -67.1
-     - 262.6
-     - 425.2
-     - -53.2
+     - -43.7
+     - 284.1
+     - 369.7
+     - -27.2
 
 Leakage
 -------
@@ -413,103 +413,103 @@ Leakage is in nW, for every listed input state with CLK held low and held high.
      - ff_n40C_1v95
    * - low
      - none
-     - 0.0321
-     - 0.0331
-     - 0.0437
+     - 0.0384
+     - 0.0447
+     - 0.0570
    * - low
      - A0
-     - 0.0558
-     - 0.0608
-     - 0.0716
+     - 0.0652
+     - 0.0766
+     - 0.0882
    * - low
      - A1
-     - 0.0558
-     - 0.0608
-     - 0.0716
+     - 0.0652
+     - 0.0766
+     - 0.0882
    * - low
      - A2
-     - 0.0558
-     - 0.0608
-     - 0.0716
+     - 0.0652
+     - 0.0766
+     - 0.0882
    * - low
      - A3
-     - 0.0558
-     - 0.0608
-     - 0.0716
+     - 0.0652
+     - 0.0766
+     - 0.0882
    * - low
      - A4
-     - 0.0558
-     - 0.0608
-     - 0.0716
+     - 0.0652
+     - 0.0766
+     - 0.0882
    * - low
      - A5
-     - 0.0558
-     - 0.0608
-     - 0.0716
+     - 0.0652
+     - 0.0766
+     - 0.0882
    * - low
      - A6
-     - 0.0558
-     - 0.0608
-     - 0.0716
+     - 0.0652
+     - 0.0766
+     - 0.0882
    * - low
      - A7
-     - 0.0558
-     - 0.0608
-     - 0.0716
+     - 0.0652
+     - 0.0766
+     - 0.0882
    * - low
      - all
-     - 0.0568
-     - 0.0619
-     - 0.0726
+     - 0.0664
+     - 0.0785
+     - 0.0892
    * - high
      - none
-     - 0.0323
-     - 0.0332
-     - 0.0437
+     - 0.0395
+     - 0.0714
+     - 0.0570
    * - high
      - A0
      - 0.0179
-     - 0.0126
+     - 0.0150
      - 0.0300
    * - high
      - A1
      - 0.0179
-     - 0.0126
+     - 0.0150
      - 0.0300
    * - high
      - A2
      - 0.0179
-     - 0.0126
+     - 0.0150
      - 0.0300
    * - high
      - A3
      - 0.0179
-     - 0.0126
+     - 0.0150
      - 0.0300
    * - high
      - A4
      - 0.0179
-     - 0.0126
+     - 0.0150
      - 0.0300
    * - high
      - A5
      - 0.0179
-     - 0.0126
+     - 0.0150
      - 0.0300
    * - high
      - A6
      - 0.0179
-     - 0.0126
+     - 0.0150
      - 0.0300
    * - high
      - A7
      - 0.0179
-     - 0.0126
+     - 0.0150
      - 0.0300
    * - high
      - all
      - 0.0179
-     - 0.0126
+     - 0.0150
      - 0.0300
 
 The clock should be stopped in the sleep state, the CLK level whose worst state leaks less. A tie goes to CLK low.
@@ -522,16 +522,16 @@ The clock should be stopped in the sleep state, the CLK level whose worst state 
      - Worst, CLK high (nW)
      - Sleep state
    * - tt_025C_1v80
-     - 0.0568
-     - 0.0323
+     - 0.0664
+     - 0.0395
      - CLK high
    * - ss_100C_1v60
-     - 0.0619
-     - 0.0332
+     - 0.0785
+     - 0.0714
      - CLK high
    * - ff_n40C_1v95
-     - 0.0726
-     - 0.0437
+     - 0.0892
+     - 0.0570
      - CLK high
 
 Output inverter
@@ -547,13 +547,13 @@ The switching point is the level of X at which the output inverter's output equa
      - ss_100C_1v60
      - ff_n40C_1v95
    * - Switching point (V)
-     - 0.820
-     - 0.769
-     - 0.861
+     - 0.851
+     - 0.796
+     - 0.899
    * - Share of VDD (%)
-     - 45.6
-     - 48.0
-     - 44.2
+     - 47.3
+     - 49.7
+     - 46.1
 
 Hold time and noise margin
 --------------------------
@@ -606,6 +606,6 @@ Measured at each corner's own temperature:
      - 1.600
      - 1.950
    * - Unity noise gain (V)
-     - 0.881
-     - 0.868
-     - 0.872
+     - 0.796
+     - 0.756
+     - 0.799

@@ -1,4 +1,4 @@
-.. written by python3 -m char dom_or8_mk_1 dom_or8_1
+.. written by python3 -m char dom_or8_mk_1 dom_or8_1 dom_or16_mk_2 dom_a21o_mk_1 dom_and4_mk_1
 
 dom_or8_mk_1
 ============
@@ -29,49 +29,49 @@ Input capacitance is in fF, the larger of the rise and fall values at the fastes
      - ff_n40C_1v95
    * - A0
      - input
-     - 0.71
-     - 0.70
-     - 0.71
+     - 0.84
+     - 0.83
+     - 0.86
    * - A1
      - input
-     - 0.72
-     - 0.72
-     - 0.73
+     - 0.83
+     - 0.81
+     - 0.84
    * - A2
      - input
-     - 0.71
-     - 0.70
-     - 0.71
+     - 0.83
+     - 0.82
+     - 0.84
    * - A3
      - input
-     - 0.73
-     - 0.73
-     - 0.74
+     - 0.84
+     - 0.83
+     - 0.86
    * - A4
      - input
-     - 0.73
-     - 0.73
-     - 0.74
+     - 0.84
+     - 0.83
+     - 0.86
    * - A5
      - input
-     - 0.73
-     - 0.73
-     - 0.74
+     - 0.81
+     - 0.80
+     - 0.82
    * - A6
      - input
-     - 0.71
-     - 0.70
-     - 0.71
+     - 0.83
+     - 0.81
+     - 0.84
    * - A7
      - input
-     - 0.73
-     - 0.73
-     - 0.74
+     - 0.84
+     - 0.83
+     - 0.86
    * - CLK
      - input (clock)
-     - 4.17
-     - 4.10
-     - 4.22
+     - 4.66
+     - 4.56
+     - 4.75
    * - Z
      - output
      -
@@ -81,7 +81,7 @@ Input capacitance is in fF, the larger of the rise and fall values at the fastes
 Size and devices
 ----------------
 
-The cell is 9.20 um wide (20 sites of 0.46 um) and 2.72 um high, an area of 25.024 um2. W is the total width of a device over all its fingers.
+The cell is 9.66 um wide (21 sites of 0.46 um) and 2.72 um high, an area of 26.2752 um2. W is the total width of a device over all its fingers.
 
 .. list-table::
    :header-rows: 1
@@ -96,57 +96,57 @@ The cell is 9.20 um wide (20 sites of 0.46 um) and 2.72 um high, an area of 25.0
    * - MN_PDN_A0
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A1
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A2
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A3
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A4
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A5
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A6
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_PDN_A7
      - pdn
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
    * - MN_FOOT
      - foot
      - nfet_01v8
-     - 0.84
+     - 1.95
      - 0.15
-     - 2
+     - 3
    * - MP_PRE
      - precharge
      - pfet_01v8_hvt
@@ -168,20 +168,20 @@ The cell is 9.20 um wide (20 sites of 0.46 um) and 2.72 um high, an area of 25.0
    * - MP_INV
      - inverter
      - pfet_01v8_hvt
-     - 1.00
+     - 2.00
      - 0.15
-     - 1
+     - 2
    * - MN_INV
      - inverter
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - 1
 
 Timing and energy
 -----------------
 
-Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A3 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A0 high at ss_100C_1v60, A7 high at ff_n40C_1v95.
+Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A5 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A2 high at tt_025C_1v80, A0 high at ss_100C_1v60, A3 high at ff_n40C_1v95.
 
 Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
 
@@ -195,49 +195,49 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - ff_n40C_1v95
    * - CLK rise to Z rise (evaluate)
      - ps
-     - 291.2
-     - 471.5
-     - 205.9
+     - 170.2
+     - 266.2
+     - 117.3
    * - Z rise transition
      - ps
-     - 157.7
-     - 229.8
-     - 133.0
+     - 77.0
+     - 112.8
+     - 65.0
    * - CLK fall to Z fall (precharge)
      - ps
-     - 496.1
-     - 803.6
-     - 355.6
+     - 581.4
+     - 940.7
+     - 414.1
    * - Z fall transition
      - ps
-     - 129.0
-     - 211.3
-     - 94.5
+     - 106.7
+     - 160.5
+     - 84.1
    * - CLK fall to Z fall, fastest state
      - ps
-     - 427.6
-     - 698.8
-     - 304.8
+     - 476.3
+     - 774.8
+     - 338.4
    * - Energy per cycle
      - fJ
-     - 69.71
-     - 55.15
-     - 79.68
+     - 76.15
+     - 61.38
+     - 86.67
    * - Foot energy, on CLK's fall
      - fJ
-     - 4.88
-     - 4.20
-     - 5.09
+     - 8.19
+     - 7.19
+     - 8.58
    * - Minimum CLK pulse width high
      - ps
-     - 395.9
-     - 613.3
-     - 308.2
+     - 210.4
+     - 319.8
+     - 160.4
    * - Minimum CLK pulse width low
      - ps
      - 486.2
-     - 819.7
-     - 333.7
+     - 812.3
+     - 329.8
 
 Setup and hold
 --------------
@@ -261,148 +261,148 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
      - Hold after CLK fall
    * - A0
      - tt_025C_1v80
-     - -106.6
-     - 220.1
-     - 466.5
-     - -72.0
+     - -61.0
+     - 255.5
+     - 399.9
+     - -35.2
    * -
      - ss_100C_1v60
-     - -146.4
-     - 183.1
-     - 683.3
-     - -128.8
+     - -84.6
+     - 233.4
+     - 517.8
+     - -57.1
    * -
      - ff_n40C_1v95
-     - -72.8
-     - 231.1
-     - 381.4
-     - -45.0
+     - -42.5
+     - 259.4
+     - 366.3
+     - -0.9
    * - A1
      - tt_025C_1v80
-     - -106.6
-     - 220.1
-     - 466.5
-     - -72.0
+     - -61.0
+     - 255.5
+     - 399.9
+     - -35.2
    * -
      - ss_100C_1v60
-     - -146.4
-     - 183.1
-     - 683.3
-     - -128.8
+     - -84.6
+     - 233.4
+     - 517.8
+     - -57.1
    * -
      - ff_n40C_1v95
-     - -72.8
-     - 231.1
-     - 381.4
-     - -45.0
+     - -42.5
+     - 259.4
+     - 366.3
+     - -1.0
    * - A2
      - tt_025C_1v80
-     - -106.6
-     - 220.1
-     - 466.5
-     - -72.0
+     - -61.0
+     - 255.5
+     - 399.9
+     - -35.2
    * -
      - ss_100C_1v60
-     - -146.4
-     - 183.1
-     - 683.3
-     - -128.8
+     - -84.6
+     - 233.4
+     - 517.8
+     - -57.1
    * -
      - ff_n40C_1v95
-     - -72.8
-     - 231.1
-     - 381.4
-     - -45.0
+     - -42.5
+     - 259.4
+     - 366.3
+     - -1.0
    * - A3
      - tt_025C_1v80
-     - -106.6
-     - 220.1
-     - 466.5
-     - -72.0
+     - -61.0
+     - 255.5
+     - 399.9
+     - -35.2
    * -
      - ss_100C_1v60
-     - -146.4
-     - 183.1
-     - 683.3
-     - -128.8
+     - -84.6
+     - 233.4
+     - 517.8
+     - -57.1
    * -
      - ff_n40C_1v95
-     - -72.8
-     - 231.1
-     - 381.4
-     - -45.0
+     - -42.5
+     - 259.4
+     - 366.3
+     - -0.9
    * - A4
      - tt_025C_1v80
-     - -106.6
-     - 220.1
-     - 466.5
-     - -72.0
+     - -61.0
+     - 255.5
+     - 399.9
+     - -35.2
    * -
      - ss_100C_1v60
-     - -146.4
-     - 183.1
-     - 683.3
-     - -128.8
+     - -84.6
+     - 233.4
+     - 517.8
+     - -57.1
    * -
      - ff_n40C_1v95
-     - -72.8
-     - 231.1
-     - 381.4
-     - -45.0
+     - -42.5
+     - 259.4
+     - 366.3
+     - -0.9
    * - A5
      - tt_025C_1v80
-     - -106.6
-     - 220.1
-     - 466.5
-     - -72.0
+     - -61.0
+     - 255.5
+     - 400.2
+     - -35.2
    * -
      - ss_100C_1v60
-     - -146.4
-     - 183.1
-     - 683.3
-     - -128.8
+     - -84.6
+     - 233.4
+     - 517.8
+     - -57.1
    * -
      - ff_n40C_1v95
-     - -72.8
-     - 231.1
-     - 381.4
-     - -45.0
+     - -42.5
+     - 259.4
+     - 366.3
+     - -0.7
    * - A6
      - tt_025C_1v80
-     - -106.6
-     - 220.1
-     - 466.5
-     - -72.0
+     - -61.0
+     - 255.5
+     - 399.9
+     - -35.2
    * -
      - ss_100C_1v60
-     - -146.4
-     - 183.1
-     - 683.3
-     - -128.8
+     - -84.6
+     - 233.4
+     - 517.8
+     - -57.1
    * -
      - ff_n40C_1v95
-     - -72.8
-     - 231.1
-     - 381.4
-     - -45.0
+     - -42.5
+     - 259.4
+     - 366.3
+     - -1.0
    * - A7
      - tt_025C_1v80
-     - -106.6
-     - 220.1
-     - 466.5
-     - -72.0
+     - -61.0
+     - 255.5
+     - 399.9
+     - -35.2
    * -
      - ss_100C_1v60
-     - -146.4
-     - 183.1
-     - 683.3
-     - -128.8
+     - -84.6
+     - 233.4
+     - 517.8
+     - -57.1
    * -
      - ff_n40C_1v95
-     - -72.8
-     - 231.1
-     - 381.4
-     - -45.0
+     - -42.5
+     - 259.4
+     - 366.3
+     - -0.9
 
 Leakage
 -------
@@ -419,103 +419,103 @@ Leakage is in nW, for every listed input state with CLK held low and held high.
      - ff_n40C_1v95
    * - low
      - none
-     - 0.0386
-     - 0.0414
-     - 0.0513
+     - 0.0449
+     - 0.0531
+     - 0.0646
    * - low
      - A0
-     - 0.0623
-     - 0.0682
-     - 0.0793
+     - 0.0717
+     - 0.0849
+     - 0.0958
    * - low
      - A1
-     - 0.0623
-     - 0.0682
-     - 0.0793
+     - 0.0717
+     - 0.0849
+     - 0.0958
    * - low
      - A2
-     - 0.0623
-     - 0.0682
-     - 0.0793
+     - 0.0717
+     - 0.0849
+     - 0.0958
    * - low
      - A3
-     - 0.0623
-     - 0.0682
-     - 0.0793
+     - 0.0717
+     - 0.0849
+     - 0.0958
    * - low
      - A4
-     - 0.0623
-     - 0.0682
-     - 0.0793
+     - 0.0717
+     - 0.0849
+     - 0.0958
    * - low
      - A5
-     - 0.0623
-     - 0.0682
-     - 0.0793
+     - 0.0717
+     - 0.0849
+     - 0.0958
    * - low
      - A6
-     - 0.0623
-     - 0.0682
-     - 0.0793
+     - 0.0717
+     - 0.0849
+     - 0.0958
    * - low
      - A7
-     - 0.0623
-     - 0.0682
-     - 0.0793
+     - 0.0717
+     - 0.0849
+     - 0.0958
    * - low
      - all
-     - 0.0633
-     - 0.0692
-     - 0.0802
+     - 0.0729
+     - 0.0868
+     - 0.0968
    * - high
      - none
-     - 5.97
-     - 16.5
-     - 5.51
+     - 12.2
+     - 51.0
+     - 11.0
    * - high
      - A0
-     - 0.0179
-     - 0.0150
+     - 0.0180
+     - 0.0199
      - 0.0300
    * - high
      - A1
-     - 0.0179
-     - 0.0150
+     - 0.0180
+     - 0.0199
      - 0.0300
    * - high
      - A2
-     - 0.0179
-     - 0.0150
+     - 0.0180
+     - 0.0199
      - 0.0300
    * - high
      - A3
-     - 0.0179
-     - 0.0150
+     - 0.0180
+     - 0.0199
      - 0.0300
    * - high
      - A4
-     - 0.0179
-     - 0.0150
+     - 0.0180
+     - 0.0199
      - 0.0300
    * - high
      - A5
-     - 0.0179
-     - 0.0150
+     - 0.0180
+     - 0.0199
      - 0.0300
    * - high
      - A6
-     - 0.0179
-     - 0.0150
+     - 0.0180
+     - 0.0199
      - 0.0300
    * - high
      - A7
-     - 0.0179
-     - 0.0150
+     - 0.0180
+     - 0.0199
      - 0.0300
    * - high
      - all
-     - 0.0179
-     - 0.0150
+     - 0.0180
+     - 0.0199
      - 0.0300
 
 The clock should be stopped in the sleep state, the CLK level whose worst state leaks less. A tie goes to CLK low.
@@ -528,16 +528,16 @@ The clock should be stopped in the sleep state, the CLK level whose worst state 
      - Worst, CLK high (nW)
      - Sleep state
    * - tt_025C_1v80
-     - 0.0633
-     - 5.97
+     - 0.0729
+     - 12.2
      - CLK low
    * - ss_100C_1v60
-     - 0.0692
-     - 16.5
+     - 0.0868
+     - 51.0
      - CLK low
    * - ff_n40C_1v95
-     - 0.0802
-     - 5.51
+     - 0.0968
+     - 11.0
      - CLK low
 
 Output inverter
@@ -553,13 +553,13 @@ The switching point is the level of X at which the output inverter's output equa
      - ss_100C_1v60
      - ff_n40C_1v95
    * - Switching point (V)
-     - 0.820
-     - 0.769
-     - 0.861
+     - 0.829
+     - 0.761
+     - 0.877
    * - Share of VDD (%)
-     - 45.6
-     - 48.0
-     - 44.2
+     - 46.0
+     - 47.6
+     - 45.0
 
 Hold time and noise margin
 --------------------------
@@ -604,17 +604,17 @@ Measured at each corner's own temperature:
      - 10.000
      - 10.000
    * - X at the end of the window (V)
-     - 1.220
-     - 1.024
-     - 1.384
+     - 1.191
+     - 0.950
+     - 1.370
    * - X at the end, every input at 0 V (V)
-     - 1.329
-     - 1.158
+     - 1.328
+     - 1.135
      - 1.438
    * - Unity noise gain (V)
-     - 0.704
-     - 0.582
-     - 0.767
+     - 0.660
+     - 0.521
+     - 0.722
 
 Modified keeper against the conventional one
 --------------------------------------------
@@ -631,8 +631,8 @@ The modified keeper's series nfet stops conducting once X is within a threshold 
      - ff_n40C_1v95
    * - X at rest (V)
      - dom_or8_mk_1
-     - 1.329
-     - 1.158
+     - 1.328
+     - 1.135
      - 1.438
    * - X at rest (V)
      - dom_or8_1
@@ -641,21 +641,21 @@ The modified keeper's series nfet stops conducting once X is within a threshold 
      - 1.950
    * - Inverter leakage at rest (nW)
      - dom_or8_mk_1
-     - 5.94
-     - 16.4
-     - 5.48
+     - 12.2
+     - 51.0
+     - 11.0
    * - Inverter leakage at rest (nW)
      - dom_or8_1
-     - 0.00595
-     - 0.00642
-     - 0.0132
+     - 0.0119
+     - 0.00841
+     - 0.0265
    * - Unity noise gain (V)
      - dom_or8_mk_1
-     - 0.704
-     - 0.582
-     - 0.767
+     - 0.660
+     - 0.521
+     - 0.722
    * - Unity noise gain (V)
      - dom_or8_1
-     - 0.881
-     - 0.868
-     - 0.872
+     - 0.796
+     - 0.756
+     - 0.799

@@ -2,7 +2,7 @@
 
 ibkeep is a library of footed domino standard cells for SKY130 with low-leakage keepers, and the generator that draws them. Each cell is written as a short text spec (the PDN as a series/parallel expression, the keeper type and the device sizes). The C++17 program `ibkeep` turns the spec into a CDL netlist, places the devices in columns on the sky130_fd_sc_hd site grid, routes the cell on li1 and met1, rebuilds its connectivity from the shapes and writes Magic layout and LEF. The cells are 2.72 um high on the 0.46 um unithd site, so they abut the kit's hd cells in a row, and every signal pin offers OpenROAD's router at least two access points on the sky130hd tracks, with met1 kept clear around them (doc/generator.rst, section Pin access). The LEF gives every input its ANTENNAGATEAREA and Z its ANTENNAGATEAREA and ANTENNADIFFAREA, measured from the drawn devices, and marks CLK as a clock.
 
-The first two cells are dom_or8_mk_1, an 8-input OR with the modified keeper (a clock-gated nfet in series with the output-gated pfet), and dom_or8_1, the same OR with the conventional keeper as a baseline. The characteriser (char/) simulates each cell's extracted netlist with ngspice at the three locked corners and writes one Liberty file per corner (lib/), a Verilog model for each cell and a datasheet (doc/cells/). doc/characterisation.rst describes how each figure is measured. The hold, noise and leakage benches (benches/) give the figures of signoff's spec rows, in which signoff/ibkeep.toml states each cell's hold time, unity noise gain and leakage, and doc/benches.rst describes them. The other seven cells and a 16-bit incrementer block come later.
+The library holds the five central cells of the specification: dom_or8_mk_1, an 8-input OR with the modified keeper (a clock-gated nfet in series with the output-gated pfet), dom_or8_1, the same OR with the conventional keeper as a baseline, dom_or16_mk_2, a 16-input OR of drive 2, dom_a21o_mk_1 ((A1 & A2) | B1) and dom_and4_mk_1 (a series stack of four), the last three with the modified keeper. Their sizes come from a sizing bench on the extracted netlists (doc/sizing.rst), and doc/comparison.rst sets each beside the kit logic it replaces, measured from the kit's own layouts. The characteriser (char/) simulates each cell's extracted netlist with ngspice at the three locked corners and writes one Liberty file per corner (lib/), a Verilog model for each cell and a datasheet (doc/cells/). doc/characterisation.rst describes how each figure is measured. The hold, noise and leakage benches (benches/) give the figures of signoff's spec rows, in which signoff/ibkeep.toml states each cell's hold time, unity noise gain and leakage, and doc/benches.rst describes them. The other four cells and a 16-bit incrementer block come later.
 
 ## Getting started
 
@@ -13,6 +13,9 @@ make test   # on what make built: the family, ctest, pytest, signoff run signoff
             # and signoff run signoff/family.toml --only drc,abutment,lvs,lef
 make char-cost          # runs and ngspice seconds of the last characterisation by kind
 make constraint-report  # every constraint at ss against a full search of its pin
+make sizing             # the sizing bench at every cell's drawn sizes (build/sizing/NAME.drawn.txt)
+make sizing-sweep       # each cell's sweep over cells/NAME/sizing.toml into doc/reports/sizing/
+make comparison         # the kit anchors and doc/comparison.rst
 ```
 
 `make` stops if `ibkeep check` finds an open, a short, an off-grid shape, a pin without an li1 track point, a signal pin with fewer than two access points for OpenROAD's router, a width that is not a whole number of sites, or a break of the PSDM and NPC rules that Magic's own rules leave out (psdm.1, psdm.2, npc.1, npc.2, npc.4, licon.4 and licon.9). `build/cmake/ibkeep spec FILE` reads a spec and prints its devices without drawing, and doc/generator.rst describes how the generator places, routes and checks a cell. `make update` copies the built views (.mag, .lef, .cdl, .v) over the committed ones in cells/, the Liberty files over lib/ and the datasheets over doc/cells/, and `make clean` removes build/.
@@ -48,16 +51,16 @@ tests/test_openroad_access.py places every library and family cell in a sky130hd
 | path | holds |
 |---|---|
 | src/ | the generator, with every layout number in src/hd_template.hpp |
-| cells/NAME/ | NAME.spec and the committed views NAME.cdl, NAME.mag, NAME.lef and NAME.v |
+| cells/NAME/ | NAME.spec, the sizing bench's points (sizing.toml) and the committed views NAME.cdl, NAME.mag, NAME.lef and NAME.v |
 | sim/ | the testbench deck, the ngspice pipe, the cell, wave and spec-row readers, which char/ and benches/ share |
 | char/ | the characteriser, with the Liberty, Verilog and datasheet writers (`python3 -m char CELL ...`) |
-| benches/ | the hold, noise and leak benches that signoff's spec rows run (`python3 -m benches BENCH CELL`), and `python3 -m benches.report CELL ...`, which gives the characteriser their figures |
+| benches/ | the hold, noise and leak benches that signoff's spec rows run (`python3 -m benches BENCH CELL`), `python3 -m benches.report CELL ...`, which gives the characteriser their figures, the sizing bench (`python3 -m benches.size CELL`), the kit anchors (`python3 -m benches.anchors`) and the comparison page (`python3 -m benches.comparison`) |
 | tests/faults/ | planted faults, each a patch that signoff's faults check applies to a copy |
 | lib/ | the committed Liberty, ibkeep__CORNER.lib for each locked corner |
 | tests/unit/ | C++ unit tests, run by ctest |
 | tests/ | pytest tests, with tests/cases/ for inputs we wrote (specs, the family and the fuzz seeds) |
 | signoff/ | ibkeep.toml, family.toml, the locked ibkeep.limits.toml, and pending |
-| doc/ | the generator's and the characteriser's pages, the design review tables, the datasheets in doc/cells/ and generated reports in doc/reports/ |
+| doc/ | the generator's, the characteriser's, the benches' and the sizing pages, the design review tables, the comparison with the kit (generated), the datasheets in doc/cells/ and generated reports in doc/reports/ (the constraint report, the kit anchors and the sizing sweeps) |
 | .ci/run | the CI script |
 | build/ | everything that `make` writes, never committed |
 

@@ -4,10 +4,10 @@ The generator
 ``ibkeep`` draws a footed domino cell from a short text spec. The spec gives the pull-down
 network (PDN) as a series/parallel expression of the input pins, the keeper type and the device
 sizes. From it the generator builds the transistor netlist, splits every device into fingers,
-orders the fingers along Euler trails and places them in columns on the hd site grid, gives every
-column a gate contact, routes the cell on li1 and met1, and rebuilds the connectivity from the
-drawn shapes to check it. The cell is 2.72 um high and a whole number of 0.46 um sites wide, so it
-abuts the kit's hd cells in a row.
+orders the fingers along Euler trails or folds each device, places them in columns on the hd site
+grid, gives every column a gate contact, routes the cell on li1 and met1, and rebuilds the
+connectivity from the drawn shapes to check it. The cell is 2.72 um high and a whole number of
+0.46 um sites wide, so it abuts the kit's hd cells in a row.
 
 ``ibkeep gen cells/NAME/NAME.spec -o build/cells/NAME`` writes the views below into a fresh folder,
 which replaces the old one only when every view is written. ``ibkeep check build/cells/NAME``
@@ -245,6 +245,41 @@ OR8 cells are the usual case: the ranking puts the PDN as one strip at an end of
 foot and the inverter beside it, which made dom_or8_mk_1 20 sites and dom_or8_1 18 sites wide, where
 they were 16 sites before the pins had to be reachable.
 
+Folded devices
+--------------
+
+A series stack whose devices are split into fingers does not draw from Euler trails. The trail
+walks down one copy of the stack and back up the other (X A SER1 B ... FOOT ... B SER1 A X), so the
+two fingers of an input sit far apart and every inner node of the stack needs its own wire, nested
+over the others. No such drawing of dom_fam_and4_mk_pdn084 routed within the budget.
+
+The generator therefore also places every nfet device folded. Its fingers sit side by side and
+alternate, so that neighbours share a contact, with one terminal on the outside and the other
+inside. An input with two fingers between X and SER1 becomes ``X | A | SER1 | A | X`` or
+``SER1 | A | X | A | SER1``, and its two gate columns are adjacent. The folded devices are joined
+into strips wherever their end nets meet, in a random order and with a random side outwards, over
+the same 1200 attempts as the trails. Two in three attempts break the strips as they break the
+trails, which can part the foot's fingers at an inner VGND contact but never an input's. Where a net joins exactly two devices with an even number of
+fingers, it is outer in both, so the two share a strip, or inner in both, so one short wire joins
+their middle contacts. The levels of a stack then alternate and pair up. This is the nfet row of
+dom_fam_and4_mk_pdn084, at 22 sites, from left to right over two lines:
+
+.. code-block:: text
+
+   KEEP|CLK|X   Z|X|VGND   SER1|A|X|A|SER1|B|SER2|B|SER1
+   SER3|C|SER2|C|SER3|D|FOOT|D|SER3   VGND|CLK|FOOT|CLK|VGND
+
+A net on the outside of a strip is wired over the inner contacts on li1, just above the nfet
+contacts, and an inner contact leaves under them on met1, next to the VGND rail. X, SER2 and FOOT
+above each take that met1 track towards the strip next to them, so the wires do not cross. The
+channel density of a placement counts the most diffusion nets whose spans along the nfet row cover
+one point (VGND aside), and it is about two where the strips are in this order. Folded placements
+are ranked by the inputs whose gates miss the li1 tracks, then by channel density, then, where a
+stack's devices are split, by the contacts of X with a finger on both sides, then as the Euler
+placements. X runs to the precharge pfet, the keeper and the inverter's gates, and a contact of X
+inside a strip can only leave under the wires over it. Ranked this way, the AO21 cells at PDN 0.84
+and 1.30 um draw at 22 sites instead of 27.
+
 Split columns
 -------------
 
@@ -258,11 +293,11 @@ first width.
 Gate contacts
 -------------
 
-Every column has one gate contact in the band between the rows (a split column has two). The
-contact keeps licon.14 from nfet diffusion and licon.9 with psdm.5a (0.235 um) from pfet
-diffusion, and its gate line keeps poly.4 from every diffusion but its own. The poly pad takes
-licon.8a across the gate (0.33 um wide, 0.27 um high), so pads of adjacent columns need 0.48 um
-between their centres. A pad may also move 10 nm off its gate, taking licon.8a along the gate
+Every column has one gate contact in the band between the rows (a split column has two, and two
+joined columns share one). The contact keeps licon.14 from nfet diffusion and licon.9 with psdm.5a
+(0.235 um) from pfet diffusion, and its gate line keeps poly.4 from every diffusion but its own.
+The poly pad takes licon.8a across the gate (0.33 um wide, 0.27 um high), so pads of adjacent
+columns need 0.48 um between their centres. A pad may also move 10 nm off its gate, taking licon.8a along the gate
 instead; two adjacent pads moved apart then fit side by side at one height. The li1 pad always
 covers whole router squares.
 
@@ -270,6 +305,12 @@ Heights are chosen column by column, depth first, so that adjacent pads and line
 the li1 pads keep li.3. PDN columns prefer heights above one or two li1 tracks left free over the
 nfet contacts, pfet columns prefer the highest height and the rest the lowest. A placement whose
 pads cannot be placed is dropped for the next one.
+
+Two neighbouring whole columns of one gate net and length, the two folded fingers of an input or
+of the inverter, may share one gate contact. The contact sits over the left column as any other,
+its poly pad reaches on as a bar to the right column's gate line, and that line rises to the bar.
+The band between the rows then holds one li1 pad fewer and no wire between the two. Only folded
+placements have joined contacts, and Routing below gives when they are drawn with them.
 
 Routing
 -------
@@ -294,7 +335,32 @@ node, and history is kept on the nodes that clashed, until no two nets come too 
 finds no path even alone on the drawing fails every round, so the drawing is given up as soon as
 one does, before the first round and in the first round of negotiation. A cell that
 fails is tried with the next placement and gate contact plan, then with placements whose gaps are
-one and two sites wider, up to 144 drawings. A placement wider than 40 sites is never drawn.
+one and two sites wider, up to 144 drawings of Euler placements and 48 of folded ones (below). A
+placement wider than 40 sites is never drawn.
+
+The two kinds of placement are drawn in this order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Cell
+     - Drawings, in turn
+   * - a PDN device split into fingers has an inner stack node (SER1, SER2, ...) on one side
+     - folded placements with pad plan 1 and separate gate contacts, then Euler placements
+   * - any other
+     - Euler placements until they route or have spent two thirds of the budget, then folded
+       placements with pad plan 1 and joined gate contacts, then the same without them, both
+       taken four at a time from each gap width in turn
+
+No library or family cell that draws from Euler placements takes more than two thirds of the
+budget (the costliest, dom_or8_mk_1, takes 25.8 million steps), so each keeps the drawing it had
+before there were folded placements. The eight-input OR with its PDN split into fingers and the
+conventional keeper, and dom_fam_or8_mk_inv400 with its drive-4 output stage, draw from the folded
+placements that follow. Of the fuzz's cells, g28 (291-many_pins-mk) took 31.9 million steps on
+Euler placements and now draws from folded ones, at 33 sites instead of 36, and g04
+(004-factor-mk), which spent the budget, now draws at 24 sites.
+
 Deriving the PSDM and NPC hints (see below) takes about as long as routing a drawing, and the
 router does not read them, so they are derived only for a drawing that has routed. A routed drawing whose hints cannot be made
 is dropped for the next one.
@@ -309,8 +375,9 @@ spent. When nothing routes, ``ibkeep gen`` names the spent budget, or else the n
 attempt and the rule that refused the last drawing, together with the number of drawings and
 steps. It writes no views, so every spec ends with views or a refusal by name.
 
-The budget is about one and a half times the steps of the costliest cells we draw (counted at
-commit eae7aa1 with the changes that followed it):
+The budget is about one and a half times the steps of the costliest cells that draw from Euler
+placements (counted at commit eae7aa1 with the changes that followed it, and again with the folded
+placements):
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +397,30 @@ commit eae7aa1 with the changes that followed it):
      - 11.2 million
    * - dom_or8_1
      - 5.5 million
+
+Cells that draw from folded placements take these steps, counting the Euler placements tried
+before them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Cell
+     - Steps
+   * - dom_fam_or8_mk_inv400
+     - 30.8 million
+   * - eight-input OR, conventional keeper, PDN 0.84 um, foot 1.30 um
+     - 27.5 million
+   * - dom_fam_ao21_mk_pdn130
+     - 2.2 million
+   * - dom_fam_and4_mk_pdn084
+     - 2.0 million
+
+dom_fam_or8_mk_inv400 has less than a quarter of the budget to spare, so a change that makes its
+search cost more can leave it unroutable, and ``make family`` then stops on it. The folded
+placements that follow the Euler ones come four at a time from each gap width, because with a
+third of the budget left a wider drawing found early is worth more than a narrow one found late.
+Taken a whole gap width at a time, dom_fam_or8_mk_inv400 needed 37.1 million steps.
 
 A spec refused at the budget takes 4.5 to 7 s on this 8-core machine (median of five runs, one at
 a time), and ``build/venv/bin/python tests/refusal_times.py`` times every refusal of the fuzz and

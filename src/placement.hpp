@@ -43,6 +43,7 @@ struct Placement {
     int shared = 0;       // columns with one gate over both rows
     int off_track = 0;    // inputs whose gate misses the li1 tracks, so their pins are hard to reach
     int pdn_enclosed = 0;  // other nfets, gaps and pfets among or beside the inputs, and one more where the inputs reach no row end
+    bool joined_gates = false;  // neighbouring columns of one gate share one gate contact
 };
 
 // The ranking of placements: inputs on the li1 tracks first, then the inputs together at one end of
@@ -56,5 +57,12 @@ std::vector<Finger> make_fingers(const Netlist& netlist);
 // Placements in order of preference, the narrowest first. Spread widens every gap between
 // strips by that many sites, which leaves free columns for the router.
 std::vector<Placement> place(const Netlist& netlist, int wanted, int spread = 0);
+
+// A PDN device split into fingers with an inner node of a series stack (SER1, ...) on one side.
+bool stacks_split_devices(const Netlist& netlist);
+
+// Placements whose nfet devices are each folded, fingers side by side, before strips are joined.
+// Where a stack's devices are split, the fewer contacts of X between two fingers the better.
+std::vector<Placement> place_folded(const Netlist& netlist, int wanted, int spread = 0);
 
 }  // namespace ibkeep

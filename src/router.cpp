@@ -577,78 +577,102 @@ RouteResult route(Layout& layout, int max_rounds) {
     return route(layout, max_rounds, budget);
 }
 
-// Routes every net with the given access pads kept clear, and labels the pins. A pin that ends
-// with too few access points is named in short_pins, and the result is not routed.
-RouteResult route_nets(Layout& layout, int max_rounds, SearchBudget& budget, const RouteCosts& costs,
-                       const AccessPlan& access, std::vector<std::string>& short_pins) {
-    std::vector<std::string> nets;
-    std::set<std::string> seen;
-    for (const auto& shape : layout.shapes)
-        if (shape.layer == Layer::li && shape.net != "VGND" && shape.net != "VPWR" && seen.insert(shape.net).second)
-            nets.push_back(shape.net);
+// Routing of every net of one drawing with the given access pads kept clear, and pin labels.
+// A pin that ends with too few access points is named in short_pins, and the result is not routed.
+class NetRouting {
+public:
+    NetRouting(Layout& layout, int max_rounds, SearchBudget& budget, const RouteCosts& costs, const AccessPlan& access,
+               std::vector<std::string>& short_pins)
+        : layout_(layout), max_rounds_(max_rounds), budget_(budget), costs_(costs), access_(access), short_pins_(short_pins),
+          drawn_(layout.shapes) {
+        std::set<std::string> seen;
+        for (const auto& shape : layout.shapes)
+            if (shape.layer == Layer::li && shape.net != "VGND" && shape.net != "VPWR" && seen.insert(shape.net).second)
+                nets_.push_back(shape.net);
 
-    // X first to keep its wiring short, then the shortest nets
-    std::stable_sort(nets.begin(), nets.end(), [&](const std::string& a, const std::string& b) {
-        if ((a == "X") != (b == "X"))
-            return a == "X";
-        return spread(layout, a) < spread(layout, b);
-    });
+        // X first to keep its wiring short, then the shortest nets
+        std::stable_sort(nets_.begin(), nets_.end(), [&](const std::string& a, const std::string& b) {
+            if ((a == "X") != (b == "X"))
+                return a == "X";
+            return spread(layout, a) < spread(layout, b);
+        });
+    }
 
-    const std::vector<Shape> drawn = layout.shapes;
+    RouteResult run() {
+        if (auto walled = walled_off())
+            return *walled;
+        if (auto result = rip_up_rounds())
+            return *result;
+        return negotiated_rounds();
+    }
+
+private:
+    RouteResult spent(int round) {
+        layout_.shapes = drawn_;
+        return {false, round, {"(search budget spent)"}};
+    }
 
     // a net that the drawing alone walls off fails every round, so we stop before the first
-    for (const auto& net : nets) {
-        layout.shapes = drawn;
-        Router router(layout, costs, budget, access.pads);
-        bool alone = router.route_net(net);
-        layout.shapes = drawn;
-        if (budget.spent())
-            return {false, 0, {"(search budget spent)"}};
-        if (!alone)
-            return {false, 0, {net}};
+    std::optional<RouteResult> walled_off() {
+        for (const auto& net : nets_) {
+            layout_.shapes = drawn_;
+            Router router(layout_, costs_, budget_, access_.pads);
+            bool alone = router.route_net(net);
+            layout_.shapes = drawn_;
+            if (budget_.spent())
+                return RouteResult{false, 0, {"(search budget spent)"}};
+            if (!alone)
+                return RouteResult{false, 0, {net}};
+        }
+        return std::nullopt;
+    }
+
+    // Labels every pin and checks access; the pins that failed.
+    std::vector<std::string> label_pins(Router& router, int round, std::optional<RouteResult>& stop) {
+        std::vector<std::string> failed;
+        for (const auto& pin : layout_.pins) {
+            if (!router.label_pin(pin, pin == "Z" ? "output" : "input"))
+                failed.push_back(pin);
+            if (budget_.spent()) {
+                stop = spent(round);
+                return failed;
+            }
+        }
+        return failed;
     }
 
     // First, plain rip-up and retry: nets in turn, each blocked by the wires already down, in a
     // new order each round. Negotiation below takes over where no order works.
-    {
+    std::optional<RouteResult> rip_up_rounds() {
         std::mt19937 shuffle(1);
-        std::vector<std::string> order = nets;
-        for (int round = 1; round <= max_rounds / 2; ++round) {
-            layout.shapes = drawn;
-            layout.labels.clear();
-            Router router(layout, costs, budget, access.pads);
+        std::vector<std::string> order = nets_;
+        for (int round = 1; round <= max_rounds_ / 2; ++round) {
+            layout_.shapes = drawn_;
+            layout_.labels.clear();
+            Router router(layout_, costs_, budget_, access_.pads);
             std::vector<std::string> failed;
             for (const auto& net : order)
                 if (!router.route_net(net)) {
                     failed.push_back(net);
                     break;
                 }
-            if (budget.spent()) {
-                layout.shapes = drawn;
-                return {false, round, {"(search budget spent)"}};
-            }
-            if (failed.empty() && spacing_clean(layout)) {
-                for (const auto& pin : layout.pins) {
-                    if (!router.label_pin(pin, pin == "Z" ? "output" : "input"))
-                        failed.push_back(pin);
-                    if (budget.spent()) {
-                        layout.shapes = drawn;
-                        return {false, round, {"(search budget spent)"}};
-                    }
-                }
+            if (budget_.spent())
+                return spent(round);
+            if (failed.empty() && spacing_clean(layout_)) {
+                std::optional<RouteResult> stop;
+                failed = label_pins(router, round, stop);
+                if (stop)
+                    return stop;
                 if (failed.empty()) {
-                    short_pins = short_of_access(layout);
-                    if (!short_pins.empty())
-                        return {false, round, short_pins};
-                }
-                if (failed.empty()) {
+                    short_pins_ = short_of_access(layout_);
+                    if (!short_pins_.empty())
+                        return RouteResult{false, round, short_pins_};
                     RouteResult result;
                     result.routed = true;
                     result.rounds = round;
                     return result;
                 }
             }
-
 
             // the net that failed goes first next time
             std::vector<std::string> rest;
@@ -659,74 +683,34 @@ RouteResult route_nets(Layout& layout, int max_rounds, SearchBudget& budget, con
             order = failed;
             order.insert(order.end(), rest.begin(), rest.end());
         }
-        layout.shapes = drawn;
+        layout_.shapes = drawn_;
+        return std::nullopt;
     }
 
-    Grid grid(layout);
-    int nodes = grid.size();
-    std::vector<int> history(nodes, 0);
-    std::map<std::string, std::vector<int>> routed_nodes;
-    std::map<std::string, std::vector<Shape>> routed_shapes;
-    RouteResult result;
-    int pressure = 2;
-    auto decode = [&](int n) {
-        int layer = n / (grid.rows() * grid.columns());
-        return std::make_tuple(n % grid.columns(), (n / grid.columns()) % grid.rows(), layer);
-    };
-
-    for (int round = max_rounds / 2 + 1; round <= max_rounds; ++round) {
-        result.rounds = round;
-        std::vector<std::string> failed;
-        for (const auto& net : nets) {
-            routed_nodes.erase(net);
-            routed_shapes.erase(net);
-
-            // crowding by the other nets' present wires
-            std::vector<int> crowd(nodes, 0);
-            for (const auto& [other, list] : routed_nodes)
-                for (int n : std::set<int>(list.begin(), list.end())) {
-                    auto [k, j, layer] = decode(n);
-                    int reach = layer == li ? 1 : 2;
-                    for (int dj = -reach; dj <= reach; ++dj)
-                        for (int dk = -1; dk <= 1; ++dk) {
-                            int nk = k + dk, nj = j + dj;
-                            if (nk >= 0 && nj >= 0 && nk < grid.columns() && nj < grid.rows() && crowds(layer, dk, dj))
-                                ++crowd[grid.index(nk, nj, layer)];
-                        }
-                }
-
-            layout.shapes = drawn;
-            Router router(layout, costs, budget, access.pads);
-            router.penalty_.assign(nodes, 0);
-            for (int n = 0; n < nodes; ++n)
-                router.penalty_[n] = static_cast<int>(std::min<long>((history[n] + static_cast<long>(pressure) * crowd[n]) * costs.li_step, 1 << 20));
-            std::size_t before = layout.shapes.size();
-            bool ok = router.route_net(net);
-            routed_nodes[net] = router.used_;
-            routed_shapes[net].assign(layout.shapes.begin() + static_cast<long>(before), layout.shapes.end());
-            if (budget.spent()) {
-                layout.shapes = drawn;
-                return {false, round, {"(search budget spent)"}};
+    // crowding by the other nets' present wires
+    std::vector<int> crowding(const Grid& grid, const std::map<std::string, std::vector<int>>& routed_nodes) const {
+        std::vector<int> crowd(grid.size(), 0);
+        for (const auto& [other, list] : routed_nodes)
+            for (int n : std::set<int>(list.begin(), list.end())) {
+                auto [k, j, layer] = decode(grid, n);
+                int reach = layer == li ? 1 : 2;
+                for (int dj = -reach; dj <= reach; ++dj)
+                    for (int dk = -1; dk <= 1; ++dk) {
+                        int nk = k + dk, nj = j + dj;
+                        if (nk >= 0 && nj >= 0 && nk < grid.columns() && nj < grid.rows() && crowds(layer, dk, dj))
+                            ++crowd[grid.index(nk, nj, layer)];
+                    }
             }
+        return crowd;
+    }
 
-            // Here the other nets are only a cost, so a net that finds no path is walled off by the
-            // drawing itself and no later round can route it.
-            if (!ok) {
-                layout.shapes = drawn;
-                return {false, round, {net}};
-            }
-        }
-
-        // nodes where two nets come too close
-        std::vector<std::set<std::string>> owners(nodes);
-        for (const auto& [net, list] : routed_nodes)
-            for (int n : list)
-                owners[n].insert(net);
+    // nodes where two nets come too close
+    std::vector<int> clashes(const Grid& grid, const std::vector<std::set<std::string>>& owners) const {
         std::vector<int> clash;
-        for (int n = 0; n < nodes; ++n) {
+        for (int n = 0; n < grid.size(); ++n) {
             if (owners[n].empty())
                 continue;
-            auto [k, j, layer] = decode(n);
+            auto [k, j, layer] = decode(grid, n);
             for (int dj = -2; dj <= 2; ++dj)
                 for (int dk = -1; dk <= 1; ++dk) {
                     int nk = k + dk, nj = j + dj;
@@ -739,52 +723,115 @@ RouteResult route_nets(Layout& layout, int max_rounds, SearchBudget& budget, con
                                 clash.push_back(n);
                 }
         }
+        return clash;
+    }
 
-        layout.shapes = drawn;
-        for (const auto& net : nets)
-            for (const auto& shape : routed_shapes[net])
-                layout.shapes.push_back(shape);
-        if (failed.empty() && clash.empty()) {
-            if (!spacing_clean(layout)) {
-                result.unroutable = {"(spacing within a net)"};
-                pressure += 2;
-                continue;
-            }
-            layout.labels.clear();
-            Router router(layout, costs, budget, access.pads);
-            for (const auto& pin : layout.pins) {
-                if (!router.label_pin(pin, pin == "Z" ? "output" : "input"))
-                    failed.push_back(pin);
-                if (budget.spent()) {
-                    layout.shapes = drawn;
-                    return {false, round, {"(search budget spent)"}};
+    static std::tuple<int, int, int> decode(const Grid& grid, int n) {
+        int layer = n / (grid.rows() * grid.columns());
+        return std::make_tuple(n % grid.columns(), (n / grid.columns()) % grid.rows(), layer);
+    }
+
+    // The last rounds negotiate: other nets' wires are a cost that rises where they crowd a node.
+    RouteResult negotiated_rounds() {
+        Grid grid(layout_);
+        int nodes = grid.size();
+        std::vector<int> history(nodes, 0);
+        std::map<std::string, std::vector<int>> routed_nodes;
+        std::map<std::string, std::vector<Shape>> routed_shapes;
+        RouteResult result;
+        int pressure = 2;
+
+        for (int round = max_rounds_ / 2 + 1; round <= max_rounds_; ++round) {
+            result.rounds = round;
+            std::vector<std::string> failed;
+            for (const auto& net : nets_) {
+                routed_nodes.erase(net);
+                routed_shapes.erase(net);
+                std::vector<int> crowd = crowding(grid, routed_nodes);
+
+                layout_.shapes = drawn_;
+                Router router(layout_, costs_, budget_, access_.pads);
+                router.penalty_.assign(nodes, 0);
+                for (int n = 0; n < nodes; ++n)
+                    router.penalty_[n] =
+                        static_cast<int>(std::min<long>((history[n] + static_cast<long>(pressure) * crowd[n]) * costs_.li_step, 1 << 20));
+                std::size_t before = layout_.shapes.size();
+                bool ok = router.route_net(net);
+                routed_nodes[net] = router.used_;
+                routed_shapes[net].assign(layout_.shapes.begin() + static_cast<long>(before), layout_.shapes.end());
+                if (budget_.spent())
+                    return spent(round);
+
+                // Here the other nets are only a cost, so a net that finds no path is walled off by the
+                // drawing itself and no later round can route it.
+                if (!ok) {
+                    layout_.shapes = drawn_;
+                    return {false, round, {net}};
                 }
             }
-            if (failed.empty()) {
-                short_pins = short_of_access(layout);
-                failed = short_pins;
-            }
-            if (failed.empty()) {
-                result.routed = true;
-                result.unroutable.clear();
+
+            std::vector<std::set<std::string>> owners(nodes);
+            for (const auto& [net, list] : routed_nodes)
+                for (int n : list)
+                    owners[n].insert(net);
+            std::vector<int> clash = clashes(grid, owners);
+
+            layout_.shapes = drawn_;
+            for (const auto& net : nets_)
+                for (const auto& shape : routed_shapes[net])
+                    layout_.shapes.push_back(shape);
+            if (failed.empty() && clash.empty()) {
+                if (!spacing_clean(layout_)) {
+                    result.unroutable = {"(spacing within a net)"};
+                    pressure += 2;
+                    continue;
+                }
+                layout_.labels.clear();
+                Router router(layout_, costs_, budget_, access_.pads);
+                std::optional<RouteResult> stop;
+                failed = label_pins(router, round, stop);
+                if (stop)
+                    return *stop;
+                if (failed.empty()) {
+                    short_pins_ = short_of_access(layout_);
+                    failed = short_pins_;
+                }
+                if (failed.empty()) {
+                    result.routed = true;
+                    result.unroutable.clear();
+                    return result;
+                }
+                result.unroutable = failed;
                 return result;
             }
+            std::set<std::string> crowded;
+            for (int n : clash) {
+                ++history[n];
+                for (const auto& net : owners[n])
+                    crowded.insert(net);
+            }
             result.unroutable = failed;
-            return result;
+            for (const auto& net : crowded)
+                if (std::find(result.unroutable.begin(), result.unroutable.end(), net) == result.unroutable.end())
+                    result.unroutable.push_back(net);
+            pressure = std::min(pressure * 2, 1 << 16);
         }
-        std::set<std::string> crowded;
-        for (int n : clash) {
-            ++history[n];
-            for (const auto& net : owners[n])
-                crowded.insert(net);
-        }
-        result.unroutable = failed;
-        for (const auto& net : crowded)
-            if (std::find(result.unroutable.begin(), result.unroutable.end(), net) == result.unroutable.end())
-                result.unroutable.push_back(net);
-        pressure = std::min(pressure * 2, 1 << 16);
+        return result;
     }
-    return result;
+
+    Layout& layout_;
+    int max_rounds_;
+    SearchBudget& budget_;
+    const RouteCosts& costs_;
+    const AccessPlan& access_;
+    std::vector<std::string>& short_pins_;
+    const std::vector<Shape> drawn_;
+    std::vector<std::string> nets_;
+};
+
+RouteResult route_nets(Layout& layout, int max_rounds, SearchBudget& budget, const RouteCosts& costs,
+                       const AccessPlan& access, std::vector<std::string>& short_pins) {
+    return NetRouting(layout, max_rounds, budget, costs, access, short_pins).run();
 }
 
 RouteResult route(Layout& layout, int max_rounds, SearchBudget& budget, const RouteCosts& costs) {

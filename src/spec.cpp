@@ -326,18 +326,32 @@ Coord device_sites(Device device, const Size& size) {
 
 }  // namespace
 
-Spec parse_spec(const std::string& text, const std::string& file) {
-    Spec spec;
-    spec.file = file;
-    std::map<std::string, int> seen;
-    std::map<std::string, std::pair<Size, int>> pin_size_lines;
-    int line_number = 0;
-    bool have_pdn = false, have_foot = false, have_precharge = false, have_keeper_size = false,
-         have_inverter = false, have_sleep = false;
-    int keeper_line = 0, keeper_size_line = 0;
-    std::vector<std::string> keeper_words;
+namespace {
 
-    auto size_of = [&](const std::string& word, Device device, const std::string& role, bool may_be_long) {
+// One pass over the lines of a spec, then the rules that need the whole file.
+class SpecReader {
+public:
+    explicit SpecReader(const std::string& file) { spec_.file = file; }
+
+    Spec read(const std::string& text) {
+        for (std::string line : split_lines(text)) {
+            ++line_;
+            std::size_t hash = line.find('#');
+            if (hash != std::string::npos)
+                line.erase(hash);
+            statement(line);
+        }
+        check_complete();
+        read_keeper_sizes();
+        check_pin_sizes();
+        check_width();
+        return std::move(spec_);
+    }
+
+private:
+    SpecError refuse(const std::string& reason) const { return SpecError(spec_.file, line_, reason); }
+
+    Size size_of(const std::string& word, Device device, const std::string& role, bool may_be_long) const {
         Size size;
         std::size_t slash = word.find('/');
         try {
@@ -345,204 +359,235 @@ Spec parse_spec(const std::string& text, const std::string& file) {
             if (slash != std::string::npos)
                 size.length = parse_um(word.substr(slash + 1));
         } catch (const std::invalid_argument& error) {
-            throw SpecError(file, line_number, role + ": " + error.what());
+            throw refuse(role + ": " + error.what());
         }
         Coord least = hd::legal_sizes[0].width_min;
         for (const auto& row : hd::legal_sizes)
             if (row.device == device)
                 least = std::min(least, row.width_min);
         if (size.width < least)
-            throw SpecError(file, line_number,
-                            role + ": W " + format_um(size.width) + " um is under the least W of " + format_um(least) + " um");
+            throw refuse(role + ": W " + format_um(size.width) + " um is under the least W of " + format_um(least) + " um");
         if (size.length < hd::gate_length)
-            throw SpecError(file, line_number, role + ": L " + format_um(size.length) + " um is under 0.15 um");
+            throw refuse(role + ": L " + format_um(size.length) + " um is under 0.15 um");
         if (size.length != hd::gate_length && !may_be_long)
-            throw SpecError(file, line_number, role + ": only keepers may be longer than 0.15 um");
+            throw refuse(role + ": only keepers may be longer than 0.15 um");
 
         // the gate is centred on its column, so half of L must be on the grid too
         if ((size.length / hd::manufacturing_grid) % 2)
-            throw SpecError(file, line_number, role + ": L " + format_um(size.length) +
-                                                   " um puts the gate's edges off the 0.005 um grid, give L in steps of 0.01 um");
+            throw refuse(role + ": L " + format_um(size.length) +
+                         " um puts the gate's edges off the 0.005 um grid, give L in steps of 0.01 um");
         if (!finger_count(device, size.width, size.length))
-            throw SpecError(file, line_number,
-                            role + ": " + (device == Device::nfet_01v8 ? "nfet_01v8" : "pfet_01v8_hvt") + " W " +
-                                format_um(size.width) + " um L " + format_um(size.length) +
-                                " um splits into no fingers that the template draws and the models simulate");
+            throw refuse(role + ": " + (device == Device::nfet_01v8 ? "nfet_01v8" : "pfet_01v8_hvt") + " W " +
+                         format_um(size.width) + " um L " + format_um(size.length) +
+                         " um splits into no fingers that the template draws and the models simulate");
         return size;
-    };
+    }
 
     // a cell may not share its name with one of its pins, checked on whichever line comes second
-    auto check_cell_against_pins = [&]() {
-        for (const auto& pin : spec.pins)
-            if (upper(pin) == upper(spec.cell))
-                throw SpecError(file, line_number, "cell " + spec.cell + " shares its name with its pin " + pin);
-    };
+    void check_cell_against_pins() const {
+        for (const auto& pin : spec_.pins)
+            if (upper(pin) == upper(spec_.cell))
+                throw refuse("cell " + spec_.cell + " shares its name with its pin " + pin);
+    }
 
-    for (std::string line : split_lines(text)) {
-        ++line_number;
-        std::size_t hash = line.find('#');
-        if (hash != std::string::npos)
-            line.erase(hash);
+    void statement(const std::string& line) {
         auto words = words_of(line);
         if (words.empty())
-            continue;
+            return;
         const std::string& statement = words[0];
         std::string key = statement == "size" && words.size() > 1 ? "size " + words[1] : statement;
-        if (seen.count(key))
-            throw SpecError(file, line_number, "'" + key + "' repeats line " + std::to_string(seen[key]));
-        seen[key] = line_number;
+        if (seen_.count(key))
+            throw refuse("'" + key + "' repeats line " + std::to_string(seen_[key]));
+        seen_[key] = line_;
 
-        if (statement == "cell") {
-            if (words.size() != 2)
-                throw SpecError(file, line_number, "cell needs one name of letters, digits and '_'");
-            std::string fault = name_fault(words[1]);
-            if (!fault.empty())
-                throw SpecError(file, line_number, "cell " + words[1] + " " + fault);
-            spec.cell = words[1];
-            check_cell_against_pins();
-        } else if (statement == "function") {
-            std::size_t start = line.find("function") + 8;
-            try {
-                spec.pdn = parse_expression(line, spec.pins, start);
-            } catch (const std::invalid_argument& error) {
-                throw SpecError(file, line_number, std::string("function: ") + error.what());
-            }
-            spec.function = expression_text(*spec.pdn);
-            check_cell_against_pins();
-        } else if (statement == "keeper") {
-            if (words.size() != 2)
-                throw SpecError(file, line_number, "keeper needs one of conventional, modified, stacked, sleep");
-            if (words[1] == "conventional")
-                spec.keeper = Keeper::conventional;
-            else if (words[1] == "modified")
-                spec.keeper = Keeper::modified;
-            else if (words[1] == "stacked")
-                spec.keeper = Keeper::stacked;
-            else if (words[1] == "sleep")
-                spec.keeper = Keeper::sleep;
-            else
-                throw SpecError(file, line_number, "unknown keeper '" + words[1] + "'");
-            keeper_line = line_number;
-        } else if (statement == "size") {
-            if (words.size() < 3)
-                throw SpecError(file, line_number, "size needs a device and a width");
-            const std::string& what = words[1];
-            auto expect = [&](std::size_t count) {
-                if (words.size() != count + 2)
-                    throw SpecError(file, line_number,
-                                    "size " + what + " needs " + std::to_string(count) + (count == 1 ? " size" : " sizes"));
-            };
-            if (what == "pdn") {
-                expect(1);
-                spec.pdn_size = size_of(words[2], Device::nfet_01v8, "pdn", false);
-                have_pdn = true;
-            } else if (what == "foot") {
-                expect(1);
-                spec.foot = size_of(words[2], Device::nfet_01v8, "foot", false);
-                have_foot = true;
-            } else if (what == "precharge") {
-                expect(1);
-                spec.precharge = size_of(words[2], Device::pfet_01v8_hvt, "precharge", false);
-                have_precharge = true;
-            } else if (what == "inverter") {
-                expect(2);
-                spec.inverter_pfet = size_of(words[2], Device::pfet_01v8_hvt, "inverter pfet", false);
-                spec.inverter_nfet = size_of(words[3], Device::nfet_01v8, "inverter nfet", false);
-                have_inverter = true;
-            } else if (what == "keeper") {
-                keeper_words.assign(words.begin() + 2, words.end());
-                keeper_size_line = line_number;
-                have_keeper_size = true;
-            } else if (what == "sleep") {
-                expect(1);
-                spec.sleep = size_of(words[2], Device::nfet_01v8, "sleep", false);
-                have_sleep = true;
-            } else if (identifier(what)) {
-                expect(1);
-                pin_size_lines[what] = {size_of(words[2], Device::nfet_01v8, "pin " + what, false), line_number};
-            } else {
-                throw SpecError(file, line_number, "size of unknown device '" + what + "'");
-            }
+        if (statement == "cell")
+            cell(words);
+        else if (statement == "function")
+            function(line);
+        else if (statement == "keeper")
+            keeper(words);
+        else if (statement == "size")
+            size(words);
+        else
+            throw refuse("unknown statement '" + statement + "'");
+    }
+
+    void cell(const std::vector<std::string>& words) {
+        if (words.size() != 2)
+            throw refuse("cell needs one name of letters, digits and '_'");
+        std::string fault = name_fault(words[1]);
+        if (!fault.empty())
+            throw refuse("cell " + words[1] + " " + fault);
+        spec_.cell = words[1];
+        check_cell_against_pins();
+    }
+
+    void function(const std::string& line) {
+        std::size_t start = line.find("function") + 8;
+        try {
+            spec_.pdn = parse_expression(line, spec_.pins, start);
+        } catch (const std::invalid_argument& error) {
+            throw refuse(std::string("function: ") + error.what());
+        }
+        spec_.function = expression_text(*spec_.pdn);
+        check_cell_against_pins();
+    }
+
+    void keeper(const std::vector<std::string>& words) {
+        if (words.size() != 2)
+            throw refuse("keeper needs one of conventional, modified, stacked, sleep");
+        if (words[1] == "conventional")
+            spec_.keeper = Keeper::conventional;
+        else if (words[1] == "modified")
+            spec_.keeper = Keeper::modified;
+        else if (words[1] == "stacked")
+            spec_.keeper = Keeper::stacked;
+        else if (words[1] == "sleep")
+            spec_.keeper = Keeper::sleep;
+        else
+            throw refuse("unknown keeper '" + words[1] + "'");
+        keeper_line_ = line_;
+    }
+
+    void size(const std::vector<std::string>& words) {
+        if (words.size() < 3)
+            throw refuse("size needs a device and a width");
+        const std::string& what = words[1];
+        auto expect = [&](std::size_t count) {
+            if (words.size() != count + 2)
+                throw refuse("size " + what + " needs " + std::to_string(count) + (count == 1 ? " size" : " sizes"));
+        };
+        if (what == "pdn") {
+            expect(1);
+            spec_.pdn_size = size_of(words[2], Device::nfet_01v8, "pdn", false);
+            have_pdn_ = true;
+        } else if (what == "foot") {
+            expect(1);
+            spec_.foot = size_of(words[2], Device::nfet_01v8, "foot", false);
+            have_foot_ = true;
+        } else if (what == "precharge") {
+            expect(1);
+            spec_.precharge = size_of(words[2], Device::pfet_01v8_hvt, "precharge", false);
+            have_precharge_ = true;
+        } else if (what == "inverter") {
+            expect(2);
+            spec_.inverter_pfet = size_of(words[2], Device::pfet_01v8_hvt, "inverter pfet", false);
+            spec_.inverter_nfet = size_of(words[3], Device::nfet_01v8, "inverter nfet", false);
+            have_inverter_ = true;
+        } else if (what == "keeper") {
+            keeper_words_.assign(words.begin() + 2, words.end());
+            keeper_size_line_ = line_;
+            have_keeper_size_ = true;
+        } else if (what == "sleep") {
+            expect(1);
+            spec_.sleep = size_of(words[2], Device::nfet_01v8, "sleep", false);
+            have_sleep_ = true;
+        } else if (identifier(what)) {
+            expect(1);
+            pin_size_lines_[what] = {size_of(words[2], Device::nfet_01v8, "pin " + what, false), line_};
         } else {
-            throw SpecError(file, line_number, "unknown statement '" + statement + "'");
+            throw refuse("size of unknown device '" + what + "'");
         }
     }
 
     // whole-file rules
-    int last = std::max(line_number, 1);
-    if (spec.cell.empty())
-        throw SpecError(file, last, "no cell statement");
-    if (!spec.pdn)
-        throw SpecError(file, last, "no function statement");
-    if (!keeper_line)
-        throw SpecError(file, last, "no keeper statement");
-    if (!have_pdn || !have_foot || !have_precharge || !have_keeper_size || !have_inverter)
-        throw SpecError(file, last, "sizes of pdn, foot, precharge, keeper and inverter are all needed");
+    void check_complete() {
+        last_ = std::max(line_, 1);
+        if (spec_.cell.empty())
+            throw SpecError(spec_.file, last_, "no cell statement");
+        if (!spec_.pdn)
+            throw SpecError(spec_.file, last_, "no function statement");
+        if (!keeper_line_)
+            throw SpecError(spec_.file, last_, "no keeper statement");
+        if (!have_pdn_ || !have_foot_ || !have_precharge_ || !have_keeper_size_ || !have_inverter_)
+            throw SpecError(spec_.file, last_, "sizes of pdn, foot, precharge, keeper and inverter are all needed");
+    }
 
     // keeper devices, now that the type is known
-    std::size_t wanted = spec.keeper == Keeper::modified || spec.keeper == Keeper::stacked ? 2 : 1;
-    line_number = keeper_size_line;
-    if (keeper_words.size() != wanted)
-        throw SpecError(file, keeper_size_line,
-                        std::string("a ") + keeper_name(spec.keeper) + " keeper needs " + std::to_string(wanted) +
-                            (wanted == 1 ? " size" : " sizes"));
-    spec.keeper_sizes.push_back(size_of(keeper_words[0], Device::pfet_01v8_hvt, "keeper pfet", true));
-    Device second_keeper = spec.keeper == Keeper::modified ? Device::nfet_01v8 : Device::pfet_01v8_hvt;
-    if (wanted == 2)
-        spec.keeper_sizes.push_back(size_of(keeper_words[1], second_keeper, std::string("keeper ") +
-                                            (second_keeper == Device::nfet_01v8 ? "nfet" : "second pfet"), true));
-    if (spec.keeper == Keeper::sleep && !have_sleep)
-        throw SpecError(file, last, "a sleep keeper needs 'size sleep'");
-    if (spec.keeper != Keeper::sleep && have_sleep)
-        throw SpecError(file, seen["size sleep"], "'size sleep' needs keeper sleep");
-    for (const auto& [pin, entry] : pin_size_lines) {
-        if (std::find(spec.pins.begin(), spec.pins.end(), pin) == spec.pins.end())
-            throw SpecError(file, entry.second, "size of pin " + pin + ", which the function does not use");
-        spec.pin_sizes[pin] = entry.first;
+    void read_keeper_sizes() {
+        wanted_ = spec_.keeper == Keeper::modified || spec_.keeper == Keeper::stacked ? 2 : 1;
+        line_ = keeper_size_line_;
+        if (keeper_words_.size() != wanted_)
+            throw refuse(std::string("a ") + keeper_name(spec_.keeper) + " keeper needs " + std::to_string(wanted_) +
+                         (wanted_ == 1 ? " size" : " sizes"));
+        spec_.keeper_sizes.push_back(size_of(keeper_words_[0], Device::pfet_01v8_hvt, "keeper pfet", true));
+        second_keeper_ = spec_.keeper == Keeper::modified ? Device::nfet_01v8 : Device::pfet_01v8_hvt;
+        if (wanted_ == 2)
+            spec_.keeper_sizes.push_back(size_of(keeper_words_[1], second_keeper_, std::string("keeper ") +
+                                                 (second_keeper_ == Device::nfet_01v8 ? "nfet" : "second pfet"), true));
+        if (spec_.keeper == Keeper::sleep && !have_sleep_)
+            throw SpecError(spec_.file, last_, "a sleep keeper needs 'size sleep'");
+        if (spec_.keeper != Keeper::sleep && have_sleep_)
+            throw SpecError(spec_.file, seen_["size sleep"], "'size sleep' needs keeper sleep");
+    }
+
+    void check_pin_sizes() {
+        for (const auto& [pin, entry] : pin_size_lines_) {
+            if (std::find(spec_.pins.begin(), spec_.pins.end(), pin) == spec_.pins.end())
+                throw SpecError(spec_.file, entry.second, "size of pin " + pin + ", which the function does not use");
+            spec_.pin_sizes[pin] = entry.first;
+        }
     }
 
     // Lower bound of the width. Every finger is a column of its own and a row keeps one site free
     // at each side. The sites are summed per line, so a refusal can name the line that adds most.
-    std::map<int, Coord> nfet_sites, pfet_sites;
-    for (const auto& pin : spec.pins) {
-        auto found = spec.pin_sizes.find(pin);
-        if (found == spec.pin_sizes.end())
-            nfet_sites[seen["size pdn"]] += device_sites(Device::nfet_01v8, spec.pdn_size);
-        else
-            nfet_sites[pin_size_lines[pin].second] += device_sites(Device::nfet_01v8, found->second);
-    }
-    nfet_sites[seen["size foot"]] += device_sites(Device::nfet_01v8, spec.foot);
-    nfet_sites[seen["size inverter"]] += device_sites(Device::nfet_01v8, spec.inverter_nfet);
-    pfet_sites[seen["size inverter"]] += device_sites(Device::pfet_01v8_hvt, spec.inverter_pfet);
-    pfet_sites[seen["size precharge"]] += device_sites(Device::pfet_01v8_hvt, spec.precharge);
-    pfet_sites[keeper_size_line] += device_sites(Device::pfet_01v8_hvt, spec.keeper_sizes[0]);
-    if (wanted == 2)
-        (second_keeper == Device::nfet_01v8 ? nfet_sites : pfet_sites)[keeper_size_line] +=
-            device_sites(second_keeper, spec.keeper_sizes[1]);
-    if (have_sleep)
-        nfet_sites[seen["size sleep"]] += device_sites(Device::nfet_01v8, spec.sleep);
+    void check_width() {
+        std::map<int, Coord> nfet_sites, pfet_sites;
+        for (const auto& pin : spec_.pins) {
+            auto found = spec_.pin_sizes.find(pin);
+            if (found == spec_.pin_sizes.end())
+                nfet_sites[seen_["size pdn"]] += device_sites(Device::nfet_01v8, spec_.pdn_size);
+            else
+                nfet_sites[pin_size_lines_[pin].second] += device_sites(Device::nfet_01v8, found->second);
+        }
+        nfet_sites[seen_["size foot"]] += device_sites(Device::nfet_01v8, spec_.foot);
+        nfet_sites[seen_["size inverter"]] += device_sites(Device::nfet_01v8, spec_.inverter_nfet);
+        pfet_sites[seen_["size inverter"]] += device_sites(Device::pfet_01v8_hvt, spec_.inverter_pfet);
+        pfet_sites[seen_["size precharge"]] += device_sites(Device::pfet_01v8_hvt, spec_.precharge);
+        pfet_sites[keeper_size_line_] += device_sites(Device::pfet_01v8_hvt, spec_.keeper_sizes[0]);
+        if (wanted_ == 2)
+            (second_keeper_ == Device::nfet_01v8 ? nfet_sites : pfet_sites)[keeper_size_line_] +=
+                device_sites(second_keeper_, spec_.keeper_sizes[1]);
+        if (have_sleep_)
+            nfet_sites[seen_["size sleep"]] += device_sites(Device::nfet_01v8, spec_.sleep);
 
-    auto total = [](const std::map<int, Coord>& sites) {
-        Coord sum = 2 * hd::strip_margin / hd::site_width;
-        for (const auto& entry : sites)
-            sum += entry.second;
-        return sum;
-    };
-    Coord nfet_total = total(nfet_sites), pfet_total = total(pfet_sites);
-    bool nfet_wider = nfet_total >= pfet_total;
-    Coord widest = std::max(nfet_total, pfet_total);
-    if (widest > hd::widest_cell_sites) {
-        const auto& sites = nfet_wider ? nfet_sites : pfet_sites;
-        auto cause = sites.begin();
-        for (auto entry = sites.begin(); entry != sites.end(); ++entry)
-            if (entry->second > cause->second)
-                cause = entry;
-        throw SpecError(file, cause->first,
-                        std::string(nfet_wider ? "nfet" : "pfet") + " row needs at least " + std::to_string(widest) +
-                            " sites, and the widest cell is " + std::to_string(hd::widest_cell_sites) + " sites");
+        auto total = [](const std::map<int, Coord>& sites) {
+            Coord sum = 2 * hd::strip_margin / hd::site_width;
+            for (const auto& entry : sites)
+                sum += entry.second;
+            return sum;
+        };
+        Coord nfet_total = total(nfet_sites), pfet_total = total(pfet_sites);
+        bool nfet_wider = nfet_total >= pfet_total;
+        Coord widest = std::max(nfet_total, pfet_total);
+        if (widest > hd::widest_cell_sites) {
+            const auto& sites = nfet_wider ? nfet_sites : pfet_sites;
+            auto cause = sites.begin();
+            for (auto entry = sites.begin(); entry != sites.end(); ++entry)
+                if (entry->second > cause->second)
+                    cause = entry;
+            throw SpecError(spec_.file, cause->first,
+                            std::string(nfet_wider ? "nfet" : "pfet") + " row needs at least " + std::to_string(widest) +
+                                " sites, and the widest cell is " + std::to_string(hd::widest_cell_sites) + " sites");
+        }
     }
-    return spec;
-}
+
+    Spec spec_;
+    std::map<std::string, int> seen_;
+    std::map<std::string, std::pair<Size, int>> pin_size_lines_;
+    int line_ = 0;
+    int last_ = 1;
+    bool have_pdn_ = false, have_foot_ = false, have_precharge_ = false, have_keeper_size_ = false, have_inverter_ = false,
+         have_sleep_ = false;
+    int keeper_line_ = 0, keeper_size_line_ = 0;
+    std::vector<std::string> keeper_words_;
+    std::size_t wanted_ = 1;
+    Device second_keeper_ = Device::pfet_01v8_hvt;
+};
+
+}  // namespace
+
+Spec parse_spec(const std::string& text, const std::string& file) { return SpecReader(file).read(text); }
 
 // The file is read with plain read(2) calls, so a failed read is refused with its reason
 // and is never taken for an empty file.

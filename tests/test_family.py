@@ -16,9 +16,7 @@ HANG = 600  # a net for a hang, far above any run; a spec that reaches it fails
 # Specs of classes the generator does not draw yet. Each stays a listed miss in signoff/pending
 # until it routes, and then moves into signoff/family.toml.
 UNDRAWN = {
-    "dom_fam_and4_mk_pdn084": "ibkeep-gen:split_stacks",
-    "dom_fam_ao21_mk_pdn130": "ibkeep-gen:split_stacks",
-    "dom_fam_or8_mk_inv400": "ibkeep-gen:adjacent_gate_pads",
+    "dom_fam_ao22_mk_pdn084": "ibkeep-gen:split_stacks",
 }
 
 
@@ -77,8 +75,8 @@ def test_an_undrawn_spec_is_refused_by_name(undrawn, name):
     assert not output.exists()
 
 
-# These are misses: each must draw once its generator class is built.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="generator class not built yet, see UNDRAWN and signoff/pending")
+# These are misses: each must draw once the generator draws its class.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the generator does not draw this class yet, see UNDRAWN and signoff/pending")
 @pytest.mark.parametrize("name", sorted(UNDRAWN))
 def test_an_undrawn_spec_draws(undrawn, name):
     spec, output, result = undrawn(name)

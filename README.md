@@ -103,12 +103,12 @@ CI must end within 60 minutes on a 2-core machine. The table holds the wall time
 
 That is 253 s of ngspice work for both cells at three corners, against 400 s allowed and 1,641 s (14,168 runs) at commit 05c5e06. From the measured cost of a cell's main job and benches, of an input's energies, of a class and of a class member, the projection for the nine cells of the library is 20.3 CPU minutes against the plan's 36 (ten minutes on two cores against eighteen). The six-core run printed 264.6 s and 20.8 CPU minutes. The projection assumes that the other seven cells cost what the OR8 cells cost for each class and member, which they will not exactly (a stack input's paths and off states add runs). doc/characterisation.rst describes the jobs and the classes.
 
-Most of the test time is pytest. The fuzz and the family's checks (tests/test_fuzz.py and tests/test_family.py) take about 60 s on two cores, and every spec among them that the router refuses is refused within 10 s on this machine. `build/venv/bin/python tests/refusal_times.py` times each such refusal five times, one at a time. On the tree of eae7aa1 with the budget bound and the 40 million-step budget that followed it, the one refusal left in the fuzz took:
+Most of the test time is pytest. The fuzz and the family's checks (tests/test_fuzz.py and tests/test_family.py) take about 60 s on two cores, and every spec among them that the router refuses is refused within 10 s on this machine. `build/venv/bin/python tests/refusal_times.py` times each such refusal five times, one at a time. On the tree of eae7aa1 with the budget bound and the 40 million-step budget that followed it, the one refusal left in the fuzz (g04, 004-factor-mk, keeper nfet 4.2 um) took a median of 4.69 s, and four more measurements within about 15 minutes gave medians of 4.5 to 7.1 s, so this host's speed drifts. With the folded placements g04 draws, and the one refusal left is the family's listed miss:
 
 | spec | result | steps | min s | median s | max s |
 |---|---|---|---|---|---|
-| fuzz g04 (004-factor-mk, keeper nfet 4.2 um) | search budget spent | 40,000,704 | 4.47 | 4.69 | 5.78 |
+| dom_fam_ao22_mk_pdn084 | search budget spent | 40,000,001 | 4.01 | 4.58 | 5.19 |
 
-Four more measurements of g04 within about 15 minutes gave medians of 4.5 to 7.1 s, so this host's speed drifts. The three undrawn family specs are refused at the budget in 5.4 to 7.0 s each (one run each on the final tree). The OpenROAD routing test takes about 90 s (21 cells in four orientations, two at a time), the characteriser's checks against second simulations about 60 s (14 s of it the listed miss at a 1 ps step), and the benches' checks about 90 s. In the sign-off run the keeper_shrunk fault takes about 85 s, most of it rebuilding the generator in signoff's copy of the project.
+The OpenROAD routing test takes about 80 s (24 cells in four orientations, two at a time), the characteriser's checks against second simulations about 60 s (14 s of it the listed miss at a 1 ps step), and the benches' checks about 90 s. In the sign-off run the keeper_shrunk fault takes about 85 s, most of it rebuilding the generator in signoff's copy of the project.
 
 `make` generates, extracts and characterises each cell once, and `make test` runs on what it built. Generating dom_or8_1 takes about 1.2 s (5.5 million search steps) and dom_or8_mk_1 about 4.7 s (25.8 million).

@@ -54,7 +54,8 @@ def commit():
 
 
 COLUMNS = [("delay_tt", "CLK-Z tt", 1e12, "ps"), ("delay_ss", "CLK-Z ss", 1e12, "ps"),
-           ("precharge_tt", "pre tt", 1e12, "ps"), ("energy_tt", "E tt", 1e15, "fJ"),
+           ("precharge_tt", "pre tt", 1e12, "ps"), ("precharge_ss", "pre ss", 1e12, "ps"),
+           ("energy_tt", "E tt", 1e15, "fJ"),
            ("leakage_clk0", "leak CLK0", 1e12, "pW"), ("leakage_clk1", "leak CLK1", 1e12, "pW"),
            ("hold_hot", "hold hot", 1e3, "ms"), ("x_hold_hot", "X end", 1, "V"), ("switching_hot", "Vsw hot", 1, "V"),
            ("win_own", "win own", 1, "V"), ("win_strongest", "win strong", 1, "V"), ("sites", "sites", 1, "")]

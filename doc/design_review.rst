@@ -676,3 +676,119 @@ as ``.lib`` to every printed digit and loads in 0.33 s against 6.7 s; a run afte
 a fresh run to six digits; the push-out of CLK to Z falls smoothly with the hold time (about 2.5 ps
 a ps), so false position suits it; no run that passed the new hold_rising left Z falling back; and
 no symmetry that keeps X and the foot fixed swaps two positions of a series chain.
+
+Review of the central cells' sizes
+----------------------------------
+
+The five central cells were sized by the sizing bench (*Sizing*), and a reviewer who saw only the
+specification, the plan and that page worked the chosen sizes through schematic ngspice runs with
+estimated wiring. The rows below are its findings, then the faults that came with the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - dom_and4_mk_1: after an evaluation with 0111 leaves the stack nodes low, D falls and A
+       rises 0 to 0.15 ns before CLK. The function stays false, but at ss X dipped to 0.72 V
+       against a 0.796 V switching point and Z rose to 1.08 V. A 0.84 um stack made it worse.
+     - high
+     - Already covered: since the characterisation budget work, a stack input's setup_rising is
+       also searched with the function false after the stack nodes are discharged, so the
+       Liberty bounds this rise (A's setup_rising at ss is up to 0.085 ns). The stack stays at
+       0.65 um.
+     - The setup_rise_false case of the characteriser and its review row above; signoff's logic
+       and liberty checks on dom_and4_mk_1.
+   * - 2
+     - dom_or16_mk_2 with a 0.42 um precharge pfet: Z fell 1.0 to 1.2 ns after CLK at ss, most
+       of the 1.5 ns half, and the page gave only the precharge delay at tt.
+     - medium
+     - The precharge pfet is 0.84 um (488 ps at ss on the drawn netlist, 2 ps more CLK to Z, the
+       same 30 sites). The bench reports the precharge delay at ss too. The page's reason for a
+       small precharge pfet was wrong, because the flip-flops' hold binds at ff, and is gone.
+     - ``make sizing`` (pre ss column) and the Liberty's min_pulse_width_low, which signoff's
+       liberty check reads.
+   * - 3
+     - Leakage with CLK stopped high: the reviewer's 10 ms transients read 90 to 127 nW at ff
+       for every modified-keeper cell, past 25 nW, and called ff the worst corner.
+     - medium
+     - Not taken as found. On the extracted dom_or8_mk_1 the same 10 ms transient settles X at
+       1.328, 1.135 and 1.438 V (tt, ss, ff), equal to the DC rest to 1 mV, but its supply current
+       at 10 ms read 102, 78 and 131 nW where the DC operating point at that X gives 12.2, 51.0
+       and 11.0 nW. We take the difference for capacitive current at the 10 us step, since the same
+       run read -65 nW at 1 us. The leak rows
+       use the DC figure at all three corners. dom_or8_mk_1's 51.0 nW at ss is past its stated
+       25 nW and stays on the pending list. The new cells state 40 to 90 nW.
+     - Spec rows leak_NAME_high_nw at tt, ss and ff; the row
+       ``ibkeep:spec:leak_dom_or8_mk_1_high_nw`` on signoff/pending.
+   * - 4
+     - The targets follow no one rule: against the kit's own slowest edges some are far inside
+       and some barely inside, and "not met by 0.2 ps" is within signoff's re-simulation
+       tolerance.
+     - low
+     - The page now says where each target came from and gives our bench's kit figures beside
+       it. A miss stays a miss, however small.
+     - doc/comparison.rst, which ``python3 -m benches.comparison`` fails to write while a missed
+       target has no row on signoff/pending.
+   * - 5
+     - The page compared the two OR8 widths "at the same inverter" although their inverter
+       nfets differ, and dom_or16_mk_2 (drive 2) had the same output stage as dom_or8_mk_1.
+     - low
+     - The text gives both widths, and says why the OR16 doubles only the pfet (Z falls in
+       precharge, and 2.00/1.30 um did not draw).
+     - None; a page correction.
+   * - 6
+     - The page claimed about 198 ps for a 0.84 um stack from the sweep, which keeps the drawn
+       wiring of one finger a device.
+     - low
+     - Dropped. A split stack with a 2.00 um inverter pfet does not route yet, and it would make
+       case 1 costlier.
+     - ``ibkeep-gen:split_stacks`` on signoff/pending.
+   * - 7
+     - The wider PDN raises each domino input's capacitance (0.29 to 0.44 fF at ss by gate
+       charge), about 2.3 fF more on a net that feeds fifteen carry inputs, in the block's tight
+       precharge half.
+     - low
+     - Not fixed here. The block's budget must take the input capacitance from our Liberty.
+     - ``ibkeep-block:inc16`` on signoff/pending.
+   * - 8
+     - The router drops the only mcon that joins one end of X's met1 bridge to li1, leaving X
+       open in the layout while the CDL is whole.
+     - high
+     - Fault mcon_on_x (a patch to the router, built with ``ibkeep gen`` alone) must fail lvs,
+       and mcon_on_x_check must make ``ibkeep check`` report the open.
+     - signoff's faults check; tests/test_x_bridge.py, which shows that dom_or8_1's X hangs on one
+       mcon at each end of its bridge.
+   * - 9
+     - The A1 and B1 pin labels of dom_a21o_mk_1 swapped in the layout.
+     - high
+     - Fault a21o_pins_swapped must fail lvs.
+     - signoff's faults check.
+   * - 10
+     - keeper_shrunk gated the keeper pfet by CLK, which the generator no longer routes at
+       dom_or8_mk_1's new sizes, and a fault whose build fails is no catch.
+     - medium
+     - The fault gates the keeper's series nfet by Z instead, which keeps the keeper off in both
+       phases and routes.
+     - signoff's faults check with spec row hold_dom_or8_mk_1_ms.
+   * - 11
+     - With shared input-to-Z tables checked only at the middle point and transients at a 10 ps
+       step, dom_or8_1's A7 transition at ff, 53 ps and 0.5 fF was 21.8 ps in the Liberty and
+       19.8 ps in signoff's run.
+     - medium
+     - A member is held to its class's table at every slew with the least load too, and a Z
+       transition under 60 ps is measured again at a 1 ps step (19.7 ps there).
+     - tests/test_char_sharing.py, tests/test_char_fine_step.py and signoff's arcs check.
+
+Checked and held, by the reviewer's runs: the hold rows at ss and 125 C with 0.3 V on the off
+inputs (X ends 0.14 to 0.21 V above the switching point, the OR16 holds at 0.40 V too); unity noise
+gain at ss from 0.485 V (OR16) to 0.757 V (dom_or8_1); the PDN wins by 0.45 to 0.67 V against the
+cell's own keeper and by 0.49 V (OR8) and 0.51 V (OR16) against the 0.90/0.15 um keeper; no dip
+when the inputs settle early in precharge; about 0.39 ns of slack left in the evaluation half; and
+CLK low stays the sleep state of every cell. Not checked by the reviewer: extracted wiring, widths,
+energy, the sweep's scaling, and any OpenSTA or signoff run.

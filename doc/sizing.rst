@@ -36,7 +36,7 @@ evaluate.
      - Measured as
    * - CLK-Z tt, ss
      - CLK rise to Z rise at 50 %, on the slowest path
-   * - pre tt
+   * - pre tt, ss
      - CLK fall to Z fall at 50 %, on the slowest path
    * - E tt
      - the energy of one input cycle (two periods) from VPWR, CLK and the inputs, on the most costly
@@ -61,17 +61,29 @@ switching point against the keeper at ss, for every cell against its own keeper 
 OR16 against the strongest keeper too, so that the keeper study measures the keeper and not a PDN
 that barely wins. tests/test_sizing.py holds every library cell to that on its drawn netlist.
 
+Targets
+-------
+
+The targets were set before the bench existed, from a first measurement of the kit logic at tt with
+5 fF and 100 ps edges. dom_or8_mk_1 and dom_or8_1 must reach Z within 140 ps in no more area than the
+kit's or4_1, or4_1 and or2_1 (21.27 um2, 17 sites), and dom_or16_mk_2 within 145 ps in no more than
+its five or4_1 (37.54 um2, 30 sites). Both lie well inside the trees' rising edges. dom_a21o_mk_1 must
+reach Z within 179 ps and dom_and4_mk_1 within 225 ps, the slowest edges of a21o_1 and and4_1 in that
+measurement. Our own bench on the kit's extracted layouts (doc/comparison.rst) puts those slowest
+edges at 216 and 239 ps, because it drives every input with the same 100 ps ramp from 20 to 80 %
+and takes the slowest of every input and side state. The targets stay as they were set.
+
 Chosen sizes
 ------------
 
-Each cell takes the point that meets its target in the fewest sites the generator draws, or, where
-no drawn point meets it, the fastest point that stays near the kit's area. The figures below are the
-bench at the drawn sizes on the drawn netlist (``make sizing``), which differs from the sweep's
-estimate by the new wiring. doc/comparison.rst sets them beside the kit.
+Each cell takes the point that meets its targets in the fewest sites the generator draws, or, where
+no drawn point meets them, the fastest point that stays near the kit's area. The figures below are
+the bench at the drawn sizes on the drawn netlist (``make sizing``), which differs from the sweep's
+estimate by the new wiring.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 10 10 12 12 10 10 18
+   :widths: 18 9 9 11 12 8 10 23
 
    * - Cell
      - PDN
@@ -88,7 +100,7 @@ estimate by the new wiring. doc/comparison.rst sets them beside the kit.
      - 2.00/0.65
      - 21
      - 144 ps
-     - 140 ps, 17 sites (not met)
+     - 140 ps, 17 sites (neither met)
    * - dom_or8_1
      - 0.65
      - 1.95
@@ -100,10 +112,10 @@ estimate by the new wiring. doc/comparison.rst sets them beside the kit.
    * - dom_or16_mk_2
      - 0.65
      - 2.60
-     - 0.42
+     - 0.84
      - 2.00/0.65
      - 30
-     - 176 ps
+     - 178 ps
      - 145 ps (not met), 30 sites
    * - dom_a21o_mk_1
      - 0.65
@@ -123,17 +135,27 @@ estimate by the new wiring. doc/comparison.rst sets them beside the kit.
      - 225 ps (not met by 0.2 ps)
 
 Widths are totals in um, and every keeper stays at 0.42/0.15 um (both devices of the modified
-keeper). A larger keeper pfet only slowed the ORs in the sweep (4 to 16 ps at 0.65 um) and the hold
-rows pass at the least keeper, and a larger precharge pfet shortens the precharge delay, which the
-block wants long, because the falling-edge flip-flops that capture Z need it to exceed their hold.
+keeper). A keeper pfet of 0.65 um only slowed the ORs in the sweep, by 3 to 15 ps, and the hold rows
+pass at the least keeper.
 
-The modified keeper's OR8 is 4 sites wider than the conventional one at the same PDN, foot and
-inverter, because its KEEP column and split keeper leave the placer fewer compact orders, and it
-misses both of its targets by a little. The sixteen-input OR misses its delay by 31 ps: a 3.00 or
-4.00 um inverter pfet would bring it to 155 to 169 ps in the sweep, but the generator refuses those
-drawings or draws them at 39 sites. The series stacks stay at one finger of 0.65 um because split
-stacks do not route yet (ibkeep-gen:split_stacks), and a 0.84 um stack would take dom_and4_mk_1 to
-about 198 ps.
+The OR8 with the modified keeper is 21 sites wide at these sizes and 22 with the conventional OR8's
+2.00/0.42 um inverter, against 17 for dom_or8_1, because its KEEP column and split keeper leave the
+placer fewer compact orders. It misses both of its targets by a little.
+
+dom_or16_mk_2 drives Z up through a 2.00 um pfet, twice the drive-1 cells' first size, and keeps a
+0.65 um nfet because Z falls in precharge, off the critical edge. A 2.00/1.30 um inverter did not
+draw at these PDN and foot sizes. Its precharge pfet is 0.84 um. At 0.42 um, a schematic run with
+estimated wiring put Z's fall 1.0 to 1.2 ns after CLK fell at ss, most of the 1.5 ns half of the
+block's clock, because sixteen PDN drains sit on X. At 0.84 um Z falls 488 ps after CLK at ss on the
+drawn netlist, for 2 ps more of CLK to Z. It misses its delay target by 33 ps. A 3.00 or 4.00 um inverter pfet
+would bring it to 155 to 169 ps in the sweep, but the generator refuses those drawings or draws them
+at 31 to 39 sites, and the one 31-site drawing measured 186 ps, its longer X wiring outweighing the
+wider pfet.
+
+The series stacks stay at one finger of 0.65 um. Split stacks now draw, but not with a 2.00 um
+inverter pfet (ibkeep-gen:split_stacks), and a wider stack holds more charge on its inner nodes,
+which makes the late-rising input that leaves the function false (the characteriser's setup_rising
+with the function false) more costly.
 
 The wider inverter pfet costs leakage with CLK stopped high in the modified-keeper cells, because X
 rests near VDD less the keeper nfet's threshold and leaves that pfet partly on: dom_or8_mk_1 now

@@ -17,7 +17,7 @@ XMN_PDN_A13 X A13 FOOT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN_PDN_A14 X A14 FOOT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN_PDN_A15 X A15 FOOT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN_FOOT FOOT CLK VGND VNB sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
-XMP_PRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP_PRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XMP_KEEP KEEP Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN_KEEP X CLK KEEP VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP_INV Z X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15

@@ -172,7 +172,7 @@ MACRO dom_or16_mk_2
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.516000 ;
+    ANTENNAGATEAREA 0.579000 ;
     PORT
       LAYER li1 ;
         RECT 2.445 0.765 2.615 1.105 ;
@@ -273,10 +273,7 @@ MACRO dom_or16_mk_2
         RECT 1.525 1.785 1.695 2.465 ;
         RECT 0.605 0.935 1.005 1.445 ;
         RECT 13.255 0.425 13.425 0.595 ;
-        RECT 2.215 1.615 2.385 1.785 ;
-        RECT 1.985 1.615 2.385 1.785 ;
-        RECT 1.755 1.615 2.155 1.785 ;
-        RECT 1.525 1.615 1.925 1.785 ;
+        RECT 1.525 1.615 1.695 1.785 ;
         RECT 0.835 1.445 1.005 1.785 ;
         RECT 0.835 1.615 1.235 1.785 ;
         RECT 1.065 1.615 1.465 1.785 ;
@@ -312,8 +309,8 @@ MACRO dom_or16_mk_2
         RECT 12.795 0.000 12.965 0.595 ;
         RECT 0.375 2.125 0.545 2.465 ;
         RECT 0.950 2.125 1.120 2.720 ;
-        RECT 2.100 2.125 2.270 2.720 ;
-        RECT 2.675 2.125 2.845 2.465 ;
+        RECT 2.100 1.785 2.270 2.720 ;
+        RECT 2.675 1.785 2.845 2.465 ;
         RECT 1.295 0.935 1.695 1.445 ;
         RECT 1.525 0.425 1.925 0.765 ;
         RECT 13.025 1.105 13.195 1.445 ;
@@ -326,8 +323,6 @@ MACRO dom_or16_mk_2
         RECT 2.675 1.275 3.075 1.445 ;
         RECT 2.675 1.275 2.845 1.615 ;
         RECT 2.675 1.445 2.845 1.785 ;
-        RECT 2.675 1.615 2.845 1.955 ;
-        RECT 2.675 1.785 2.845 2.125 ;
         RECT 5.435 0.595 5.605 0.935 ;
         RECT 5.435 0.765 5.835 0.935 ;
         RECT 5.665 0.765 6.065 0.935 ;
@@ -507,6 +502,9 @@ MACRO dom_or16_mk_2
         RECT 2.615 1.585 3.135 1.815 ;
         RECT 2.385 1.585 2.905 1.815 ;
         RECT 2.155 1.585 2.675 1.815 ;
+        RECT 1.925 1.585 2.445 1.815 ;
+        RECT 1.695 1.585 2.215 1.815 ;
+        RECT 1.465 1.585 1.985 1.815 ;
   END
 END dom_or16_mk_2
 END LIBRARY

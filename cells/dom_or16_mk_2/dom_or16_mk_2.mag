@@ -37,8 +37,8 @@ rect 67 413 123 497
 rect 153 413 261 497
 rect 291 297 353 497
 rect 383 297 476 497
-rect 383 413 491 497
-rect 521 413 577 497
+rect 383 329 491 497
+rect 521 329 577 497
 << poly >>
 rect 123 199 153 523
 rect 113 199 167 265
@@ -117,7 +117,7 @@ rect 2607 47 2637 177
 rect 123 413 153 497
 rect 261 297 291 497
 rect 353 297 383 497
-rect 491 413 521 497
+rect 491 329 521 497
 << ndiffc >>
 rect 443 67 477 101
 rect 535 67 569 101
@@ -148,7 +148,9 @@ rect 75 443 109 477
 rect 190 443 224 477
 rect 305 375 339 409
 rect 305 443 339 477
+rect 420 375 454 409
 rect 420 443 454 477
+rect 535 375 569 409
 rect 535 443 569 477
 << polycont >>
 rect 123 215 157 249
@@ -206,8 +208,8 @@ rect 2651 51 2685 119
 rect 75 425 109 493
 rect 190 425 224 544
 rect 305 357 339 493
-rect 420 425 454 544
-rect 535 425 569 493
+rect 420 357 454 544
+rect 535 357 569 493
 rect 121 187 201 289
 rect 259 187 339 289
 rect 305 85 385 153
@@ -258,8 +260,6 @@ rect 581 221 615 289
 rect 535 255 615 289
 rect 535 255 569 323
 rect 535 289 569 357
-rect 535 323 569 391
-rect 535 357 569 425
 rect 1087 119 1121 187
 rect 1087 153 1167 187
 rect 1133 153 1213 187
@@ -392,10 +392,7 @@ rect 949 391 983 459
 rect 903 391 983 425
 rect 857 391 937 425
 rect 2651 85 2685 119
-rect 443 323 477 357
-rect 397 323 477 357
-rect 351 323 431 357
-rect 305 323 385 357
+rect 305 323 339 357
 rect 167 289 201 357
 rect 167 323 247 357
 rect 213 323 293 357
@@ -476,7 +473,7 @@ rect 2467 85 2501 119
 rect 489 187 523 221
 rect 673 221 707 255
 rect 2651 85 2685 119
-rect 443 323 477 357
+rect 305 323 339 357
 << metal1 >>
 rect 0 -48 2760 48
 rect 0 496 2760 592
@@ -573,6 +570,9 @@ rect 569 317 673 363
 rect 523 317 627 363
 rect 477 317 581 363
 rect 431 317 535 363
+rect 385 317 489 363
+rect 339 317 443 363
+rect 293 317 397 363
 << labels >>
 flabel locali s 1501 221 1535 255 0 FreeSans 200 0 0 0 A0
 port 1 nsew signal input

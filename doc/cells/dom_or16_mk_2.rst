@@ -109,9 +109,9 @@ Input capacitance is in fF, the larger of the rise and fall values at the fastes
      - 0.89
    * - CLK
      - input (clock)
-     - 6.99
-     - 6.86
-     - 7.10
+     - 7.34
+     - 7.21
+     - 7.44
    * - Z
      - output
      -
@@ -238,7 +238,7 @@ The cell is 13.80 um wide (30 sites of 0.46 um) and 2.72 um high, an area of 37.
    * - MP_PRE
      - precharge
      - pfet_01v8_hvt
-     - 0.42
+     - 0.84
      - 0.15
      - 1
    * - MP_KEEP
@@ -269,7 +269,7 @@ The cell is 13.80 um wide (30 sites of 0.46 um) and 2.72 um high, an area of 37.
 Timing and energy
 -----------------
 
-Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A13 high at tt_025C_1v80, A11 high at ss_100C_1v60, A8 high at ff_n40C_1v95 and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high.
+Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A13 high at tt_025C_1v80, A11 high at ss_100C_1v60, A8 high at ff_n40C_1v95 and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A0 high at ss_100C_1v60, A8 high at ff_n40C_1v95.
 
 Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
 
@@ -283,49 +283,49 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - ff_n40C_1v95
    * - CLK rise to Z rise (evaluate)
      - ps
-     - 203.9
-     - 319.9
-     - 140.1
+     - 205.5
+     - 322.7
+     - 141.1
    * - Z rise transition
      - ps
-     - 87.8
-     - 128.8
-     - 73.1
+     - 88.0
+     - 128.9
+     - 73.2
    * - CLK fall to Z fall (precharge)
      - ps
-     - 888.1
-     - 1456.5
-     - 622.9
+     - 512.3
+     - 735.2
+     - 406.4
    * - Z fall transition
      - ps
-     - 153.3
-     - 223.2
-     - 127.0
+     - 99.1
+     - 142.0
+     - 84.5
    * - CLK fall to Z fall, fastest state
      - ps
-     - 659.3
-     - 1093.9
-     - 460.1
+     - 395.7
+     - 575.2
+     - 309.1
    * - Energy per cycle
      - fJ
-     - 118.03
-     - 94.66
-     - 134.95
+     - 118.64
+     - 95.39
+     - 135.24
    * - Foot energy, on CLK's fall
      - fJ
-     - 14.42
-     - 12.65
-     - 15.16
+     - 14.26
+     - 12.40
+     - 15.04
    * - Minimum CLK pulse width high
      - ps
-     - 253.4
-     - 388.2
-     - 192.1
+     - 255.3
+     - 391.5
+     - 193.3
    * - Minimum CLK pulse width low
      - ps
-     - 727.9
-     - 1212.6
-     - 489.7
+     - 427.8
+     - 643.1
+     - 317.3
 
 Setup and hold
 --------------
@@ -349,292 +349,292 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
      - Hold after CLK fall
    * - A0
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -37.5
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A1
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -37.5
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A2
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -37.5
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A3
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -35.7
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A4
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -35.7
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A5
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -35.7
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A6
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -37.5
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A7
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -35.7
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A8
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -35.7
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A9
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -35.7
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A10
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -37.5
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A11
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -35.7
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A12
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -36.5
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 568.8
+     - -95.0
    * -
      - ff_n40C_1v95
-     - -53.2
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A13
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -37.5
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A14
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -37.5
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
    * - A15
      - tt_025C_1v80
-     - -77.2
-     - 233.4
-     - 440.7
-     - -35.7
+     - -78.2
+     - 245.6
+     - 442.3
+     - -47.2
    * -
      - ss_100C_1v60
-     - -108.1
-     - 210.4
-     - 567.4
-     - -67.0
+     - -111.2
+     - 216.7
+     - 569.7
+     - -93.2
    * -
      - ff_n40C_1v95
-     - -55.0
-     - 243.0
-     - 380.9
-     - 6.2
+     - -56.0
+     - 254.2
+     - 382.4
+     - -2.8
 
 Leakage
 -------
@@ -742,93 +742,93 @@ Leakage is in nW, for every listed input state with CLK held low and held high.
    * - high
      - none
      - 18.7
-     - 75.1
+     - 74.6
      - 16.1
    * - high
      - A0
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A1
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A2
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A3
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A4
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A5
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A6
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A7
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A8
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A9
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A10
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A11
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A12
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A13
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A14
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - A15
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
    * - high
      - all
-     - 0.0180
-     - 0.0199
-     - 0.0300
+     - 0.0166
+     - 0.0208
+     - 0.0295
 
 The clock should be stopped in the sleep state, the CLK level whose worst state leaks less. A tie goes to CLK low.
 
@@ -845,7 +845,7 @@ The clock should be stopped in the sleep state, the CLK level whose worst state 
      - CLK low
    * - ss_100C_1v60
      - 0.142
-     - 75.1
+     - 74.6
      - CLK low
    * - ff_n40C_1v95
      - 0.154
@@ -921,9 +921,9 @@ Measured at each corner's own temperature:
      - 1.353
    * - X at the end, every input at 0 V (V)
      - 1.310
-     - 1.113
+     - 1.114
      - 1.423
    * - Unity noise gain (V)
-     - 0.625
+     - 0.626
      - 0.485
      - 0.686

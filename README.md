@@ -22,7 +22,7 @@ make comparison         # the kit anchors and doc/comparison.rst
 
 `make test` passes only when the last line of the library's sign-off run is SIGNOFF PASS or SIGNOFF OPEN and signoff exits with 0. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the run.
 
-The family (signoff/family.toml) holds the generator to more than its own cells. It draws nineteen specs from tests/cases/family/ (AND4, AO21, AO22, AO31, OA22, OR2 to OR8, split fingers in the foot, precharge and inverter, unequal foot fingers, series stacks of up to three, keepers of L 0.21 and 0.65 um, both keeper types) and runs signoff's drc, abutment, lvs and lef on them. With `--only` the best verdict is SIGNOFF PARTIAL, and `make test` fails on any other. Specs in tests/cases/family/ that the generator cannot draw yet (three today: split series stacks with the modified keeper and a drive-4 output stage) are refused by name, and tests/test_family.py keeps each of them as a listed miss with its row in signoff/pending.
+The family (signoff/family.toml) holds the generator to more than its own cells. It draws twenty-two specs from tests/cases/family/ (AND4, AO21, AO22, AO31, OA22, OR2 to OR8, split fingers in the foot, precharge and inverter, unequal foot fingers, series stacks of up to four, split series stacks, a drive-4 output stage with joined gate contacts, keepers of L 0.21 and 0.65 um, both keeper types) and runs signoff's drc, abutment, lvs and lef on them. With `--only` the best verdict is SIGNOFF PARTIAL, and `make test` fails on any other. Specs in tests/cases/family/ that the generator cannot draw yet (one today: AO22 with split stacks and the modified keeper) are refused by name, and tests/test_family.py keeps each of them as a listed miss with its row in signoff/pending.
 
 tests/test_openroad_access.py places every library and family cell in a sky130hd row in all four orientations (N, FN, FS, S) between dfrtn_1 flip-flops, joins every signal pin to a flip-flop, and runs OpenROAD's pin access, global routing and detailed routing (64 iterations). It fails on any pin with fewer than two access points and on any violation left. tests/test_magic_views.py reads each cell's .mag in Magic and writes its GDS, and fails on any line Magic prints beyond its normal start-up and progress lines. Magic 8.3.629's mask-hint warning, which it prints for the kit's own tap cell too, is kept as a listed miss (signoff/pending, ibkeep-views:magic_mask_hints).
 
@@ -83,7 +83,7 @@ CI must end within 60 minutes on a 2-core machine. The table holds the wall time
 | build: extract both cells (signoff extract) | 3 s | 3 s |
 | build: benches for the views at three corners (`python3 -m benches.report`) | 5 s | 14 s |
 | build: characterise both cells at three corners | 43 s | 117 s |
-| family (nineteen specs generated and checked) | 8 s | 13 s |
+| family (twenty-two specs generated and checked) | 8 s | 13 s |
 | tests (ctest, then pytest with the fuzz, the undrawn family specs, the OpenROAD routing test, the Magic test, the characteriser's and the benches' checks) | 275 s | 305 s |
 | signoff run of signoff/ibkeep.toml, with the spec rows and the keeper_shrunk fault | 112 s | 160 s |
 | signoff run of signoff/family.toml, drc, abutment, lvs and lef | 38 s | 52 s |

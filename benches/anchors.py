@@ -478,7 +478,7 @@ def main(arguments=None):
         print(f"benches.anchors: {error}", file=sys.stderr)
         return 1
 
-    figures = {"command": command, "kit": KIT, "lef": str(lef), "conditions": conditions(),
+    figures = {"command": command, "commit": made_at(), "kit": KIT, "lef": str(lef), "conditions": conditions(),
                "cells": {name: {"netlist": str(netlists[name][0]), "ports": netlists[name][1],
                                 "width_um": sizes[name][0], "height_um": sizes[name][1]} for name in cells},
                "anchors": {anchor.name: {"instances": [[name, ports] for name, ports in anchor.instances],
@@ -500,6 +500,18 @@ def main(arguments=None):
     print(f"{len(corners) * len(anchors)} anchor runs, {seconds:.1f} s of ngspice work, "
           f"{time.monotonic() - started:.1f} s in all")
     return 0
+
+
+def made_at():
+    """The commit the figures were made at, marked when the tree differs from it."""
+    import subprocess
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True).stdout.strip()
+    except OSError:
+        return "unknown"
+    return (head or "unknown") + ("+changes" if dirty else "")
 
 
 if __name__ == "__main__":

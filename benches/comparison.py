@@ -95,7 +95,8 @@ def page(build, anchors):
 
 Written by ``python3 -m benches.comparison``; do not edit. The domino figures come from the sizing bench on
 the netlists that ``signoff extract`` writes, at the drawn sizes ({'; '.join(sorted(set(sources)))}). The kit rows
-come from ``{anchors['command']}``, on signoff's extraction of the kit's own layouts.
+come from ``{anchors['command']}`` at {anchors.get('commit', 'an unrecorded commit')}, on signoff's extraction
+of the kit's own layouts.
 
 Every input and CLK edge is a ramp of {conditions['slew_20_80_s'] * 1e12:.0f} ps from 20 to 80 %, and Z or X drives
 {conditions['load_f'] * 1e15:.0f} fF. A domino delay is CLK rise to Z rise on its slowest path, and its precharge

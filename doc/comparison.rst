@@ -2,7 +2,7 @@ Central cells beside the kit
 ============================
 
 Written by ``python3 -m benches.comparison``; do not edit. The domino figures come from the sizing bench on
-the netlists that ``signoff extract`` writes, at the drawn sizes (``python3 -m benches.size dom_a21o_mk_1 --drawn --jobs 1`` at a237c15+changes; ``python3 -m benches.size dom_and4_mk_1 --drawn --jobs 1`` at a237c15+changes; ``python3 -m benches.size dom_or16_mk_2 --drawn --jobs 1`` at a237c15+changes; ``python3 -m benches.size dom_or8_1 --drawn --jobs 1`` at a237c15+changes; ``python3 -m benches.size dom_or8_mk_1 --drawn --jobs 1`` at a237c15+changes). The kit rows
+the netlists that ``signoff extract`` writes, at the drawn sizes (``python3 -m benches.size dom_a21o_mk_1 --drawn --build build --jobs 8`` at a73fe84; ``python3 -m benches.size dom_and4_mk_1 --drawn --build build --jobs 8`` at a73fe84; ``python3 -m benches.size dom_or16_mk_2 --drawn --build build --jobs 8`` at a73fe84; ``python3 -m benches.size dom_or8_1 --drawn --build build --jobs 8`` at a73fe84; ``python3 -m benches.size dom_or8_mk_1 --drawn --build build --jobs 8`` at a73fe84). The kit rows
 come from ``python3 -m benches.anchors --build build --jobs 2``, on signoff's extraction of the kit's own layouts.
 
 Every input and CLK edge is a ramp of 100 ps from 20 to 80 %, and Z or X drives
@@ -20,7 +20,7 @@ dom_or8_mk_1    144           225           416               92.0           72.
   kit or8_tree  225 / 809     340 / 1419                      69.1           50.8                                 21.27
 dom_or8_1       137           215           419               84.1           66.4              39                 21.27 (17)       140 ps, 21.27 um2
   kit or8_tree  225 / 809     340 / 1419                      69.1           50.8                                 21.27
-dom_or16_mk_2   176           276           537               122.4          122.0             18688              37.54 (30)       145 ps, 37.54 um2
+dom_or16_mk_2   178           280           350               128.1          122.0             18687              37.54 (30)       145 ps, 37.54 um2
   kit or16_tree 239 / 1118    365 / 1986                      74.3           95.6                                 37.54
 dom_a21o_mk_1   159           253           358               71.1           40.2              7894               18.77 (15)       179 ps
   kit a21o_1    149 / 216     223 / 312                       44.0           12.7                                 7.51
@@ -33,5 +33,5 @@ Targets not met
 
 * dom_or8_mk_1_delay: CLK to Z 144.5 ps at tt, target 140 ps
 * dom_or8_mk_1_area: 26.28 um2, target 21.27 um2
-* dom_or16_mk_2_delay: CLK to Z 176.2 ps at tt, target 145 ps
+* dom_or16_mk_2_delay: CLK to Z 178.0 ps at tt, target 145 ps
 * dom_and4_mk_1_delay: CLK to Z 225.2 ps at tt, target 225 ps

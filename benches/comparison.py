@@ -73,7 +73,7 @@ def page(build, anchors):
         command, commit, figures = drawn(build, name)
         sites = figures["sites"]
         area = sites * 0.46 * 2.72
-        sources.append(f"``{command}`` at {commit}")
+        sources.append(commit)
         found += misses(name, figures, area)
         target = f"{delay_target} ps" + (f", {area_target:.2f} um2" if area_target else "")
         rows.append([name, f"{figures['delay_tt'] * 1e12:.0f}", f"{figures['delay_ss'] * 1e12:.0f}",
@@ -94,7 +94,8 @@ def page(build, anchors):
 ============================
 
 Written by ``python3 -m benches.comparison``; do not edit. The domino figures come from the sizing bench on
-the netlists that ``signoff extract`` writes, at the drawn sizes ({'; '.join(sorted(set(sources)))}). The kit rows
+the netlists that ``signoff extract`` writes, at the drawn sizes (``make sizing``, which runs
+``python3 -m benches.size CELL --drawn`` for each cell, at {', '.join(sorted(set(sources)))}). The kit rows
 come from ``{anchors['command']}`` at {anchors.get('commit', 'an unrecorded commit')}, on signoff's extraction
 of the kit's own layouts.
 

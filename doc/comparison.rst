@@ -2,8 +2,10 @@ Central cells beside the kit
 ============================
 
 Written by ``python3 -m benches.comparison``; do not edit. The domino figures come from the sizing bench on
-the netlists that ``signoff extract`` writes, at the drawn sizes (``python3 -m benches.size dom_a21o_mk_1 --drawn --build build --jobs 8`` at a73fe84; ``python3 -m benches.size dom_and4_mk_1 --drawn --build build --jobs 8`` at a73fe84; ``python3 -m benches.size dom_or16_mk_2 --drawn --build build --jobs 8`` at a73fe84; ``python3 -m benches.size dom_or8_1 --drawn --build build --jobs 8`` at a73fe84; ``python3 -m benches.size dom_or8_mk_1 --drawn --build build --jobs 8`` at a73fe84). The kit rows
-come from ``python3 -m benches.anchors --build build --jobs 2``, on signoff's extraction of the kit's own layouts.
+the netlists that ``signoff extract`` writes, at the drawn sizes (``make sizing``, which runs
+``python3 -m benches.size CELL --drawn`` for each cell, at e1be3ab). The kit rows
+come from ``python3 -m benches.anchors --build build --jobs 8`` at e1be3ab, on signoff's extraction
+of the kit's own layouts.
 
 Every input and CLK edge is a ramp of 100 ps from 20 to 80 %, and Z or X drives
 5 fF. A domino delay is CLK rise to Z rise on its slowest path, and its precharge

@@ -123,13 +123,15 @@ def main(arguments=None):
         print(f"benches.size: {error}", file=sys.stderr)
         return 1
 
-    corner_names = ", ".join(corner.name for corner in corners)
+    corner_names = " and ".join(corner.name for corner in corners if corner.process in ("tt", "ss"))
     command = "python3 -m benches.size " + " ".join(sys.argv[1:] if arguments is None else arguments)
     made_at = commit()
-    text = (f"Sizing bench of {name}, made by {command} at commit {made_at} on build/extracted/{name}.spice with device widths scaled (wiring as drawn).\n"
+    how = "at the drawn sizes" if options.drawn else "with device widths scaled (wiring as drawn)"
+    text = (f"Sizing bench of {name}, made by {command} at commit {made_at} on build/extracted/{name}.spice {how}.\n"
             f"Corners {corner_names}; 5 fF on Z, 100 ps edges, 3 ns clock. Delays are the slowest path; energy is one "
             f"input cycle (two clock periods) with the clock and inputs. Hold: at ss and {sizing.HOLD_TEMP} C "
-            f"with {sizing.NOISE} V on every input; win: the ss switching point less X with the weakest path on "
+            f"with {sizing.NOISE} V on the off inputs of every worst off state, for the hold row's window (hold, and X "
+            f"at its end); win: the ss switching point less X with the weakest path on "
             f"against the keeper held on (at least {sizing.WIN_MARGIN} V needed).\n\n" + table(results) + "\n")
     stem = f"{name}.drawn" if options.drawn else name
     report = Path(options.report) if options.report else build / "sizing" / f"{stem}.txt"

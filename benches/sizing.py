@@ -1,7 +1,10 @@
 """Sizing bench: the extracted cell with its device widths scaled, timed and weighed at each size point."""
 
+import itertools
 import math
 import re
+import subprocess
+import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -553,7 +556,6 @@ DRAWN = re.compile(r": (\d+) sites, ")
 
 def sites(program, spec_text, folder):
     """Width in sites that ibkeep gen draws for the spec, or None when it refuses."""
-    import subprocess
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spec = folder / "point.spec"
@@ -577,8 +579,6 @@ def sites(program, spec_text, folder):
 
 def read_points(path):
     """Every size point of the file's [[grid]] tables, each the product of its lists, in order."""
-    import itertools
-    import tomllib
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())

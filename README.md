@@ -114,4 +114,4 @@ Most of the test time is pytest. The fuzz and the family's checks (tests/test_fu
 
 The OpenROAD routing test takes about 80 s (24 cells in four orientations, two at a time), the characteriser's checks against second simulations about 60 s (14 s of it the listed miss at a 1 ps step), and the benches' checks about 90 s. In the sign-off run the keeper_shrunk fault takes about 85 s, most of it rebuilding the generator in signoff's copy of the project.
 
-`make` generates, extracts and characterises each cell once, and `make test` runs on what it built. Generating dom_or8_1 takes about 1.2 s (5.5 million search steps) and dom_or8_mk_1 about 4.7 s (25.8 million).
+`make` generates, extracts and characterises each cell once, and `make test` runs on what it built. Generating the five cells takes 0.4 to 2.3 s each on this machine (one run each, with other work running): dom_or8_1 0.24 million search steps, dom_or8_mk_1 0.14 million, dom_and4_mk_1 2.2 million, dom_or16_mk_2 6.7 million and dom_a21o_mk_1 11.3 million.

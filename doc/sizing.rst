@@ -157,6 +157,13 @@ inverter pfet (ibkeep-gen:split_stacks), and a wider stack holds more charge on 
 which makes the late-rising input that leaves the function false (the characteriser's setup_rising
 with the function false) more costly.
 
+The stated leakage with CLK stopped high bounds the inverter pfet of the new cells. With a 3.00 um
+pfet, dom_or16_mk_2 (3.00/0.84 um) reached Z in 162 ps at 30 sites and dom_and4_mk_1 (foot 1.95 um)
+in 222 ps at 19 sites on their drawn netlists, but their CLK-high leakage at tt rose from 18.7 to
+28.0 nW and from 10.8 to 16.3 nW. By the present cells' ratio of ss to tt (4.0 and 3.1) that is past
+the stated 90 and 40 nW at ss, so both keep a 2.00 um pfet. Those two drawings were measured once
+and not characterised.
+
 The wider inverter pfet costs leakage with CLK stopped high in the modified-keeper cells, because X
 rests near VDD less the keeper nfet's threshold and leaves that pfet partly on: dom_or8_mk_1 now
 leaks 51.0 nW at ss with CLK high against 16.5 nW at the first sizes, past its stated 25 nW. Its

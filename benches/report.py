@@ -6,7 +6,6 @@ import os
 import shutil
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from sim.bench import Bench, switching_point
@@ -15,6 +14,7 @@ from sim.rows import read_rows
 from sim.spice import SimulationError, read_corners
 
 from . import measure
+from .parallel import run_all
 
 
 def parse(arguments):
@@ -66,16 +66,8 @@ def main(arguments=None):
             for corner in corners:
                 tasks.append((json_path, netlist, corner, build / "benches" / "work" / f"{name}.{corner.name}", noise))
 
-        results, failures = [], []
-        with ProcessPoolExecutor(max_workers=options.jobs) as pool:
-            futures = [(task, pool.submit(job, *task)) for task in tasks]
-            for task, future in futures:
-                try:
-                    results.append(future.result())
-                except SimulationError as error:
-                    failures.append(f"{task[0].parent.name} at {task[2].name}: {error}")
-        if failures:
-            raise SimulationError("benches failed:\n  " + "\n  ".join(failures))
+        results = run_all(job, tasks, options.jobs, lambda task: f"{task[0].parent.name} at {task[2].name}",
+                          "benches")
     except SimulationError as error:
         print(f"benches.report: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,6 @@ import os
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from sim.cell import read_cell
 from sim.spice import SimulationError, read_corners
 
 from . import sizing
+from .parallel import run_all
 
 
 def parse(arguments):
@@ -109,16 +109,7 @@ def main(arguments=None):
         work = build / "sizing" / "work" / name
         tasks = [(json_path, netlist_path, corners, work / f"point{index}", sizes, strongest, program, spec_text)
                  for index, sizes in enumerate(points)]
-        results, failures = [], []
-        with ProcessPoolExecutor(max_workers=options.jobs) as pool:
-            futures = [(task, pool.submit(job, *task)) for task in tasks]
-            for task, future in futures:
-                try:
-                    results.append(future.result())
-                except SimulationError as error:
-                    failures.append(f"{task[4].label()}: {error}")
-        if failures:
-            raise SimulationError("points failed:\n  " + "\n  ".join(failures))
+        results = run_all(job, tasks, options.jobs, lambda task: task[4].label(), "points")
     except SimulationError as error:
         print(f"benches.size: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""The kit anchor bench: reading, picking, hand-checked figures and one real run."""
+"""The kit anchor bench: reading, picking, figures against hand calculations and one real run."""
 
 import math
 import os
@@ -132,7 +132,9 @@ def test_energy_and_leakage_of_resistors_and_a_capacitor_by_hand():
 # the kit's own cells
 
 def test_tree_areas_come_from_the_kit_lef():
-    lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / anchors.LEF
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    lef = Path(root) / anchors.LEF
     for name, expected in (("or8_tree", 21.27), ("or16_tree", 37.54)):
         anchor = anchors.anchor_named(name)
         assert anchors.area(anchor, anchors.lef_sizes(lef, anchor.cells())) == pytest.approx(expected, abs=0.005)

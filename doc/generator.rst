@@ -153,7 +153,7 @@ The width is checked against a lower bound before anything is placed. Every fing
 keeper or sleep nfet, and the pfet row holds the precharge, the keeper pfets and the inverter pfet.
 Each row needs one more site at each side. When the wider row needs more than 40 sites, the spec
 is refused on the line that adds the most sites to it, or the first of them on a tie. For example,
-``size precharge 42`` on an OR8 with a 1.00 um inverter pfet (tests/cases/spec/or8_least.spec) gives a pfet row of 46 sites.
+``size precharge 42`` on an OR8 with a 1.00 um inverter pfet (tests/cases/limits/or8_least.spec) gives a pfet row of 46 sites.
 
 Cell and pin names begin with a letter, hold only letters, digits and ``_``, and are at most 40
 characters long. The names below belong to the cell's own nets and are refused for a cell or a pin

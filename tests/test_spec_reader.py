@@ -121,7 +121,7 @@ CLASHES = {
 }
 
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-OR8 = Path("tests/cases/spec/or8_least.spec")
+OR8 = Path("tests/cases/limits/or8_least.spec")
 
 def microns(nanometres):
     return f"{nanometres / 1000:.3f}".rstrip("0").rstrip(".")

@@ -33,9 +33,10 @@ changed in place with ``alter``, and only a change of the nodeset or of the swit
 ``alterparam`` and ``reset``, because a reset costs about a third of a short transient. The deck
 copies the ``.lib`` section of the corner from the kit's sky130.lib.spice as the ``.param`` and
 ``.include`` lines it holds, which loads the same files in 0.3 s where ``.lib`` takes about 7 s.
-Transients run with a 10 ps maximum step. An arc whose Z transition comes out under 60 ps is run
-again at a 1 ps step, because at 10 ps a 20 ps transition came out 2 ps long (dom_or8_1 at ff and
-0.5 fF, which signoff's arcs check failed), while delays moved by 0.3 ps. Each edge is a straight
+Transients run with a 10 ps maximum step. An arc whose Z transition comes out under 40 ps is run
+again at a 2 ps step, because at 10 ps a 20 ps transition came out 2.1 ps long (dom_or8_1 at ff and
+0.5 fF, which signoff's arcs check failed) and a 34 ps one 0.9 ps long, while delays moved by
+0.3 ps and a 2 ps step came within 0.1 ps of a 1 ps one. Each edge is a straight
 ramp whose 20 to 80 % time is the table's slew, which is the driver that signoff's arcs check
 assumes.
 
@@ -78,8 +79,8 @@ A cell at a corner is split into jobs that the workers take in turn:
    * - member
      - for every other input of the class, after the class job: a short search of each
        constraint from the representative's brackets, the input-to-Z delay and transition at the
-       middle point and at every slew with the least load, and the capacitance and energy at the
-       fastest slew
+       middle point and at the middle slew with the least load, and the capacitance and energy at
+       the fastest slew
 
 A member takes its class's input-to-Z tables when its delay and transition at each of those
 points are within 1 ps or 2 % of them, and its class's capacitance and energy when they agree within 5 % at the fastest

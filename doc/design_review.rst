@@ -777,12 +777,12 @@ estimated wiring. The rows below are its findings, then the faults that came wit
        phases and routes.
      - signoff's faults check with spec row hold_dom_or8_mk_1_ms.
    * - 11
-     - With shared input-to-Z tables checked only at the middle point and transients at a 10 ps
-       step, dom_or8_1's A7 transition at ff, 53 ps and 0.5 fF was 21.8 ps in the Liberty and
-       19.8 ps in signoff's run.
+     - With transients at a 10 ps step, dom_or8_1's A7 transition at ff, 53 ps and 0.5 fF was
+       21.8 ps in the Liberty (shared from A0, whose own run at 10 ps gave the same) and 19.8 ps
+       in signoff's run.
      - medium
-     - A member is held to its class's table at every slew with the least load too, and a Z
-       transition under 60 ps is measured again at a 1 ps step (19.7 ps there).
+     - A Z transition under 40 ps is measured again at a 2 ps step (19.8 ps there). A member is
+       also held to its class's table at the least load, where its own wiring weighs most.
      - tests/test_char_sharing.py, tests/test_char_fine_step.py and signoff's arcs check.
 
 Checked and held, by the reviewer's runs: the hold rows at ss and 125 C with 0.3 V on the off

@@ -43,7 +43,7 @@ def test_a_member_that_agrees_everywhere_shares():
 
 
 def test_a_transition_off_at_the_least_load_gets_its_own_tables():
-    result, _ = share({(SLEWS[2], LOADS[0]): (100 * PICO, 22.5 * PICO)})
+    result, _ = share({(SLEWS[MIDDLE], LOADS[0]): (100 * PICO, 22.5 * PICO)})
     assert result["shared_with"] is None
     assert result["cell_rise"] == "own"
 

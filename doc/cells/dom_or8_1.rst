@@ -175,7 +175,7 @@ The cell is 7.82 um wide (17 sites of 0.46 um) and 2.72 um high, an area of 21.2
 Timing and energy
 -----------------
 
-Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A2 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high.
+Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A2 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A0 high at ss_100C_1v60, A1 high at ff_n40C_1v95.
 
 Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
 
@@ -191,12 +191,12 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - ps
      - 161.9
      - 252.5
-     - 113.1
+     - 113.4
    * - Z rise transition
      - ps
      - 68.7
      - 98.1
-     - 58.3
+     - 58.7
    * - CLK fall to Z fall (precharge)
      - ps
      - 589.9
@@ -216,7 +216,7 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - fJ
      - 69.46
      - 55.75
-     - 79.99
+     - 80.03
    * - Foot energy, on CLK's fall
      - fJ
      - 8.12

@@ -74,37 +74,39 @@ signoff/pending holds one row for each item that is not met yet. A row keyed `ib
 
 `.ci/run` installs what is missing, builds with `make` and then runs `make test`. It works with an empty HOME by pointing HOME at a scratch folder under build/. It prints the wall time of each step as it ends and a table of all of them with the total at the end, including when a step fails.
 
-CI must end within 60 minutes on a 2-core machine. The table holds the wall times that `.ci/run` printed for fresh clones of commit 2dbd2f7 with an empty HOME on this 8-core machine, one limited to six of its cores with `taskset -c 2-7` and one limited to two with `taskset -c 0,1`, run side by side. `nproc` and every `-j` saw 6 and 2. No run has been made on a real 2-core machine yet.
+CI must end within 60 minutes on a 2-core machine. The table holds the wall times that `.ci/run` printed for fresh clones of commit a2a5f22 with an empty HOME on this 8-core machine, one limited to six of its cores with `taskset -c 2-7` and one limited to two with `taskset -c 0,1`, the two-core run started while the six-core run was in its tests. `nproc` and every `-j` saw 6 and 2. No run has been made on a real 2-core machine yet.
 
 | step | 6 cores (taskset) | 2 cores (taskset) |
 |---|---|---|
-| install (apt packages present, venv and pytest) | 8 s | 9 s |
-| build: generator, both cells generated and checked, and the cost report | 25 s | 43 s |
-| build: extract both cells (signoff extract) | 3 s | 3 s |
-| build: benches for the views at three corners (`python3 -m benches.report`) | 5 s | 14 s |
-| build: characterise both cells at three corners | 43 s | 117 s |
-| family (twenty-two specs generated and checked) | 8 s | 13 s |
-| tests (ctest, then pytest with the fuzz, the undrawn family specs, the OpenROAD routing test, the Magic test, the characteriser's and the benches' checks) | 275 s | 305 s |
-| signoff run of signoff/ibkeep.toml, with the spec rows and the keeper_shrunk fault | 112 s | 160 s |
-| signoff run of signoff/family.toml, drc, abutment, lvs and lef | 38 s | 52 s |
-| total | 517 s | 716 s |
+| install (apt packages present, venv and pytest) | 9 s | 7 s |
+| build: generator, the five cells generated and checked, and the cost report | 30 s | 43 s |
+| build: extract the five cells (signoff extract) | 3 s | 4 s |
+| build: benches for the views at three corners (`python3 -m benches.report`) | 17 s | 35 s |
+| build: characterise the five cells at three corners | 145 s | 390 s |
+| family (twenty-two specs generated and checked) | 10 s | 18 s |
+| tests (ctest, then pytest with the fuzz, the undrawn family spec, the OpenROAD routing test, the Magic test, the characteriser's, the benches' and the sizing bench's checks) | 323 s | 356 s |
+| signoff run of signoff/ibkeep.toml, with the spec rows and four faults | 154 s | 299 s |
+| signoff run of signoff/family.toml, drc, abutment, lvs and lef | 38 s | 47 s |
+| total | 729 s | 1,199 s |
 | inc16 through ORFS | not built yet | not built yet |
 | signoff run of signoff/inc16.toml | not built yet | not built yet |
 
-`make char-cost`, which `.ci/run` calls after the build, prints the work of the benches and the characteriser by kind. In the two-core run of 2dbd2f7 it printed:
+Three steps stay outside CI, because their figures are written into committed pages. They were timed on this machine with other work running: `make sizing` (the sizing bench at the five cells' drawn sizes) took 88 s on eight cores, `make sizing-sweep` (128 size points of the five cells, each drawn once) 5 min 35 s on eight cores at commit ce55dca, and the kit anchors of `make comparison` 25 s on six.
+
+`make char-cost`, which `.ci/run` calls after the build, prints the work of the benches and the characteriser by kind. In the two-core run of a2a5f22 it printed:
 
 | kind | runs | ngspice s |
 |---|---|---|
-| main job (CLK arcs, pulse widths, foot energy) | 1,137 | 69.1 |
-| input energies | 84 | 3.1 |
-| input arcs of the class representatives | 294 | 18.9 |
-| constraint searches of the class representatives | 740 | 38.8 |
-| class checks (every other input of a class) | 1,939 | 93.5 |
-| benches (leakage, keeper rest, hold, noise) | 264 | 22.5 |
-| model loads (24 loads, not runs) | | 7.5 |
-| total | 4,458 | 253.3 |
+| main job (CLK arcs, pulse widths, foot energy) | 2,705 | 186.1 |
+| input energies | 315 | 11.5 |
+| input arcs of the class representatives | 1,597 | 92.3 |
+| constraint searches of the class representatives | 3,624 | 180.5 |
+| class checks (every other input of a class) | 3,710 | 273.2 |
+| benches (leakage, keeper rest, hold, noise) | 690 | 59.6 |
+| model loads (72 loads, not runs) | | 20.9 |
+| total | 12,641 | 824.1 |
 
-That is 253 s of ngspice work for both cells at three corners, against 400 s allowed and 1,641 s (14,168 runs) at commit 05c5e06. From the measured cost of a cell's main job and benches, of an input's energies, of a class and of a class member, the projection for the nine cells of the library is 20.3 CPU minutes against the plan's 36 (ten minutes on two cores against eighteen). The six-core run printed 264.6 s and 20.8 CPU minutes. The projection assumes that the other seven cells cost what the OR8 cells cost for each class and member, which they will not exactly (a stack input's paths and off states add runs). doc/characterisation.rst describes the jobs and the classes.
+That is 824 s of ngspice work for the five cells at three corners (253 s for the two OR8 cells at commit 2dbd2f7). From the measured cost of a cell's main job and benches, of an input's energies, of a class and of a class member, the projection for the nine cells of the library is 23.0 CPU minutes against the plan's 36 (11.5 minutes on two cores against eighteen). The six-core run printed 923.0 s and 25.7 CPU minutes. The projection assumes that the four cells not built yet cost what the built ones cost for each class and member. Arcs whose Z transition is under 40 ps are run a second time at a 2 ps step, and at 1 ps steps with the class members checked at every slew the same work came to 37.9 CPU minutes (two-core run of c50df45). doc/characterisation.rst describes the jobs and the classes.
 
 Most of the test time is pytest. The fuzz and the family's checks (tests/test_fuzz.py and tests/test_family.py) take about 60 s on two cores, and every spec among them that the router refuses is refused within 10 s on this machine. `build/venv/bin/python tests/refusal_times.py` times each such refusal five times, one at a time. On the tree of eae7aa1 with the budget bound and the 40 million-step budget that followed it, the one refusal left in the fuzz (g04, 004-factor-mk, keeper nfet 4.2 um) took a median of 4.69 s, and four more measurements within about 15 minutes gave medians of 4.5 to 7.1 s, so this host's speed drifts. With the folded placements g04 draws, and the one refusal left is the family's listed miss:
 
@@ -112,6 +114,6 @@ Most of the test time is pytest. The fuzz and the family's checks (tests/test_fu
 |---|---|---|---|---|---|
 | dom_fam_ao22_mk_pdn084 | search budget spent | 40,000,001 | 4.01 | 4.58 | 5.19 |
 
-The OpenROAD routing test takes about 80 s (24 cells in four orientations, two at a time), the characteriser's checks against second simulations about 60 s (14 s of it the listed miss at a 1 ps step), and the benches' checks about 90 s. In the sign-off run the keeper_shrunk fault takes about 85 s, most of it rebuilding the generator in signoff's copy of the project.
+The OpenROAD routing test takes about 80 s (24 cells in four orientations, two at a time), the characteriser's checks against second simulations about 60 s (14 s of it the listed miss at a 1 ps step), and the benches' checks about 90 s. In the sign-off run each of the faults keeper_shrunk, mcon_on_x and mcon_on_x_check rebuilds the generator in signoff's copy of the project, which is most of their time.
 
 `make` generates, extracts and characterises each cell once, and `make test` runs on what it built. Generating the five cells takes 0.4 to 2.3 s each on this machine (one run each, with other work running): dom_or8_1 0.24 million search steps, dom_or8_mk_1 0.14 million, dom_and4_mk_1 2.2 million, dom_or16_mk_2 6.7 million and dom_a21o_mk_1 11.3 million.

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import sizing
 from sim import waves
 from sim.bench import Bench, model_lines, ramp
-from sim.spice import Session, SimulationError, read_corners
+from sim.spice import Session, SimulationError, read_corners, read_waves
 from sim.stimulus import clock, held
 from sim.cell import INVERTER_PORTS, inverter_lines
 from typical_cell import CELL, REPOSITORY, cell, corner
@@ -300,3 +300,26 @@ def test_every_pdn_path_wins_against_the_keeper_at_ss(name, tmp_path):
     figures = sizing.Sizer(cell, netlist, corners(), tmp_path).win(netlist.devices, strongest)
     labels = ["own", "strongest"] if strongest else ["own"]
     assert sizing.win_problems(figures, labels) == []
+
+
+def test_the_win_level_agrees_with_a_transient_from_x_at_vdd(cell, netlist, tmp_path):
+    """A second simulation of the DC win: the same deck run as a transient from X at VDD settles where the
+    operating point puts X."""
+    ss = next(entry for entry in corners() if entry.process == "ss")
+    held = sizing.with_keeper_held_on(netlist.devices)
+    path = cell.paths[0]
+    state = {pin: ss.vdd if pin in path else 0.0 for pin in cell.inputs}
+    sizer = sizing.Sizer(cell, netlist, corners(), tmp_path / "sizer")
+    level = sizer.level(held, ss, "dc", state, 1)["v(xdut.x)"]
+    deck = sizing.dc_deck(netlist, held, cell.ports, ss, state, 1).replace(
+        ".nodeset v(xdut.x)={vdd} v(z)=0", ".ic v(xdut.x)={vdd} v(z)=0")
+    session = Session(tmp_path / "transient", deck)
+    try:
+        session.command(["set wr_singlescale", "set wr_vecnames", "tran 10p 20n 0 10p uic",
+                         "wrdata wave.txt v(xdut.x)", "destroy all"])
+    finally:
+        session.close()
+    wave = read_waves(tmp_path / "transient" / "wave.txt", ["v(xdut.x)"])
+    assert wave["v(xdut.x)"][0] > 0.9 * ss.vdd
+    assert wave["v(xdut.x)"][-1] == pytest.approx(level, abs=0.01)
+    assert level < 0.5 * ss.vdd

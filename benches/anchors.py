@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import math
 import os
 import re
 import shutil
@@ -15,7 +14,10 @@ from pathlib import Path
 
 from sim import waves
 from sim.bench import model_lines, ramp
-from sim.spice import Session, SimulationError, read_corners, read_waves
+from sim.cell import subckt_ports as read_ports
+from sim.spice import Session, SimulationError, printed, pwl, read_corners, read_waves
+
+from .made import made_at
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 KIT = "sky130_fd_sc_hd"
@@ -127,14 +129,8 @@ def extract(cells, folder, config="signoff/ibkeep.toml", program="signoff"):
 
 def subckt_ports(path, name):
     """Ports of the .subckt line of name, which must have the kit's supply pins."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"{path}: cannot be read: {error}") from None
-    found = [line.split()[2:] for line in lines if line.split()[:2] == [".subckt", name]]
-    if len(found) != 1:
-        raise SimulationError(f"{path}: {len(found)} .subckt lines for {name}")
-    ports = found[0]
+    ports = read_ports(path, name)
+    lines = Path(path).read_text().splitlines()
     missing = {"VGND", "VNB", "VPB", "VPWR", "X"} - set(ports)
     if missing:
         raise SimulationError(f"{path}: {name} has no {', '.join(sorted(missing))} port")
@@ -194,10 +190,6 @@ def deck(anchor, corner, netlists, models=None):
         lines.append(f"x{index} {' '.join(ports[port] for port in order)} {name}")
     lines += [f"cload {OUTPUT} 0 {LOAD:g}", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{moment:.12g} {level:.6g}" for moment, level in points) + ")"
 
 
 def held(level, vdd):
@@ -268,20 +260,6 @@ def read_cycle(path, inputs):
     if wave["time"][-1] < STOP - 1e-15:
         raise SimulationError(f"{path}: transient ends at {wave['time'][-1]:.4g} s, short of {STOP:.4g} s")
     return wave
-
-
-def printed(text, probe, what):
-    """The one value that ngspice printed for probe."""
-    matches = re.findall(rf"(?m)^{re.escape(probe)} = (\S+)\s*$", text)
-    if len(matches) != 1:
-        raise SimulationError(f"{what} printed {len(matches)} values for {probe}")
-    try:
-        value = float(matches[0])
-    except ValueError:
-        raise SimulationError(f"{what}: {probe} = {matches[0]!r}") from None
-    if not math.isfinite(value):
-        raise SimulationError(f"{what}: {probe} = {matches[0]}")
-    return value
 
 
 # figures
@@ -500,18 +478,6 @@ def main(arguments=None):
     print(f"{len(corners) * len(anchors)} anchor runs, {seconds:.1f} s of ngspice work, "
           f"{time.monotonic() - started:.1f} s in all")
     return 0
-
-
-def made_at():
-    """The commit the figures were made at, marked when the tree differs from it."""
-    import subprocess
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True).stdout.strip()
-    except OSError:
-        return "unknown"
-    return (head or "unknown") + ("+changes" if dirty else "")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import shutil
-import subprocess
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -13,6 +12,7 @@ from sim.cell import read_cell
 from sim.spice import SimulationError, read_corners
 
 from . import sizing
+from .made import made_at
 from .parallel import run_all
 
 
@@ -42,15 +42,6 @@ def job(json_path, netlist_path, corners, folder, sizes, strongest, program, spe
     else:
         point.figures["sites"] = round(cell.width_um / sizing.SITE)
     return point
-
-
-def commit():
-    try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    except OSError:
-        return "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    return result.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
 COLUMNS = [("delay_tt", "CLK-Z tt", 1e12, "ps"), ("delay_ss", "CLK-Z ss", 1e12, "ps"),
@@ -116,9 +107,9 @@ def main(arguments=None):
 
     corner_names = " and ".join(corner.name for corner in corners if corner.process in ("tt", "ss"))
     command = "python3 -m benches.size " + " ".join(sys.argv[1:] if arguments is None else arguments)
-    made_at = commit()
+    commit = made_at()
     how = "at the drawn sizes" if options.drawn else "with device widths scaled (wiring as drawn)"
-    text = (f"Sizing bench of {name}, made by {command} at commit {made_at} on build/extracted/{name}.spice {how}.\n"
+    text = (f"Sizing bench of {name}, made by {command} at commit {commit} on build/extracted/{name}.spice {how}.\n"
             f"Corners {corner_names}; 5 fF on Z, 100 ps edges, 3 ns clock. Delays are the slowest path; energy is one "
             f"input cycle (two clock periods) with the clock and inputs. Hold: at ss and {sizing.HOLD_TEMP} C "
             f"with {sizing.NOISE} V on the off inputs of every worst off state, for the hold row's window (hold, and X "
@@ -129,7 +120,7 @@ def main(arguments=None):
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text)
     data = build / "sizing" / f"{stem}.json"
-    data.write_text(json.dumps({"command": command, "commit": made_at,
+    data.write_text(json.dumps({"command": command, "commit": commit,
                                 "points": [{"sizes": asdict(point.sizes), "figures": point.figures}
                                            for point in results]}, indent=1) + "\n")
     print(text)

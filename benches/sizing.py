@@ -12,7 +12,7 @@ from sim import waves
 from sim.bench import Bench, model_lines, ramp, switching_point
 from sim.cell import CLOCK, OUTPUT
 from sim.inverter import Inverter
-from sim.spice import Corner, Session, SimulationError, read_waves
+from sim.spice import Session, SimulationError, printed, pwl, read_waves
 from sim.stimulus import NANO
 
 from . import measure
@@ -257,10 +257,6 @@ def with_keeper_held_on(devices):
 
 # stimulus
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
-
-
 def clock_points(cycles, vdd):
     """CLK low for the first half of each period and high for the second, edges with the bench's slew."""
     full = ramp(SLEW)
@@ -368,18 +364,7 @@ def slowest(figures, key):
 
 def operating_point(session, probes):
     text = session.command(["op", f"print {' '.join(probes)}", "destroy all"])
-    found = {}
-    for probe in probes:
-        matches = re.findall(rf"(?m)^{re.escape(probe)} = (\S+)\s*$", text)
-        if len(matches) != 1:
-            raise SimulationError(f"operating point in {session.folder} printed {len(matches)} values for {probe}")
-        try:
-            found[probe] = float(matches[0])
-        except ValueError:
-            raise SimulationError(f"operating point in {session.folder}: {probe} = {matches[0]!r}") from None
-        if not math.isfinite(found[probe]):
-            raise SimulationError(f"operating point in {session.folder}: {probe} = {matches[0]}")
-    return found
+    return {probe: printed(text, probe, f"operating point in {session.folder}") for probe in probes}
 
 
 @dataclass

@@ -1,12 +1,11 @@
 """The characterisation testbench: one deck per cell and corner, driven by parameters."""
 
-import re
 import time
 from pathlib import Path
 
 from .waves import SLEW_LOWER, SLEW_UPPER
 from .cell import CLOCK, OUTPUT
-from .spice import Session, SimulationError, model_library, read_waves
+from .spice import Session, SimulationError, model_library, printed, read_waves
 
 STEP = 10e-12
 FAR = 1.0
@@ -217,17 +216,8 @@ class Bench:
 
     def operating_point(self, values, probes=("v(xdut.x)", "v(z)", "i(vpwr)")):
         text = self.run(values, ["op", f"print {' '.join(probes)}", "destroy all"])
-        found = {}
-        for probe in probes:
-            matches = re.findall(rf"(?m)^{re.escape(probe)} = (\S+)\s*$", text)
-            if len(matches) != 1:
-                raise SimulationError(f"{self.cell.name} at {self.corner.name}: operating point printed "
-                                      f"{len(matches)} values for {probe}")
-            try:
-                found[probe] = float(matches[0])
-            except ValueError:
-                raise SimulationError(f"{self.cell.name} at {self.corner.name}: {probe} = {matches[0]!r}") from None
-        return found
+        what = f"{self.cell.name} at {self.corner.name}: operating point"
+        return {probe: printed(text, probe, what) for probe in probes}
 
     def sweep_forced(self, step=0.002):
         """DC sweep of X through the switch with CLK low, returning (x, z) samples."""

@@ -1,11 +1,10 @@
 """The cell's output inverter on its own: its devices copied from the extracted netlist into a small deck."""
 
-import re
 from pathlib import Path
 
 from .bench import model_lines, switching_point
 from .cell import INVERTER_PORTS, inverter_lines
-from .spice import Session, SimulationError, read_waves
+from .spice import Session, SimulationError, printed, read_waves
 
 
 class Inverter:
@@ -24,13 +23,7 @@ class Inverter:
     def current(self, level):
         """Supply current in A with X at level, drawn from VPWR."""
         text = self.session.command([f"alterparam level={level:.9g}", "reset", "op", "print i(vpwr)", "destroy all"])
-        matches = re.findall(r"(?m)^i\(vpwr\) = (\S+)\s*$", text)
-        if len(matches) != 1:
-            raise SimulationError(f"inverter in {self.folder}: operating point printed {len(matches)} currents")
-        try:
-            return -float(matches[0])
-        except ValueError:
-            raise SimulationError(f"inverter in {self.folder}: i(vpwr) = {matches[0]!r}") from None
+        return -printed(text, "i(vpwr)", f"inverter in {self.folder}: operating point")
 
     def switching_point(self, step=0.001):
         self.session.command(["reset", f"dc vx 0 {self.vdd:g} {step:g}", "wrdata sweep.txt v(x) v(z)", "destroy all"])

@@ -173,6 +173,26 @@ class Session:
         self.replay.close()
 
 
+def printed(text, probe, what):
+    """The one value that ngspice printed for probe (a line "probe = value"). None, two, a word that is not
+    a number or a value that is not finite fails."""
+    matches = re.findall(rf"(?m)^{re.escape(probe)} = (\S+)\s*$", text)
+    if len(matches) != 1:
+        raise SimulationError(f"{what} printed {len(matches)} values for {probe}")
+    try:
+        value = float(matches[0])
+    except ValueError:
+        raise SimulationError(f"{what}: {probe} = {matches[0]!r}") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{what}: {probe} = {matches[0]}")
+    return value
+
+
+def pwl(points):
+    """A PWL source's value from (time, level) points."""
+    return "pwl(" + " ".join(f"{moment:.12g} {level:.6g}" for moment, level in points) + ")"
+
+
 def read_waves(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 

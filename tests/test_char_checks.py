@@ -287,6 +287,67 @@ def test_a_stack_input_rising_late_with_the_function_false_shares_charge_and_kee
     assert switching < min(late) < stack.vdd - 0.1
 
 
+# the falling setup in a clocked cell, by a deck of its own
+
+CLOCKED = "dom_and4_mk_1"
+# the block's clock: a 3.0 ns period, so a 1.5 ns evaluation and a 1.5 ns precharge before the edge
+HALF_PERIOD = 1.5e-9
+
+
+def clocked_setup_deck(cell, corner, setup, clock_slew, data_slew, pin):
+    """pin falls setup before the second CLK rise. held=1: the evaluation before has the whole path high
+    and pin stays high. held=0: pin is low in that evaluation and rises 0.3 ns into the precharge. The
+    rest of pin's path is high and every other input low."""
+    clock_full, data_full = clock_slew * 1e-9 / 0.6, data_slew * 1e-9 / 0.6
+    first = 0.5e-9
+    fall, again = first + HALF_PERIOD, first + 2 * HALF_PERIOD
+    up, down = fall + 0.3e-9, again - setup
+    stop = again + HALF_PERIOD
+    path = next(path for path in cell.paths if pin in path)
+    ports = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "CLK": "clk", "Z": "z"}
+    ports |= {name: name for name in cell.inputs}
+    lines = [f"* {cell.name} {pin} falling setup after a clocked evaluation", f".lib {model_library()} {corner.process}",
+             f".include {cell.netlist.resolve()}", f".temp {corner.temp}", f".param vdd={corner.vdd} held=1",
+             "vpwr vpwr 0 {vdd}",
+             f"vclk clk 0 pwl(0 0 {first - clock_full / 2:.6e} 0 {first + clock_full / 2:.6e} {{vdd}} "
+             f"{fall - clock_full / 2:.6e} {{vdd}} {fall + clock_full / 2:.6e} 0 {again - clock_full / 2:.6e} 0 "
+             f"{again + clock_full / 2:.6e} {{vdd}})",
+             f"v{pin} {pin} 0 pwl(0 {{vdd*held}} {up - data_full / 2:.6e} {{vdd*held}} {up + data_full / 2:.6e} {{vdd}} "
+             f"{down - data_full / 2:.6e} {{vdd}} {down + data_full / 2:.6e} 0)"]
+    for name in cell.inputs:
+        if name != pin:
+            lines.append(f"v{name} {name} 0 {{vdd*{int(name in path)}}}")
+    lines += [f"xdut {' '.join(ports[port] for port in cell.ports)} {cell.name}", f"cload z 0 {LOADS[MIDDLE]}p",
+              ".control"]
+    for held in (1, 0):
+        lines += [f"alterparam held={held}", "reset", f"tran 2p {stop:.6e} 0 2p",
+                  f"meas tran peak{held} max v(z) from={again - clock_full / 2:.6e} to={stop:.6e}",
+                  f"echo peak{held} $&peak{held}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def test_falling_setup_holds_after_a_clocked_evaluation(corner, tmp_path):
+    # dom_and4_mk_1's A at its published falling setup, CLK slew 0.5 ns and data slew 0.01 ns, after an
+    # evaluation that left its stack and foot nodes discharged and a 1.5 ns precharge: Z stays below 10 %
+    name = CLOCKED
+    found = read_cell(built(BUILD / f"cells/{name}/{name}.json"), built(BUILD / f"extracted/{name}.spice"))
+    outcome = json.loads(built(BUILD / f"char/{name}/{TYPICAL}.json").read_text())
+    setup = outcome["constraints"]["A"]["setup_fall"][1][0] * NANO
+    (tmp_path / "init").mkdir()
+    (tmp_path / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (tmp_path / "clocked.sp").write_text(clocked_setup_deck(found, corner, setup, CONSTRAINT_SLEWS[1],
+                                                            CONSTRAINT_SLEWS[0], "A"))
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(tmp_path / "init"), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "clocked.sp"], cwd=tmp_path, env=environment, capture_output=True,
+                          text=True, errors="replace", stdin=subprocess.DEVNULL)
+    peaks = {}
+    for held in (1, 0):
+        printed = re.findall(rf"(?m)^peak{held} (\S+)\s*$", done.stdout)
+        assert len(printed) == 1, done.stdout[-2000:]
+        peaks[held] = float(printed[0]) / corner.vdd
+    assert max(peaks.values()) < 0.1, f"Z peaks at {peaks[1]:.1%} (path held) and {peaks[0]:.1%} (pin rising late)"
+
+
 # the 10 ps time step of every run
 
 @pytest.mark.xfail(reason="listed miss ibkeep-char:step_bias: a constraint searched at the 10 ps step can be up "

@@ -64,7 +64,8 @@ def job(json_path, netlist, corner, folder, measured, published, pin):
                     outcomes = []
                     for state in path_states(cell, pin):
                         figure, lowest, highest, what = runs.constraint_figure(
-                            kind, pin, state, clock_slew, data_slew, LOADS[MIDDLE], measured["switching_point"])
+                            kind, pin, state, clock_slew, data_slew, LOADS[MIDDLE], measured["switching_point"],
+                            measured["pulse_widths"]["low"])
                         bracket = least_passing(figure, value, lowest, highest, lambda good: FINE, what,
                                                 limit=FINE_RUNS)
                         if worst is None or bracket.good > worst.good:

@@ -7,7 +7,7 @@ from sim.cell import CLOCK, OUTPUT
 from sim.spice import SimulationError
 
 from .liberty import sleep_level
-from .measure import CONSTRAINT_SLEWS, LOADS, MIDDLE, SLEWS
+from .measure import CONSTRAINT_SLEWS, LOADS, LOW_MARGIN, MIDDLE, SLEWS
 from .results import CHECKS, check_result
 
 SITE = 0.46
@@ -159,7 +159,9 @@ def datasheet(cell, results, command, stated_rows=None, rival=None):
               f"rise in the precharge charges it again. That foot energy is added to every entry of {CLOCK}'s "
               f"fall_power. {CLOCK} must stay high until {OUTPUT} has crossed 90 % of VDD, and low until X is "
               f"precharged after an evaluation with every input high. Both pulse widths are found with the fastest "
-              f"{CLOCK} edge ({SLEWS[0]:g} ns) at the same load.", ""]
+              f"{CLOCK} edge ({SLEWS[0]:g} ns) at the same load. The low width given is {LOW_MARGIN:g} times the "
+              f"one found, and no less than both ramps of a {CONSTRAINT_SLEWS[-1]:g} ns {CLOCK} edge, and the "
+              f"falling setups hold after a precharge that short.", ""]
 
     def middle(key, scale):
         return [scale(result["tables"][key][MIDDLE][MIDDLE]) for result in every]
@@ -182,7 +184,8 @@ def datasheet(cell, results, command, stated_rows=None, rival=None):
     lines += [f"Each value is in ps and is the largest of its 2 by 2 table, over {CLOCK} and data slews of {slews} ns, "
               f"at the same load. A negative setup lets the input change after {CLOCK} rises, and a negative hold "
               f"lets it change before the {CLOCK} edge.", ""]
-    lines += ["- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.",
+    lines += ["- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD, "
+              "after an evaluation that discharged the nodes under it and the shortest precharge.",
               "- Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at "
               "most.",
               "- Hold after CLK rise: how long after CLK rises a falling input must stay high so that CLK to Z grows "

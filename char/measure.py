@@ -3,7 +3,8 @@
 from sim import waves
 from sim.bench import ramp, switching_point
 from sim.spice import SimulationError
-from sim.stimulus import LEAD, NANO, PICO, SETTLED, clock, dip, edge, held, label, off_states, path_states
+from sim.stimulus import (LEAD, NANO, PICO, SETTLED, clock, dip, edge, held, label, off_states, path_states,
+                          pulse)
 
 from .search import least_passing
 
@@ -41,6 +42,14 @@ ENERGY_SHARED = 0.05
 
 # an input that arrives late or leaves early may slow CLK to Z by this share at most
 PUSHOUT = 0.1
+
+# The published min_pulse_width_low is this many times the shortest low time that precharges the cell.
+# At the shortest itself Z has only just fallen to 10 % of VDD as CLK rises, so every falling setup,
+# searched after that precharge, would ask the input to leave as CLK falls.
+LOW_MARGIN = 1.5
+# in the falling setup's second history the pin, low through the evaluation before, rises this long after
+# CLK falls
+LATE_RISE = 0.3 * NANO
 
 
 def slowest(candidates, delay_of):
@@ -378,9 +387,10 @@ class Runs:
                                                   "Z rising") - rise
         return self.references[key]
 
-    def constraint_figure(self, kind, pin, state, clock_slew, data_slew, load, switching):
+    def constraint_figure(self, kind, pin, state, clock_slew, data_slew, load, switching, low=None):
         """The figure of one constraint as a function of its value (at most 0 passes), with the range the
-        value may take. Every kind passes more easily as its value grows."""
+        value may take. Every kind passes more easily as its value grows. low, the published
+        min_pulse_width_low in ns, sets the falling setup's precharge."""
         vdd = self.vdd
         length = self.phase(load, clock_slew)
         clock_half = ramp(clock_slew * NANO) / 2
@@ -388,23 +398,49 @@ class Runs:
         base = held(state) | {"load": load * 1e-12}
         what = f"{self.cell.name} {pin} {kind} (CLK slew {clock_slew} ns, data slew {data_slew} ns)"
 
-        if kind in ("setup_fall", "setup_rise"):
-            # data moves s before CLK rises
-            def run(setup):
+        if kind == "setup_fall":
+            # data falls s before CLK rises, in a clocked cell: an evaluation that discharged the stack and
+            # foot nodes under the pin, then the shortest precharge the Liberty allows
+            if low is None:
+                raise SimulationError(f"{what}: no min_pulse_width_low to precharge for")
+            precharge = low * NANO
+            first = LEAD + clock_half
+            fall = first + length
+            # the late pin's rise, once CLK's fall and its own ramp have room
+            up = fall + max(LATE_RISE, clock_half + data_half)
+
+            def run(setup, late):
+                rise = fall + precharge
+                values = dict(base)
+                if not late:
+                    # the whole path high through the evaluation and the precharge
+                    values |= edge(pin, 1, 0, rise - setup, data_slew)
+                else:
+                    # The pin is low through the evaluation and high from late in the precharge. Where its
+                    # pulse would not fit, the precharge grows to the shortest that holds it, because a
+                    # pin that never rises would pass.
+                    rise = max(rise, up + 2 * data_half + setup + PICO)
+                    values |= pulse(pin, up, rise - setup, data_slew)
+                values |= clock([(first, clock_slew), (fall, clock_slew), (rise, clock_slew)])
+                wave = self.bench.transient(values, max(rise, rise - setup + data_half) + length)
+                time, z = wave["time"], wave["v(z)"]
+                later = [waves.value_at(time, z, rise, "Z")] + [value for moment, value in zip(time, z)
+                                                                 if moment > rise]
+                return glitch(later, vdd)
+
+            def figure(setup):
+                return max(run(setup, False), run(setup, True))
+            return figure, -length, precharge + data_half, what
+
+        if kind == "setup_rise":
+            # data rises s before CLK rises, from a settled precharge
+            reference = self.reference(state, clock_slew, load)
+
+            def figure(setup):
                 rise = LEAD + max(clock_half, setup + data_half)
-                before, after = (1, 0) if kind == "setup_fall" else (0, 1)
-                values = base | clock([(rise, clock_slew)]) | edge(pin, before, after, rise - setup, data_slew)
-                return rise, self.bench.transient(values, max(rise, rise - setup + data_half) + length)
-
-            if kind == "setup_fall":
-                def figure(setup):
-                    return glitch(run(setup)[1]["v(z)"], vdd)
-            else:
-                reference = self.reference(state, clock_slew, load)
-
-                def figure(setup):
-                    rise, wave = run(setup)
-                    return pushout(wave["time"], wave["v(z)"], vdd, rise, reference)
+                values = base | clock([(rise, clock_slew)]) | edge(pin, 0, 1, rise - setup, data_slew)
+                wave = self.bench.transient(values, max(rise, rise - setup + data_half) + length)
+                return pushout(wave["time"], wave["v(z)"], vdd, rise, reference)
             return figure, -length, length + data_half, what
 
         if kind == "hold_rise":
@@ -448,8 +484,9 @@ class Runs:
             return precharged(wave["v(z)"], wave["v(xdut.x)"][-1], switching, vdd)
         return figure, -length, length, what
 
-    def search_constraints(self, pin, switching, start=None):
-        """Setup (falling and rising data), hold_rising and hold_falling of one pin on the 2 by 2 grid.
+    def search_constraints(self, pin, switching, low, start=None):
+        """Setup (falling and rising data), hold_rising and hold_falling of one pin on the 2 by 2 grid, the
+        falling setup after a precharge of low, the published min_pulse_width_low in ns.
 
         Without start, each search begins from the grid points already found, with the last corner guessed
         as the sum of its neighbours' changes. With start, the brackets of another pin of the class, each
@@ -482,7 +519,7 @@ class Runs:
                     worst = None
                     for case, state in cases:
                         figure, lowest, highest, what = self.constraint_figure(case, pin, state, clock_slew, data_slew,
-                                                                               load, switching)
+                                                                               load, switching, low)
                         if case == "setup_rise_false":
                             # a pin that may rise as late as the end of the evaluation sets no bound here
                             outcome = figure(lowest)
@@ -502,13 +539,13 @@ class Runs:
 
     # pulse widths
 
-    def pulse_width_figures(self, switching):
+    def pulse_width_figures(self, switching, slew=SLEWS[0]):
         """Figures of a CLK pulse width in a given state. A high pulse must let Z cross 90 % of VDD before
         CLK falls, because a falling-edge flip-flop captures Z there. A low pulse after an evaluation in
         one state must precharge X and the stack nodes, so that the next evaluation in an off state (the
-        inputs change as CLK falls) leaves Z low and X above the switching point."""
-        # the fastest CLK edge, so the pulse can be shorter than any delay of the cell
-        slew, load = SLEWS[0], LOADS[MIDDLE]
+        inputs change as CLK falls) leaves Z low and X above the switching point. The widths are searched
+        at the fastest CLK edge, so the pulse can be shorter than any delay of the cell."""
+        load = LOADS[MIDDLE]
         length = self.phase(load, slew)
         rise = LEAD + ramp(slew * NANO) / 2
 
@@ -532,39 +569,46 @@ class Runs:
 
         return {"high": high, "low": low, "length": length, "slew": slew}
 
-    def pulse_widths(self, rise_state, switching, representatives):
-        """min_pulse_width_high in the slowest evaluating state. min_pulse_width_low after an evaluation
-        with every input high and then in each off state, checked again after each path through a class
-        representative, and searched again where one fails."""
-        figures = self.pulse_width_figures(switching)
-        # below one full ramp the two edges of a pulse would overlap
-        shortest = ramp(figures["slew"] * NANO) + PICO
+    def pulse_width_high(self, rise_state, switching):
+        """min_pulse_width_high in the slowest evaluating state."""
+        return self.pulse_widths("high", [rise_state], switching)
+
+    def pulse_width_low(self, switching, representatives):
+        """min_pulse_width_low: LOW_MARGIN times the shortest low time after an evaluation with every input
+        high and then in each off state, checked again after each path through a class representative,
+        and searched again where one fails, and no shorter than the slowest constraint CLK edge's ramp."""
         everything = {pin: 1 for pin in self.cell.inputs}
         offs = off_states(self.cell)
         checked = [state for pin in representatives for state in path_states(self.cell, pin)]
         lows = [(everything, off) for off in offs] + [(state, off) for state in checked for off in offs]
-        found = {}
-        for side, candidates in (("high", [rise_state]), ("low", lows)):
-            figure = figures[side]
-            worst = None
-            for state in candidates:
-                what = f"{self.cell.name} min_pulse_width_{side} ({describe(state)})"
-                if worst is not None:
-                    # one run at the value found: a state that passes there needs no search
-                    outcome = figure(state, worst[1].good)
-                    if outcome is not None and outcome <= 0:
-                        continue
-                bracket = least_passing(lambda width, state=state: figure(state, width),
-                                        figures["length"] if worst is None else worst[1].good, shortest,
-                                        figures["length"], tolerance, what, limit=SEARCH_RUNS)
-                if worst is None or bracket.good > worst[1].good:
-                    worst = (state, bracket)
-            found[side] = worst[1].good / NANO
-            if side == "high":
-                found["high_state"] = worst[0]
-            else:
-                found["low_state"], found["low_next_state"] = worst[0]
+        found = self.pulse_widths("low", lows, switching)
+        found["least_low"] = found["low"]
+        # every pulse the Liberty allows must let the slowest CLK edge of the constraint tables reach ground
+        found["low"] = max(LOW_MARGIN * found["least_low"], (ramp(CONSTRAINT_SLEWS[-1] * NANO) + PICO) / NANO)
         return found
+
+    def pulse_widths(self, side, candidates, switching):
+        """The least passing pulse width of one side, the worst over the candidate states."""
+        figures = self.pulse_width_figures(switching)
+        figure = figures[side]
+        # below one full ramp the two edges of a pulse would overlap
+        shortest = ramp(figures["slew"] * NANO) + PICO
+        worst = None
+        for state in candidates:
+            what = f"{self.cell.name} min_pulse_width_{side} ({describe(state)})"
+            if worst is not None:
+                # one run at the value found: a state that passes there needs no search
+                outcome = figure(state, worst[1].good)
+                if outcome is not None and outcome <= 0:
+                    continue
+            bracket = least_passing(lambda width, state=state: figure(state, width),
+                                    figures["length"] if worst is None else worst[1].good, shortest,
+                                    figures["length"], tolerance, what, limit=SEARCH_RUNS)
+            if worst is None or bracket.good > worst[1].good:
+                worst = (state, bracket)
+        if side == "high":
+            return {"high": worst[1].good / NANO, "high_state": worst[0]}
+        return {"low": worst[1].good / NANO, "low_state": worst[0][0], "low_next_state": worst[0][1]}
 
 
 def describe(state):

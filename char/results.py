@@ -74,6 +74,7 @@ def check_result(cell, corner, result):
         number(get(widths, key, f"pulse_widths.{key}"), f"pulse_widths.{key}")
         state(get(widths, f"{key}_state", f"pulse_widths.{key}_state"), f"pulse_widths.{key}_state")
     state(get(widths, "low_next_state", "pulse_widths.low_next_state"), "pulse_widths.low_next_state")
+    number(get(widths, "least_low", "pulse_widths.least_low"), "pulse_widths.least_low")
     number(get(result, "foot_energy", "foot_energy"), "foot_energy")
 
     pins = get(result, "pins", "pins")

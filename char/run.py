@@ -57,12 +57,13 @@ def spent_since(bench, before):
     return found
 
 
-def job(cell_paths, corner, work, measured, part, pin=None, representative=None, shared=None):
+def job(cell_paths, corner, work, measured, part, pin=None, representative=None, shared=None, low=None):
     """One part of one cell at one corner.
 
-    part "main" measures the CLK arcs, pulse widths and energies, "class" a class representative's
-    constraints and input-to-Z tables in full, and "member" another pin of that class from the
-    representative's brackets and tables (shared).
+    part "low" searches min_pulse_width_low, which the falling setups are searched after, "main" the CLK
+    arcs, min_pulse_width_high and the energies, "class" a class representative's constraints and
+    input-to-Z tables in full, and "member" another pin of that class from the representative's brackets
+    and tables (shared).
     """
     started = time.monotonic()
     runs, opened = _runs(cell_paths, corner, work)
@@ -70,28 +71,31 @@ def job(cell_paths, corner, work, measured, part, pin=None, representative=None,
     before = {} if opened else {kind: list(value) for kind, value in bench.spent.items()}
     switching = measured["switching_point"]
     leak_low = max(entry["nw"] for entry in measured["leakage"] if entry["clk"] == 0) * 1e-9
-    if part == "main":
+    if part == "low":
+        bench.kind = "main job"
+        representatives = [members[0] for members in input_classes(bench.cell.devices, bench.cell.inputs)]
+        result = {"pulse_widths": runs.pulse_width_low(switching, representatives)}
+    elif part == "main":
         bench.kind = "main job"
         tables = runs.tables(measured["leakage"])
-        representatives = [members[0] for members in input_classes(bench.cell.devices, bench.cell.inputs)]
-        result = {"tables": tables, "pulse_widths": runs.pulse_widths(tables["rise_state"], switching, representatives),
+        result = {"tables": tables, "pulse_widths": runs.pulse_width_high(tables["rise_state"], switching),
                   "foot_energy": runs.foot_energy()}
         bench.kind = "input energies"
         result["pins"] = {"CLK": runs.pin_power("CLK", leak_low)}
     elif part == "class":
         bench.kind = "constraint searches"
-        values, brackets = runs.search_constraints(pin, switching)
+        values, brackets = runs.search_constraints(pin, switching, low)
         bench.kind = "input arcs"
         result = {"constraints": {pin: values}, "brackets": {pin: brackets}, "input_arcs": {pin: runs.input_arcs(pin)}}
         bench.kind = "input energies"
         result["pins"] = {pin: runs.pin_power(pin, leak_low)}
     else:
         bench.kind = "class checks"
-        values, brackets = runs.search_constraints(pin, switching, start=shared["brackets"])
+        values, brackets = runs.search_constraints(pin, switching, low, start=shared["brackets"])
         arcs = runs.input_arcs_of_member(pin, representative, shared["input_arcs"])
         result = {"constraints": {pin: values}, "brackets": {pin: brackets}, "input_arcs": {pin: arcs},
                   "pins": {pin: runs.pin_power_of_member(pin, representative, shared["pins"], leak_low)}}
-    label = part if part == "main" else pin
+    label = part if part in ("main", "low") else pin
     result["spent"] = {label: spent_since(bench, before)}
     result["seconds"] = {label: time.monotonic() - started}
     return result
@@ -118,7 +122,7 @@ def characterise(cells, corners, work, output, jobs, measured_folder):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    results, first, classes, inputs = {}, [], {}, {}
+    results, waiting, classes, inputs = {}, [], {}, {}
     for corner in corners:
         for cell_paths in cells:
             cell = read_cell(*cell_paths)
@@ -128,26 +132,28 @@ def characterise(cells, corners, work, output, jobs, measured_folder):
             results[(cell.name, corner.name)] = {
                 "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
                 "classes": classes[cell.name], "constraints": {}, "brackets": {}, "input_arcs": {}, "pins": {},
-                "spent": {"benches": measured["spent"]}, "seconds": {}} | {key: measured[key] for key in BENCH_FIGURES}
-            for members in classes[cell.name]:
-                first.append((cell.name, corner, cell_paths, measured, "class", members[0], None))
-            first.append((cell.name, corner, cell_paths, measured, "main", None, None))
+                "pulse_widths": {}, "spent": {"benches": measured["spent"]}, "seconds": {}} | \
+                {key: measured[key] for key in BENCH_FIGURES}
+            waiting.append((cell.name, corner, cell_paths, measured, "low", None, None, None, None))
+            waiting.append((cell.name, corner, cell_paths, measured, "main", None, None, None, None))
 
+    # a cell's constraints wait for its min_pulse_width_low, and a class member for its representative, so
+    # those go first whenever a worker is free
+    priority = {"low": 0, "class": 1, "member": 2, "main": 3}
     failures = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         running = {}
-
-        def submit(name, corner, cell_paths, measured, part, pin, representative, shared=None):
-            future = pool.submit(job, cell_paths, corner, str(work), measured, part, pin, representative, shared)
-            running[future] = (name, corner, cell_paths, measured, part, pin)
-
-        # class representatives first, since their members wait for them
-        for task in first:
-            submit(*task)
-        while running:
+        while waiting or running:
+            waiting.sort(key=lambda task: priority[task[4]])
+            while waiting and len(running) < jobs:
+                task = waiting.pop(0)
+                name, corner, cell_paths, measured, part, pin, representative, shared, low = task
+                future = pool.submit(job, cell_paths, corner, str(work), measured, part, pin, representative, shared,
+                                     low)
+                running[future] = task
             done, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in done:
-                name, corner, cell_paths, measured, part, pin = running.pop(future)
+                name, corner, cell_paths, measured, part, pin, _, _, low = running.pop(future)
                 try:
                     result = future.result()
                 except SimulationError as error:
@@ -155,16 +161,20 @@ def characterise(cells, corners, work, output, jobs, measured_folder):
                     continue
                 merged = results[(name, corner.name)]
                 for key, value in result.items():
-                    if key in ("constraints", "brackets", "input_arcs", "pins", "spent", "seconds"):
+                    if key in ("constraints", "brackets", "input_arcs", "pins", "pulse_widths", "spent", "seconds"):
                         merged[key] |= value
                     else:
                         merged[key] = value
-                if part == "class":
+                if part == "low":
+                    for members in classes[name]:
+                        waiting.append((name, corner, cell_paths, measured, "class", members[0], None, None,
+                                        result["pulse_widths"]["low"]))
+                elif part == "class":
                     shared = {"brackets": result["brackets"][pin], "input_arcs": result["input_arcs"][pin],
                               "pins": result["pins"][pin]}
                     members = next(members for members in classes[name] if members[0] == pin)
                     for member in members[1:]:
-                        submit(name, corner, cell_paths, measured, "member", member, pin, shared)
+                        waiting.append((name, corner, cell_paths, measured, "member", member, pin, shared, low))
     if failures:
         raise SimulationError("characterisation failed:\n  " + "\n  ".join(failures))
 

@@ -71,8 +71,10 @@ A cell at a corner is split into jobs that the workers take in turn:
 
    * - Job
      - Runs
+   * - low
+     - ``min_pulse_width_low``, which every class job of the cell and corner waits for
    * - main
-     - the CLK arcs, pulse widths, foot energy and CLK's capacitance and energy
+     - the CLK arcs, ``min_pulse_width_high``, foot energy and CLK's capacitance and energy
    * - class
      - for the first input of a class: the full constraint search, the 7 by 7 input-to-Z tables
        and the input's capacitance and energy
@@ -81,6 +83,9 @@ A cell at a corner is split into jobs that the workers take in turn:
        constraint from the representative's brackets, the input-to-Z delay and transition at the
        middle point and at the middle slew with the least load, and the capacitance and energy at
        the fastest slew
+
+A free worker takes a waiting low job first, then class and member jobs, then main jobs, because
+a cell's constraints wait for its low width and a member for its representative.
 
 A member takes its class's input-to-Z tables when its delay and transition at each of those
 points are within 1 ps or 2 % of them, and its class's capacitance and energy when they agree within 5 % at the fastest
@@ -117,7 +122,12 @@ CLK rises.
        risen 0.3 ns earlier
    * - ``setup_rising``, ``fall_constraint``
      - the latest a falling input may change before CLK rises with Z staying below 10 % of
-       VDD through the evaluation
+       VDD from CLK's rise, in a clocked cell: an evaluation that discharged the stack and foot
+       nodes under the input, then a precharge of ``min_pulse_width_low``. The worse of two
+       histories is taken. In one the input's whole path is high through that evaluation and
+       the precharge. In the other the input is low in the evaluation, rises 0.3 ns into the
+       precharge (later where CLK's fall and its own ramp need more) and falls again, with the
+       precharge made long enough for that pulse where it is not
    * - ``setup_rising``, ``rise_constraint``
      - the latest a rising input may arrive before CLK rises and slow CLK to Z by 10 % at most,
        and, for an input of a series stack, the latest it may rise in each off state that keeps it
@@ -129,12 +139,14 @@ CLK rises.
    * - ``hold_falling``, ``rise_constraint``
      - the least time after CLK falls before an input may rise, with Z kept within 10 % of
        ground and X ending above the inverter's switching point
-   * - ``min_pulse_width_high``, ``min_pulse_width_low``
+   * - ``min_pulse_width_high``
      - the shortest CLK high time in which Z crosses 90 % of VDD before CLK falls, in the slowest
-       state, since a falling-edge flip-flop captures Z there, and the shortest low time after an
-       evaluation with every input high after which an evaluation in any off state leaves Z low
-       and X above the switching point, checked again after each path through a class
-       representative
+       state, since a falling-edge flip-flop captures Z there
+   * - ``min_pulse_width_low``
+     - 1.5 times the shortest low time after an evaluation with every input high after which an
+       evaluation in any off state leaves Z low and X above the switching point, checked again
+       after each path through a class representative, and no less than the full swing of the
+       0.5 ns CLK edge of the constraint tables (834 ps)
    * - ``leakage_power``
      - the supply's power at the operating point of each state with CLK low and high: every input
        low, each path alone, every input high
@@ -168,6 +180,14 @@ the stack low) as the next evaluation, because a stack whose nodes are not recha
 charge with X. After every input high, dom_fam_ao31_mk needs 609 ps at ss before an evaluation
 with A1 and A2 high and 565 ps before one with every input low (a probe on the tree of this
 change).
+
+At the shortest low time itself Z has only just fallen to 10 % of VDD as CLK rises, so a falling
+setup searched after it asks the input to leave as CLK falls. The Liberty therefore gives 1.5
+times that time, and the falling setups are searched after exactly the width it gives. A CLK
+pulse must also be wide enough for both ramps of the slowest constraint edge, which sets the
+width at tt and ff. With 0.5 ns CLK edges, a pulse of that width reaches ground only briefly. The
+falling setups of the two OR8 cells at tt and of dom_a21o_mk_1 and dom_and4_mk_1 at ss then become
+positive, because the input must leave early in the precharge for X to recover.
 
 The inputs of an input's energy start high, fall and rise again, so its PDN device finds the
 foot node already charged. After an evaluation that leaves Z low, though, the foot node is

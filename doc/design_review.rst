@@ -682,7 +682,8 @@ Review of the central cells' sizes
 
 The five central cells were sized by the sizing bench (*Sizing*), and a reviewer who saw only the
 specification, the plan and that page worked the chosen sizes through schematic ngspice runs with
-estimated wiring. The rows below are its findings, then the faults that came with the cells.
+estimated wiring. The rows below are its findings, then the faults that came with the cells and
+what was found after.
 
 .. list-table::
    :header-rows: 1
@@ -784,6 +785,12 @@ estimated wiring. The rows below are its findings, then the faults that came wit
      - A Z transition under 40 ps is measured again at a 2 ps step (19.8 ps there). A member is
        also held to its class's table at the least load, where its own wiring weighs most.
      - tests/test_char_sharing.py, tests/test_char_fine_step.py and signoff's arcs check.
+   * - 12
+     - Falling setups were searched from a settled precharge, so in a clocked cell Z rose to 41 % of
+       VDD at them.
+     - high
+     - Searched after an evaluation and a min_pulse_width_low precharge, 1.5 times the least.
+     - ``test_falling_setup_holds_after_a_clocked_evaluation``
 
 Checked and held, by the reviewer's runs: the hold rows at ss and 125 C with 0.3 V on the off
 inputs (X ends 0.14 to 0.21 V above the switching point, the OR16 holds at 0.40 V too); unity noise

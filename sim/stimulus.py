@@ -53,6 +53,13 @@ def dip(pin, fall, rise, slew):
     return edge(pin, 1, 0, fall, slew) | {f"{name}_v2": 1, f"{name}_t2": rise - full / 2, f"{name}_r2": full}
 
 
+def pulse(pin, rise, fall, slew):
+    """An input that starts low, rises and falls again, with 50 % points at rise and fall."""
+    full = ramp(slew * NANO)
+    name = pin.lower()
+    return edge(pin, 0, 1, rise, slew) | {f"{name}_v2": 0, f"{name}_t2": fall - full / 2, f"{name}_r2": full}
+
+
 def states_of(cell, paths):
     return [{pin: int(any(pin in path for path in chosen)) for pin in cell.inputs} for chosen in paths]
 

@@ -16,8 +16,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import benches.measure as benches
-from char.measure import CHECKS, CONSTRAINT_SLEWS, LOADS, MIDDLE, NANO, PICO, SLEWS, Runs, tolerance
-from sim.bench import Bench, library_section
+from char.measure import CHECKS, CONSTRAINT_SLEWS, LOADS, LOW_MARGIN, MIDDLE, NANO, PICO, SLEWS, Runs, tolerance
+from sim.bench import Bench, library_section, ramp
 from sim.cell import read_cell
 from sim.spice import SPICEINIT, SimulationError, model_library, read_corners
 from typical_cell import BUILD, CELL, REPOSITORY, TYPICAL, bench, built, cell, corner
@@ -174,7 +174,7 @@ def member_bench(member, corner, tmp_path_factory):
 def constraint_runs(runs, cell, result, pin, kind):
     state = {name: int(name == pin) for name in cell.inputs}
     figure, _, _, _ = runs.constraint_figure(kind, pin, state, CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[0],
-                                             LOADS[MIDDLE], result["switching_point"])
+                                             LOADS[MIDDLE], result["switching_point"], result["pulse_widths"]["low"])
     value = result["constraints"][pin][kind][0][0] * NANO
     return figure, value
 
@@ -219,11 +219,22 @@ def test_pulse_widths_hold_and_break_short_of_them(bench, result, cell):
     widths = result["pulse_widths"]
     figures = runs.pulse_width_figures(result["switching_point"])
     states = {"high": widths["high_state"], "low": (widths["low_state"], widths["low_next_state"])}
-    for side in ("high", "low"):
-        value = widths[side] * NANO
+    slowest_edge = (ramp(CONSTRAINT_SLEWS[-1] * NANO) + PICO) / NANO
+    assert widths["low"] == pytest.approx(max(LOW_MARGIN * widths["least_low"], slowest_edge))
+    for side, key in (("high", "high"), ("low", "least_low")):
+        value = widths[key] * NANO
         assert passed(figures[side](states[side], value))
         assert not passed(figures[side](states[side], value - tolerance(value)))
         assert not passed(figures[side](states[side], 0.7 * value))
+
+
+def test_pulse_width_low_holds_at_the_slowest_constraint_clock_edge(bench, result):
+    # the published low width, which the falling setups are searched after, also precharges the cell
+    # when CLK's edges take the constraint tables' 0.5 ns
+    runs = Runs(bench)
+    widths = result["pulse_widths"]
+    figure = runs.pulse_width_figures(result["switching_point"], CONSTRAINT_SLEWS[-1])["low"]
+    assert passed(figure((widths["low_state"], widths["low_next_state"]), widths["low"] * NANO))
 
 
 def test_pulse_width_low_is_taken_after_every_input_high(bench, result, cell):
@@ -233,7 +244,7 @@ def test_pulse_width_low_is_taken_after_every_input_high(bench, result, cell):
     assert widths["low_state"] == {name: 1 for name in cell.inputs}
     assert widths["low_next_state"] == {name: 0 for name in cell.inputs}
     one_high = {name: int(name == "A3") for name in cell.inputs}
-    assert passed(figures["low"]((one_high, widths["low_next_state"]), widths["low"] * NANO))
+    assert passed(figures["low"]((one_high, widths["low_next_state"]), widths["least_low"] * NANO))
 
 
 @pytest.fixture(scope="module")
@@ -258,13 +269,13 @@ def test_pulse_width_low_takes_the_worst_off_state_of_a_stack(stack):
     runs = Runs(stack)
     switching = runs.switching_point()
     inputs = stack.cell.inputs
-    state = {pin: int(pin in ("A1", "A2", "A3")) for pin in inputs}
-    widths = runs.pulse_widths(state, switching, ["A1", "B1"])
+    widths = runs.pulse_width_low(switching, ["A1", "B1"])
     figure = runs.pulse_width_figures(switching)["low"]
     quiet = {pin: 0 for pin in inputs}
+    least = widths["least_low"] * NANO
     assert widths["low_next_state"] != quiet
-    assert not passed(figure((widths["low_state"], widths["low_next_state"]), widths["low"] * NANO - 10 * PICO))
-    assert passed(figure((widths["low_state"], quiet), widths["low"] * NANO - 10 * PICO))
+    assert not passed(figure((widths["low_state"], widths["low_next_state"]), least - 10 * PICO))
+    assert passed(figure((widths["low_state"], quiet), least - 10 * PICO))
 
 
 def test_a_stack_input_rising_late_with_the_function_false_shares_charge_and_keeps_z_low(stack):
@@ -289,63 +300,92 @@ def test_a_stack_input_rising_late_with_the_function_false_shares_charge_and_kee
 
 # the falling setup in a clocked cell, by a deck of its own
 
-CLOCKED = "dom_and4_mk_1"
 # the block's clock: a 3.0 ns period, so a 1.5 ns evaluation and a 1.5 ns precharge before the edge
 HALF_PERIOD = 1.5e-9
 
 
-def clocked_setup_deck(cell, corner, setup, clock_slew, data_slew, pin):
+def clocked_setup_deck(cell, corner, setup, clock_slew, data_slew, pin, precharge=HALF_PERIOD):
     """pin falls setup before the second CLK rise. held=1: the evaluation before has the whole path high
-    and pin stays high. held=0: pin is low in that evaluation and rises 0.3 ns into the precharge. The
-    rest of pin's path is high and every other input low."""
+    and pin stays high. held=0: pin is low in that evaluation and rises 0.3 ns into the precharge, or once
+    CLK's fall and its own ramp fit, with the precharge made long enough to hold its pulse. The rest of
+    pin's path is high and every other input low. Z's peak is taken from CLK's rise at 50 %."""
     clock_full, data_full = clock_slew * 1e-9 / 0.6, data_slew * 1e-9 / 0.6
     first = 0.5e-9
-    fall, again = first + HALF_PERIOD, first + 2 * HALF_PERIOD
-    up, down = fall + 0.3e-9, again - setup
-    stop = again + HALF_PERIOD
+    fall = first + HALF_PERIOD
+    up = fall + max(0.3e-9, (clock_full + data_full) / 2)
+    again = {1: fall + precharge, 0: max(fall + precharge, up + data_full + setup + 1e-12)}
+    # with the path held the rise is only a placeholder, put where it cannot cross the fall
+    rising = {1: min(up, again[1] - setup - data_full - 1e-12), 0: up}
     path = next(path for path in cell.paths if pin in path)
     ports = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "CLK": "clk", "Z": "z"}
     ports |= {name: name for name in cell.inputs}
     lines = [f"* {cell.name} {pin} falling setup after a clocked evaluation", f".lib {model_library()} {corner.process}",
-             f".include {cell.netlist.resolve()}", f".temp {corner.temp}", f".param vdd={corner.vdd} held=1",
+             f".include {cell.netlist.resolve()}", f".temp {corner.temp}",
+             f".param vdd={corner.vdd} held=1 again={again[1]:.6e} rising={rising[1]:.6e}",
              "vpwr vpwr 0 {vdd}",
              f"vclk clk 0 pwl(0 0 {first - clock_full / 2:.6e} 0 {first + clock_full / 2:.6e} {{vdd}} "
-             f"{fall - clock_full / 2:.6e} {{vdd}} {fall + clock_full / 2:.6e} 0 {again - clock_full / 2:.6e} 0 "
-             f"{again + clock_full / 2:.6e} {{vdd}})",
-             f"v{pin} {pin} 0 pwl(0 {{vdd*held}} {up - data_full / 2:.6e} {{vdd*held}} {up + data_full / 2:.6e} {{vdd}} "
-             f"{down - data_full / 2:.6e} {{vdd}} {down + data_full / 2:.6e} 0)"]
+             f"{fall - clock_full / 2:.6e} {{vdd}} {fall + clock_full / 2:.6e} 0 {{again-{clock_full / 2:.6e}}} 0 "
+             f"{{again+{clock_full / 2:.6e}}} {{vdd}})",
+             f"v{pin} {pin} 0 pwl(0 {{vdd*held}} {{rising-{data_full / 2:.6e}}} {{vdd*held}} "
+             f"{{rising+{data_full / 2:.6e}}} {{vdd}} "
+             f"{{again-{setup + data_full / 2:.6e}}} {{vdd}} {{again-{setup - data_full / 2:.6e}}} 0)"]
     for name in cell.inputs:
         if name != pin:
             lines.append(f"v{name} {name} 0 {{vdd*{int(name in path)}}}")
     lines += [f"xdut {' '.join(ports[port] for port in cell.ports)} {cell.name}", f"cload z 0 {LOADS[MIDDLE]}p",
               ".control"]
     for held in (1, 0):
-        lines += [f"alterparam held={held}", "reset", f"tran 2p {stop:.6e} 0 2p",
-                  f"meas tran peak{held} max v(z) from={again - clock_full / 2:.6e} to={stop:.6e}",
+        stop = again[held] + HALF_PERIOD
+        lines += [f"alterparam held={held}", f"alterparam again={again[held]:.6e}",
+                  f"alterparam rising={rising[held]:.6e}", "reset",
+                  f"tran 2p {stop:.6e} 0 2p", f"meas tran peak{held} max v(z) from={again[held]:.6e} to={stop:.6e}",
                   f"echo peak{held} $&peak{held}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def test_falling_setup_holds_after_a_clocked_evaluation(corner, tmp_path):
-    # dom_and4_mk_1's A at its published falling setup, CLK slew 0.5 ns and data slew 0.01 ns, after an
-    # evaluation that left its stack and foot nodes discharged and a 1.5 ns precharge: Z stays below 10 %
-    name = CLOCKED
-    found = read_cell(built(BUILD / f"cells/{name}/{name}.json"), built(BUILD / f"extracted/{name}.spice"))
-    outcome = json.loads(built(BUILD / f"char/{name}/{TYPICAL}.json").read_text())
-    setup = outcome["constraints"]["A"]["setup_fall"][1][0] * NANO
-    (tmp_path / "init").mkdir()
-    (tmp_path / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (tmp_path / "clocked.sp").write_text(clocked_setup_deck(found, corner, setup, CONSTRAINT_SLEWS[1],
-                                                            CONSTRAINT_SLEWS[0], "A"))
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(tmp_path / "init"), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "clocked.sp"], cwd=tmp_path, env=environment, capture_output=True,
+# the cases in which the falling setup, searched from a settled precharge, let Z rise past 10 % of VDD
+# at the block's clock: cell, pin, corner, CLK slew and data slew
+CLOCKED_CASES = [("dom_and4_mk_1", "A", "tt_025C_1v80", 1, 0), ("dom_and4_mk_1", "A", "ss_100C_1v60", 1, 0),
+                 ("dom_and4_mk_1", "A", "ff_n40C_1v95", 1, 0), ("dom_and4_mk_1", "D", "ss_100C_1v60", 0, 0),
+                 ("dom_or16_mk_2", "A0", "ss_100C_1v60", 1, 0), ("dom_a21o_mk_1", "A2", "ss_100C_1v60", 1, 0),
+                 ("dom_or8_mk_1", "A7", "ss_100C_1v60", 1, 0)]
+
+
+def clocked_peaks(cell, corner, setup, clock_slew, data_slew, pin, folder):
+    """Z's peak from the second CLK rise as a share of VDD, with the path held (1) and the pin rising late (0)."""
+    (folder / "init").mkdir()
+    (folder / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / "clocked.sp").write_text(clocked_setup_deck(cell, corner, setup, clock_slew, data_slew, pin))
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder / "init"), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "clocked.sp"], cwd=folder, env=environment, capture_output=True,
                           text=True, errors="replace", stdin=subprocess.DEVNULL)
     peaks = {}
     for held in (1, 0):
         printed = re.findall(rf"(?m)^peak{held} (\S+)\s*$", done.stdout)
         assert len(printed) == 1, done.stdout[-2000:]
         peaks[held] = float(printed[0]) / corner.vdd
+    return peaks
+
+
+@pytest.mark.parametrize("name, pin, corner_name, row, column", CLOCKED_CASES)
+def test_falling_setup_holds_after_a_clocked_evaluation(name, pin, corner_name, row, column, tmp_path):
+    # the pin at its published falling setup, after an evaluation that left its stack and foot nodes
+    # discharged and the block's 1.5 ns precharge: Z stays below 10 % of VDD
+    found = read_cell(built(BUILD / f"cells/{name}/{name}.json"), built(BUILD / f"extracted/{name}.spice"))
+    outcome = json.loads(built(BUILD / f"char/{name}/{corner_name}.json").read_text())
+    corner = next(entry for entry in read_corners(REPOSITORY / "signoff/ibkeep.limits.toml")
+                  if entry.name == corner_name)
+    setup = outcome["constraints"][pin]["setup_fall"][row][column] * NANO
+    peaks = clocked_peaks(found, corner, setup, CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column], pin, tmp_path)
     assert max(peaks.values()) < 0.1, f"Z peaks at {peaks[1]:.1%} (path held) and {peaks[0]:.1%} (pin rising late)"
+
+
+def test_the_clocked_deck_sees_the_settled_setup_fail(corner, tmp_path):
+    # dom_and4_mk_1's A at -143.7 ps, its falling setup when it was searched from a settled precharge
+    name = "dom_and4_mk_1"
+    found = read_cell(built(BUILD / f"cells/{name}/{name}.json"), built(BUILD / f"extracted/{name}.spice"))
+    peaks = clocked_peaks(found, corner, -143.7 * PICO, CONSTRAINT_SLEWS[1], CONSTRAINT_SLEWS[0], "A", tmp_path)
+    assert min(peaks.values()) > 0.3
 
 
 # the 10 ps time step of every run
@@ -365,7 +405,7 @@ def test_constraints_hold_at_a_1_ps_step(result, cell, corner, tmp_path):
                 for column, data_slew in enumerate(CONSTRAINT_SLEWS):
                     state = {name: int(name == "A0") for name in cell.inputs}
                     figure, _, _, _ = runs.constraint_figure(kind, "A0", state, clock_slew, data_slew, LOADS[MIDDLE],
-                                                             result["switching_point"])
+                                                             result["switching_point"], result["pulse_widths"]["low"])
                     value = result["constraints"]["A0"][kind][row][column] * NANO
                     if not passed(figure(value)):
                         failed.append(f"{kind} {clock_slew}/{data_slew}")

@@ -54,7 +54,7 @@ def make_result(low=LOW_LEAKAGE, high=HIGH_LEAKAGE):
                        "cell_fall_fastest": grid(0.35), "fall_transition_fastest": grid(0.09),
                        "rise_state": {"A": 1, "B": 0}, "fall_state": {"A": 1, "B": 1},
                        "fastest_fall_state": {"A": 0, "B": 1}},
-            "pulse_widths": {"high": 0.2168, "low": 0.384, "high_state": {"A": 1, "B": 0},
+            "pulse_widths": {"high": 0.2168, "low": 0.384, "least_low": 0.256, "high_state": {"A": 1, "B": 0},
                              "low_state": {"A": 1, "B": 1}, "low_next_state": {"A": 0, "B": 0}},
             "foot_energy": 0.0049,
             "pins": {"CLK": pin, "A": pin, "B": pin},
@@ -196,7 +196,8 @@ def shorten(result):
     result["tables"]["cell_rise"].pop()
 
 
-@pytest.mark.parametrize("change", [drop("pulse_widths"), drop("foot_energy"), drop("pulse_widths", "low_state"), drop("tables", "cell_fall"), drop("pins", "B"),
+@pytest.mark.parametrize("change", [drop("pulse_widths"), drop("foot_energy"), drop("pulse_widths", "low_state"),
+                                    drop("pulse_widths", "least_low"), drop("tables", "cell_fall"), drop("pins", "B"),
                                     drop("constraints", "A", "hold_fall"), drop("switching_point"),
                                     drop("input_arcs", "B"), drop("hold", "x_end"), drop("noise", "ung"),
                                     drop("keeper", "inverter_nw"), shorten])

@@ -128,7 +128,7 @@ Timing and energy
 
 Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A1, A2 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with B1 high.
 
-Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
+Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load. The low width given is 1.5 times the one found, and no less than both ramps of a 0.5 ns CLK edge, and the falling setups hold after a precharge that short.
 
 .. list-table::
    :header-rows: 1
@@ -180,16 +180,16 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - 170.3
    * - Minimum CLK pulse width low
      - ps
-     - 393.9
-     - 668.6
-     - 268.2
+     - 834.3
+     - 1003.0
+     - 834.3
 
 Setup and hold
 --------------
 
 Each value is in ps and is the largest of its 2 by 2 table, over CLK and data slews of 0.01 and 0.5 ns, at the same load. A negative setup lets the input change after CLK rises, and a negative hold lets it change before the CLK edge.
 
-- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.
+- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD, after an evaluation that discharged the nodes under it and the shortest precharge.
 - Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at most.
 - Hold after CLK rise: how long after CLK rises a falling input must stay high so that CLK to Z grows by 10 % at most.
 - Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and X precharges.
@@ -206,55 +206,55 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
      - Hold after CLK fall
    * - A1
      - tt_025C_1v80
-     - -70.5
+     - -67.4
      - 231.4
      - 396.3
      - -43.1
    * -
      - ss_100C_1v60
-     - -96.4
+     - 437.3
      - 199.9
      - 516.3
      - -75.1
    * -
      - ff_n40C_1v95
-     - -43.2
+     - -36.9
      - 240.0
      - 357.8
      - -4.1
    * - A2
      - tt_025C_1v80
-     - -64.7
+     - -60.6
      - 207.6
      - 355.2
      - -50.0
    * -
      - ss_100C_1v60
-     - -84.6
+     - 496.8
      - 196.0
      - 472.1
      - -84.3
    * -
      - ff_n40C_1v95
-     - -38.6
+     - -31.2
      - 213.3
      - 316.8
      - -20.6
    * - B1
      - tt_025C_1v80
-     - -47.4
+     - -46.9
      - 268.2
      - 379.7
      - -31.0
    * -
      - ss_100C_1v60
-     - -61.0
+     - -58.5
      - 253.9
      - 466.1
      - -50.0
    * -
      - ff_n40C_1v95
-     - -30.1
+     - -26.9
      - 264.9
      - 347.2
      - -9.2

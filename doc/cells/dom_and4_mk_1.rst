@@ -139,7 +139,7 @@ Timing and energy
 
 Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with every input high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with every input high.
 
-Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
+Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load. The low width given is 1.5 times the one found, and no less than both ramps of a 0.5 ns CLK edge, and the falling setups hold after a precharge that short.
 
 .. list-table::
    :header-rows: 1
@@ -191,16 +191,16 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - 225.1
    * - Minimum CLK pulse width low
      - ps
-     - 413.5
-     - 691.2
-     - 286.2
+     - 834.3
+     - 1036.9
+     - 834.3
 
 Setup and hold
 --------------
 
 Each value is in ps and is the largest of its 2 by 2 table, over CLK and data slews of 0.01 and 0.5 ns, at the same load. A negative setup lets the input change after CLK rises, and a negative hold lets it change before the CLK edge.
 
-- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.
+- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD, after an evaluation that discharged the nodes under it and the shortest precharge.
 - Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at most.
 - Hold after CLK rise: how long after CLK rises a falling input must stay high so that CLK to Z grows by 10 % at most.
 - Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and X precharges.
@@ -217,73 +217,73 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
      - Hold after CLK fall
    * - A
      - tt_025C_1v80
-     - -120.0
+     - -110.8
      - 139.9
      - 443.2
      - -0.4
    * -
      - ss_100C_1v60
-     - -171.7
+     - 376.7
      - 84.9
      - 625.4
      - -55.7
    * -
      - ff_n40C_1v95
-     - -66.7
+     - -53.0
      - 176.7
      - 382.9
      - 36.4
    * - B
      - tt_025C_1v80
-     - -111.6
+     - -102.2
      - 141.6
      - 408.1
      - -42.1
    * -
      - ss_100C_1v60
-     - -156.8
+     - 418.9
      - 108.5
      - 584.5
      - -111.4
    * -
      - ff_n40C_1v95
-     - -62.4
+     - -48.7
      - 169.9
      - 349.0
      - 0.6
    * - C
      - tt_025C_1v80
-     - -100.3
+     - -90.9
      - 139.5
      - 373.6
      - -67.4
    * -
      - ss_100C_1v60
-     - -135.6
+     - 471.8
      - 127.8
      - 549.3
      - -142.3
    * -
      - ff_n40C_1v95
-     - -55.1
+     - -42.8
      - 149.2
      - 311.1
      - -18.2
    * - D
      - tt_025C_1v80
-     - -89.9
+     - -80.0
      - 151.5
      - 346.6
      - -85.4
    * -
      - ss_100C_1v60
-     - -112.8
+     - 562.6
      - 146.5
      - 521.0
      - -160.0
    * -
      - ff_n40C_1v95
-     - -47.8
+     - -33.8
      - 146.4
      - 283.2
      - -33.7

@@ -271,7 +271,7 @@ Timing and energy
 
 Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A13 high at tt_025C_1v80, A11 high at ss_100C_1v60, A8 high at ff_n40C_1v95 and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A0 high at ss_100C_1v60, A8 high at ff_n40C_1v95.
 
-Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
+Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load. The low width given is 1.5 times the one found, and no less than both ramps of a 0.5 ns CLK edge, and the falling setups hold after a precharge that short.
 
 .. list-table::
    :header-rows: 1
@@ -323,16 +323,16 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - 193.3
    * - Minimum CLK pulse width low
      - ps
-     - 427.8
-     - 643.1
-     - 317.3
+     - 834.3
+     - 964.7
+     - 834.3
 
 Setup and hold
 --------------
 
 Each value is in ps and is the largest of its 2 by 2 table, over CLK and data slews of 0.01 and 0.5 ns, at the same load. A negative setup lets the input change after CLK rises, and a negative hold lets it change before the CLK edge.
 
-- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.
+- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD, after an evaluation that discharged the nodes under it and the shortest precharge.
 - Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at most.
 - Hold after CLK rise: how long after CLK rises a falling input must stay high so that CLK to Z grows by 10 % at most.
 - Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and X precharges.
@@ -349,289 +349,289 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
      - Hold after CLK fall
    * - A0
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -46.9
      - 254.2
      - 382.4
      - -2.8
    * - A1
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -46.9
      - 254.2
      - 382.4
      - -2.8
    * - A2
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -46.9
      - 254.2
      - 382.4
      - -2.8
    * - A3
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -48.7
      - 254.2
      - 382.4
      - -2.8
    * - A4
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -48.7
      - 254.2
      - 382.4
      - -2.8
    * - A5
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -48.7
      - 254.2
      - 382.4
      - -2.8
    * - A6
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -46.9
      - 254.2
      - 382.4
      - -2.8
    * - A7
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -48.7
      - 254.2
      - 382.4
      - -2.8
    * - A8
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -48.7
      - 254.2
      - 382.4
      - -2.8
    * - A9
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -48.7
      - 254.2
      - 382.4
      - -2.8
    * - A10
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -46.9
      - 254.2
      - 382.4
      - -2.8
    * - A11
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -48.7
      - 254.2
      - 382.4
      - -2.8
    * - A12
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 568.8
      - -95.0
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -46.9
      - 254.2
      - 382.4
      - -2.8
    * - A13
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -46.9
      - 254.2
      - 382.4
      - -2.8
    * - A14
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -46.9
      - 254.2
      - 382.4
      - -2.8
    * - A15
      - tt_025C_1v80
-     - -78.2
+     - -76.4
      - 245.6
      - 442.3
      - -47.2
    * -
      - ss_100C_1v60
-     - -111.2
+     - -105.1
      - 216.7
      - 569.7
      - -93.2
    * -
      - ff_n40C_1v95
-     - -56.0
+     - -48.7
      - 254.2
      - 382.4
      - -2.8

@@ -177,7 +177,7 @@ Timing and energy
 
 Delays, transitions and energy are given at a CLK slew of 0.1225 ns and a load of 0.0090 pF, which is index 3 of both axes of the 7 by 7 Liberty tables. Delays are taken from 50 % of CLK to 50 % of Z, and transitions from 20 % to 80 % of VDD. The evaluate arc is measured with A2 high and the precharge arc with every input high, the slowest input state of each. The fastest precharge, which bounds the hold margin of a flip-flop capturing Z, is measured with A0 high at tt_025C_1v80, A0 high at ss_100C_1v60, A1 high at ff_n40C_1v95.
 
-Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load.
+Energy per cycle is the internal energy of one evaluate and one precharge with Z switching (rise_energy plus fall_energy). Leakage and the energy that charges the load are not included. After an evaluation that leaves Z low the foot node is discharged, and the first input to rise in the precharge charges it again. That foot energy is added to every entry of CLK's fall_power. CLK must stay high until Z has crossed 90 % of VDD, and low until X is precharged after an evaluation with every input high. Both pulse widths are found with the fastest CLK edge (0.01 ns) at the same load. The low width given is 1.5 times the one found, and no less than both ramps of a 0.5 ns CLK edge, and the falling setups hold after a precharge that short.
 
 .. list-table::
    :header-rows: 1
@@ -229,16 +229,16 @@ Energy per cycle is the internal energy of one evaluate and one precharge with Z
      - 148.4
    * - Minimum CLK pulse width low
      - ps
-     - 508.7
-     - 870.1
-     - 342.1
+     - 834.3
+     - 1305.1
+     - 834.3
 
 Setup and hold
 --------------
 
 Each value is in ps and is the largest of its 2 by 2 table, over CLK and data slews of 0.01 and 0.5 ns, at the same load. A negative setup lets the input change after CLK rises, and a negative hold lets it change before the CLK edge.
 
-- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD.
+- Setup, data falls: how long before CLK rises an input may fall without Z rising past 10 % of VDD, after an evaluation that discharged the nodes under it and the shortest precharge.
 - Setup, data rises: how long before CLK rises an input must rise so that CLK to Z grows by 10 % at most.
 - Hold after CLK rise: how long after CLK rises a falling input must stay high so that CLK to Z grows by 10 % at most.
 - Hold after CLK fall: how long after CLK falls a rising input must stay low so that Z stays low and X precharges.
@@ -255,145 +255,145 @@ Each value is in ps and is the largest of its 2 by 2 table, over CLK and data sl
      - Hold after CLK fall
    * - A0
      - tt_025C_1v80
-     - -67.5
+     - 329.2
      - 283.5
      - 441.7
      - -43.3
    * -
      - ss_100C_1v60
-     - -108.4
+     - -105.5
      - 259.5
      - 546.9
      - -70.8
    * -
      - ff_n40C_1v95
-     - -43.7
+     - -42.8
      - 282.3
      - 369.7
      - -27.2
    * - A1
      - tt_025C_1v80
-     - -67.5
+     - 332.7
      - 283.5
      - 441.7
      - -43.3
    * -
      - ss_100C_1v60
-     - -108.4
+     - -103.7
      - 259.5
      - 546.9
      - -70.8
    * -
      - ff_n40C_1v95
-     - -43.7
+     - -42.8
      - 284.1
      - 369.7
      - -27.2
    * - A2
      - tt_025C_1v80
-     - -67.5
+     - 324.4
      - 283.5
      - 441.7
      - -43.3
    * -
      - ss_100C_1v60
-     - -108.4
+     - -105.5
      - 259.5
      - 548.7
      - -70.8
    * -
      - ff_n40C_1v95
-     - -43.7
+     - -43.9
      - 282.3
      - 369.7
      - -27.2
    * - A3
      - tt_025C_1v80
-     - -67.5
+     - 327.8
      - 283.5
      - 441.7
      - -43.3
    * -
      - ss_100C_1v60
-     - -108.4
+     - -105.5
      - 259.5
      - 548.7
      - -70.8
    * -
      - ff_n40C_1v95
-     - -43.7
+     - -42.8
      - 282.3
      - 369.7
      - -27.2
    * - A4
      - tt_025C_1v80
-     - -67.5
+     - 329.2
      - 283.5
      - 441.7
      - -43.3
    * -
      - ss_100C_1v60
-     - -108.4
+     - -105.5
      - 259.5
      - 546.9
      - -70.8
    * -
      - ff_n40C_1v95
-     - -43.7
+     - -42.8
      - 282.3
      - 369.7
      - -27.2
    * - A5
      - tt_025C_1v80
-     - -67.5
+     - 327.8
      - 283.5
      - 441.7
      - -43.3
    * -
      - ss_100C_1v60
-     - -108.4
+     - -105.5
      - 259.5
      - 548.7
      - -70.8
    * -
      - ff_n40C_1v95
-     - -43.7
+     - -42.8
      - 282.3
      - 369.7
      - -27.2
    * - A6
      - tt_025C_1v80
-     - -67.5
+     - 327.8
      - 283.5
      - 441.7
      - -43.3
    * -
      - ss_100C_1v60
-     - -108.4
+     - -105.5
      - 259.5
      - 548.7
      - -70.8
    * -
      - ff_n40C_1v95
-     - -43.7
+     - -42.8
      - 282.3
      - 369.7
      - -27.2
    * - A7
      - tt_025C_1v80
-     - -67.5
+     - 333.0
      - 283.5
      - 441.7
      - -43.3
    * -
      - ss_100C_1v60
-     - -108.4
+     - -103.7
      - 259.5
      - 546.9
      - -70.8
    * -
      - ff_n40C_1v95
-     - -43.7
+     - -42.8
      - 284.1
      - 369.7
      - -27.2

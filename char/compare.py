@@ -90,7 +90,8 @@ def main(arguments=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--limits", default="signoff/ibkeep.limits.toml")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--output", help="file for the report, written only when every value holds")
+    parser.add_argument("--output", help="file for the whole report, faults included; the exit status says whether "
+                                         "every value holds")
     options = parser.parse_args(sys.argv[1:] if arguments is None else arguments)
     build = Path(options.build)
     started = time.monotonic()
@@ -138,7 +139,7 @@ def main(arguments=None):
     text = "\n".join(lines) + "\n"
     print(text, end="")
     print(f"in {time.monotonic() - started:.0f} s")
-    if options.output and not failed:
+    if options.output:
         staged = Path(options.output).with_suffix(".partial")
         staged.write_text(text)
         os.replace(staged, options.output)

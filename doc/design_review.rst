@@ -581,8 +581,9 @@ for the block.
      - Fixed. Every search ends on the passing end of a bracket no wider than 2 ps or 20 % of the
        value, and every member of a class gets its own short search at each grid point.
      - ``test_a_class_member_holds_at_its_value_and_breaks_short_of_it`` (A5 of dom_or8_1 at tt)
-       in tests/test_char_checks.py; doc/reports/constraints_ss_100C_1v60.txt, all 256 values of
-       both cells at ss against a full search of each pin, greatest pessimism 1.72 ps.
+       in tests/test_char_checks.py; doc/reports/constraints_ss_100C_1v60.txt, the 624 values of
+       the five cells at ss against a full search of each pin, greatest pessimism 2.04 ps, two past
+       their bound (``ibkeep-char:constraint_bound``).
    * - 20
      - The plan's means did not reach its budget, since a transient holding several table points
        saves little and the ss models take 9.4 s to load.

@@ -19,7 +19,7 @@ import benches.measure as benches
 from char.measure import CHECKS, CONSTRAINT_SLEWS, LOADS, LOW_MARGIN, MIDDLE, NANO, PICO, SLEWS, Runs, tolerance
 from sim.bench import Bench, library_section, ramp
 from sim.cell import read_cell
-from sim.spice import SPICEINIT, SimulationError, model_library, read_corners
+from sim.spice import SPICEINIT, SimulationError, model_library, printed, read_corners
 from typical_cell import BUILD, CELL, REPOSITORY, TYPICAL, bench, built, cell, corner
 
 
@@ -34,6 +34,23 @@ def result():
 
 # second simulation: a plain ngspice deck with its own measures
 
+def instance(cell):
+    """The cell's instance line, VPWR and VPB on vpwr, the bulk and ground on 0, every pin on its own node."""
+    ports = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "CLK": "clk", "Z": "z"}
+    ports |= {pin: pin for pin in cell.inputs}
+    return f"xdut {' '.join(ports[port] for port in cell.ports)} {cell.name}"
+
+
+def batch(folder, name, deck):
+    """What ngspice prints for folder/name.sp in batch mode, with signoff's start-up file and one thread."""
+    init = folder / "init"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / f"{name}.sp").write_text(deck)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(init), "OMP_NUM_THREADS": "1"}
+    return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                          errors="replace", stdin=subprocess.DEVNULL).stdout
+
 def second_deck(cell, corner, result, folder):
     """One batch deck: the CLK-high leakage of the all-low state by DC, and one CLK pulse at the middle point."""
     tables = result["tables"]
@@ -45,8 +62,6 @@ def second_deck(cell, corner, result, folder):
     sources = []
     for pin in cell.inputs:
         sources.append(f"v{pin} {pin} 0 {{vdd*{fall_state[pin]}*pulsed}}")
-    ports = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "CLK": "clk", "Z": "z"}
-    ports |= {pin: pin for pin in cell.inputs}
     return "\n".join([
         f"* second simulation of {cell.name}",
         f".lib {model_library()} {corner.process}",
@@ -57,7 +72,7 @@ def second_deck(cell, corner, result, folder):
         f"vclk clk 0 pwl(0 {{vdd*high}} {rise - full / 2:.6e} {{vdd*high}} {rise + full / 2:.6e} {{vdd}} "
         f"{fall - full / 2:.6e} {{vdd}} {fall + full / 2:.6e} 0)",
         *sources,
-        f"xdut {' '.join(ports[port] for port in cell.ports)} {cell.name}",
+        instance(cell),
         f"cload z 0 {load:.6e}",
         ".nodeset v(xdut.x)={vdd} v(z)=0",
         ".control",
@@ -82,17 +97,12 @@ def second_deck(cell, corner, result, folder):
 @pytest.fixture(scope="module")
 def second(cell, corner, result, tmp_path_factory):
     folder = tmp_path_factory.mktemp("second")
-    (folder / "init").mkdir()
-    (folder / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     deck, windows = second_deck(cell, corner, result, folder)
-    (folder / "second.sp").write_text(deck)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder / "init"), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, errors="replace", stdin=subprocess.DEVNULL)
+    stdout = batch(folder, "second", deck)
     values = {}
     for name in ("leak_nw", "x_rest", "precharge_delay", "high_charge", "low_charge"):
-        found = re.findall(rf"(?m)^{name} (\S+)\s*$", done.stdout)
-        assert len(found) == 1, f"{name} not printed once by the second simulation:\n{done.stdout[-2000:]}"
+        found = re.findall(rf"(?m)^{name} (\S+)\s*$", stdout)
+        assert len(found) == 1, f"{name} not printed once by the second simulation:\n{stdout[-2000:]}"
         values[name] = float(found[0])
         assert math.isfinite(values[name])
     return values, windows
@@ -317,8 +327,6 @@ def clocked_setup_deck(cell, corner, setup, clock_slew, data_slew, pin, precharg
     # with the path held the rise is only a placeholder, put where it cannot cross the fall
     rising = {1: min(up, again[1] - setup - data_full - 1e-12), 0: up}
     path = next(path for path in cell.paths if pin in path)
-    ports = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "CLK": "clk", "Z": "z"}
-    ports |= {name: name for name in cell.inputs}
     lines = [f"* {cell.name} {pin} falling setup after a clocked evaluation", f".lib {model_library()} {corner.process}",
              f".include {cell.netlist.resolve()}", f".temp {corner.temp}",
              f".param vdd={corner.vdd} held=1 again={again[1]:.6e} rising={rising[1]:.6e}",
@@ -332,14 +340,13 @@ def clocked_setup_deck(cell, corner, setup, clock_slew, data_slew, pin, precharg
     for name in cell.inputs:
         if name != pin:
             lines.append(f"v{name} {name} 0 {{vdd*{int(name in path)}}}")
-    lines += [f"xdut {' '.join(ports[port] for port in cell.ports)} {cell.name}", f"cload z 0 {LOADS[MIDDLE]}p",
-              ".control"]
+    lines += [instance(cell), f"cload z 0 {LOADS[MIDDLE]}p", ".control"]
     for held in (1, 0):
         stop = again[held] + HALF_PERIOD
         lines += [f"alterparam held={held}", f"alterparam again={again[held]:.6e}",
                   f"alterparam rising={rising[held]:.6e}", "reset",
                   f"tran 2p {stop:.6e} 0 2p", f"meas tran peak{held} max v(z) from={again[held]:.6e} to={stop:.6e}",
-                  f"echo peak{held} $&peak{held}"]
+                  f"echo peak{held} = $&peak{held}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -353,18 +360,8 @@ CLOCKED_CASES = [("dom_and4_mk_1", "A", "tt_025C_1v80", 1, 0), ("dom_and4_mk_1",
 
 def clocked_peaks(cell, corner, setup, clock_slew, data_slew, pin, folder):
     """Z's peak from the second CLK rise as a share of VDD, with the path held (1) and the pin rising late (0)."""
-    (folder / "init").mkdir()
-    (folder / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "clocked.sp").write_text(clocked_setup_deck(cell, corner, setup, clock_slew, data_slew, pin))
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder / "init"), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "clocked.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, errors="replace", stdin=subprocess.DEVNULL)
-    peaks = {}
-    for held in (1, 0):
-        printed = re.findall(rf"(?m)^peak{held} (\S+)\s*$", done.stdout)
-        assert len(printed) == 1, done.stdout[-2000:]
-        peaks[held] = float(printed[0]) / corner.vdd
-    return peaks
+    stdout = batch(folder, "clocked", clocked_setup_deck(cell, corner, setup, clock_slew, data_slew, pin))
+    return {held: printed(stdout, f"peak{held}", "the clocked deck") / corner.vdd for held in (1, 0)}
 
 
 @pytest.mark.parametrize("name, pin, corner_name, row, column", CLOCKED_CASES)
@@ -419,8 +416,6 @@ def test_constraints_hold_at_a_1_ps_step(result, cell, corner, tmp_path):
 def foot_deck(cell, corner, stop, arrive, full):
     """Every input rises in precharge, after an evaluation with every input low (evaluated=1) or with the
     inputs high before it (evaluated=0)."""
-    ports = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "CLK": "clk", "Z": "z"}
-    ports |= {pin: pin for pin in cell.inputs}
     rise, fall = 0.3e-9 + full / 2, 2.5e-9
     lines = [f"* foot energy of {cell.name}", f".lib {model_library()} {corner.process}",
              f".include {cell.netlist.resolve()}", f".temp {corner.temp}", f".param vdd={corner.vdd} evaluated=1",
@@ -430,8 +425,7 @@ def foot_deck(cell, corner, stop, arrive, full):
     for pin in cell.inputs:
         lines.append(f"v{pin} {pin} 0 pwl(0 {{vdd*(1-evaluated)}} {rise - full / 2:.6e} {{vdd*(1-evaluated)}} "
                      f"{rise + full / 2:.6e} 0 {arrive - full / 2:.6e} 0 {arrive + full / 2:.6e} {{vdd}})")
-    lines += [f"xdut {' '.join(ports[port] for port in cell.ports)} {cell.name}", f"cload z 0 {LOADS[MIDDLE]}p",
-              ".control"]
+    lines += [instance(cell), f"cload z 0 {LOADS[MIDDLE]}p", ".control"]
     for evaluated in (1, 0):
         lines += [f"alterparam evaluated={evaluated}", "reset", f"tran 10p {stop:.6e} 0 10p",
                   f"meas tran charge{evaluated} integ i(vpwr) from={arrive - full / 2:.6e} to={stop:.6e}",
@@ -442,16 +436,11 @@ def foot_deck(cell, corner, stop, arrive, full):
 def test_foot_energy_against_a_separate_transient(cell, corner, result, tmp_path):
     full = SLEWS[MIDDLE] * 1e-9 / 0.6
     arrive, stop = 3.2e-9, 5.5e-9
-    (tmp_path / "init").mkdir()
-    (tmp_path / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (tmp_path / "foot.sp").write_text(foot_deck(cell, corner, stop, arrive, full))
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(tmp_path / "init"), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "foot.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True,
-                          errors="replace", stdin=subprocess.DEVNULL)
+    stdout = batch(tmp_path, "foot", foot_deck(cell, corner, stop, arrive, full))
     charges = {}
     for evaluated in (1, 0):
-        found = re.findall(rf"(?m)^charge{evaluated} (\S+)\s*$", done.stdout)
-        assert len(found) == 1, done.stdout[-2000:]
+        found = re.findall(rf"(?m)^charge{evaluated} (\S+)\s*$", stdout)
+        assert len(found) == 1, stdout[-2000:]
         charges[evaluated] = float(found[0])
     energy = -(charges[1] - charges[0]) * corner.vdd
     # a foot node of a few fF charged by about a volt: several fJ
@@ -475,18 +464,13 @@ def test_copied_library_section_gives_the_same_operating_point(corner, tmp_path)
     body = ["vdd d 0 1.8", "xn z d 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
             "xp z d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15", "vdrain vdd 0 1.8", "rload d z 10k",
             ".control", "op", "print v(z) i(vdd)", ".endc", ".end"]
-    printed = {}
-    (tmp_path / "init").mkdir()
-    (tmp_path / "init/.spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(tmp_path / "init"), "OMP_NUM_THREADS": "1"}
+    found = {}
     for name, models in (("lib", [f".lib {model_library()} {corner.process}"]),
                          ("copied", library_section(model_library(), corner.process))):
-        (tmp_path / f"{name}.sp").write_text("\n".join([f"* {name}", *models, f".temp {corner.temp}", *body]) + "\n")
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, env=environment, capture_output=True,
-                              text=True, errors="replace", stdin=subprocess.DEVNULL)
-        printed[name] = re.findall(r"(?m)^(v\(z\)|i\(vdd\)) = (\S+)", done.stdout)
-        assert len(printed[name]) == 2, done.stdout[-2000:]
-    assert printed["lib"] == printed["copied"]
+        stdout = batch(tmp_path, name, "\n".join([f"* {name}", *models, f".temp {corner.temp}", *body]) + "\n")
+        found[name] = re.findall(r"(?m)^(v\(z\)|i\(vdd\)) = (\S+)", stdout)
+        assert len(found[name]) == 2, stdout[-2000:]
+    assert found["lib"] == found["copied"]
 
 
 def test_clk_high_rest_state_started_in_the_evaluated_state_is_caught(cell, corner, tmp_path):

@@ -95,8 +95,8 @@ slew. Otherwise it is measured in full. Its constraints are always its own.
 work (main job, input energies, input arcs, constraint searches, class checks, benches and model
 loads) and a projection for the library's nine cells, from the measured cost of a cell's main
 job and benches, of an input's energies, of a class and of a class member. For the five central cells at three
-corners it gave 824 s of ngspice work and a projection of 23.0 CPU minutes for the nine cells, against
-the plan's 36, in the two-core CI run of commit a2a5f22 (the README's budget table).
+corners it gave 820 s of ngspice work and a projection of 22.7 CPU minutes for the nine cells, against
+the plan's 36, in the two-core CI run of commit f517e96 (the README's budget table).
 
 Timing model
 ------------

@@ -74,39 +74,39 @@ signoff/pending holds one row for each item that is not met yet. A row keyed `ib
 
 `.ci/run` installs what is missing, builds with `make` and then runs `make test`. It works with an empty HOME by pointing HOME at a scratch folder under build/. It prints the wall time of each step as it ends and a table of all of them with the total at the end, including when a step fails.
 
-CI must end within 60 minutes on a 2-core machine. The table holds the wall times that `.ci/run` printed for fresh clones of commit a2a5f22 with an empty HOME on this 8-core machine, one limited to six of its cores with `taskset -c 2-7` and one limited to two with `taskset -c 0,1`, the two-core run started while the six-core run was in its tests. `nproc` and every `-j` saw 6 and 2. No run has been made on a real 2-core machine yet.
+CI must end within 60 minutes on a 2-core machine. The table holds the wall times that `.ci/run` printed for fresh clones of commit f517e96 with an empty HOME on this 8-core machine, one limited to six of its cores with `taskset -c 2-7` and one limited to two with `taskset -c 0,1`, the two started together. `nproc` and every `-j` saw 6 and 2. No run has been made on a real 2-core machine yet.
 
 | step | 6 cores (taskset) | 2 cores (taskset) |
 |---|---|---|
-| install (apt packages present, venv and pytest) | 9 s | 7 s |
-| build: generator, the five cells generated and checked, and the cost report | 30 s | 43 s |
-| build: extract the five cells (signoff extract) | 3 s | 4 s |
-| build: benches for the views at three corners (`python3 -m benches.report`) | 17 s | 35 s |
-| build: characterise the five cells at three corners | 145 s | 390 s |
-| family (twenty-two specs generated and checked) | 10 s | 18 s |
-| tests (ctest, then pytest with the fuzz, the undrawn family spec, the OpenROAD routing test, the Magic test, the characteriser's, the benches' and the sizing bench's checks) | 323 s | 356 s |
-| signoff run of signoff/ibkeep.toml, with the spec rows and four faults | 154 s | 299 s |
-| signoff run of signoff/family.toml, drc, abutment, lvs and lef | 38 s | 47 s |
-| total | 729 s | 1,199 s |
+| install (apt packages present, venv and pytest) | 7 s | 7 s |
+| build: generator, the five cells generated and checked, and the cost report | 24 s | 46 s |
+| build: extract the five cells (signoff extract) | 2 s | 4 s |
+| build: benches for the views at three corners (`python3 -m benches.report`) | 14 s | 33 s |
+| build: characterise the five cells at three corners | 147 s | 391 s |
+| family (twenty-two specs generated and checked) | 9 s | 16 s |
+| tests (ctest, then pytest with the fuzz, the undrawn family spec, the OpenROAD routing test, the Magic test, the characteriser's, the benches' and the sizing bench's checks) | 316 s | 308 s |
+| signoff run of signoff/ibkeep.toml, with the spec rows and four faults | 117 s | 244 s |
+| signoff run of signoff/family.toml, drc, abutment, lvs and lef | 29 s | 43 s |
+| total | 665 s | 1,092 s |
 | inc16 through ORFS | not built yet | not built yet |
 | signoff run of signoff/inc16.toml | not built yet | not built yet |
 
 Three steps stay outside CI, because their figures are written into committed pages. They were timed on this machine with other work running: `make sizing` (the sizing bench at the five cells' drawn sizes) took 88 s on eight cores, `make sizing-sweep` (128 size points of the five cells, each drawn once) 5 min 35 s on eight cores at commit ce55dca, and the kit anchors of `make comparison` 25 s on six.
 
-`make char-cost`, which `.ci/run` calls after the build, prints the work of the benches and the characteriser by kind. In the two-core run of a2a5f22 it printed:
+`make char-cost`, which `.ci/run` calls after the build, prints the work of the benches and the characteriser by kind. In the two-core run of f517e96 it printed:
 
 | kind | runs | ngspice s |
 |---|---|---|
-| main job (CLK arcs, pulse widths, foot energy) | 2,705 | 186.1 |
-| input energies | 315 | 11.5 |
-| input arcs of the class representatives | 1,597 | 92.3 |
-| constraint searches of the class representatives | 3,624 | 180.5 |
-| class checks (every other input of a class) | 3,710 | 273.2 |
-| benches (leakage, keeper rest, hold, noise) | 690 | 59.6 |
-| model loads (72 loads, not runs) | | 20.9 |
-| total | 12,641 | 824.1 |
+| main job and low job (CLK arcs, pulse widths, foot energy) | 2,727 | 138.8 |
+| input energies | 315 | 8.8 |
+| input arcs of the class representatives | 1,597 | 71.5 |
+| constraint searches of the class representatives | 4,567 | 237.4 |
+| class checks (every other input of a class) | 4,495 | 291.6 |
+| benches (leakage, keeper rest, hold, noise) | 690 | 53.6 |
+| model loads (73 loads, not runs) | | 17.9 |
+| total | 14,391 | 819.6 |
 
-That is 824 s of ngspice work for the five cells at three corners (253 s for the two OR8 cells at commit 2dbd2f7). From the measured cost of a cell's main job and benches, of an input's energies, of a class and of a class member, the projection for the nine cells of the library is 23.0 CPU minutes against the plan's 36 (11.5 minutes on two cores against eighteen). The six-core run printed 923.0 s and 25.7 CPU minutes. The projection assumes that the four cells not built yet cost what the built ones cost for each class and member. Arcs whose Z transition is under 40 ps are run a second time at a 2 ps step, and at 1 ps steps with the class members checked at every slew the same work came to 37.9 CPU minutes (two-core run of c50df45). doc/characterisation.rst describes the jobs and the classes.
+That is 820 s of ngspice work for the five cells at three corners (253 s for the two OR8 cells at commit 2dbd2f7). From the measured cost of a cell's main job and benches, of an input's energies, of a class and of a class member, the projection for the nine cells of the library is 22.7 CPU minutes against the plan's 36 (11.4 minutes on two cores against eighteen). The six-core run printed 889.4 s and 24.7 CPU minutes. The projection assumes that the four cells not built yet cost what the built ones cost for each class and member. Arcs whose Z transition is under 40 ps are run a second time at a 2 ps step, and at 1 ps steps with the class members checked at every slew the same work came to 37.9 CPU minutes (two-core run of c50df45). doc/characterisation.rst describes the jobs and the classes.
 
 Most of the test time is pytest. The fuzz and the family's checks (tests/test_fuzz.py and tests/test_family.py) take about 60 s on two cores, and every spec among them that the router refuses is refused within 10 s on this machine. `build/venv/bin/python tests/refusal_times.py` times each such refusal five times, one at a time. On the tree of eae7aa1 with the budget bound and the 40 million-step budget that followed it, the one refusal left in the fuzz (g04, 004-factor-mk, keeper nfet 4.2 um) took a median of 4.69 s, and four more measurements within about 15 minutes gave medians of 4.5 to 7.1 s, so this host's speed drifts. With the folded placements g04 draws, and the one refusal left is the family's listed miss:
 

@@ -235,7 +235,9 @@ entries, that it does not simulate ``min_pulse_width``, and that it skips the le
 its own operating point loses. tests/test_char_checks.py stands in for these, at one point each
 on dom_or8_mk_1 at tt and on A5 of dom_or8_1 at tt, a class member: each constraint and pulse
 width holds at its value and breaks with 30 % less margin, and the leakage of the CLK-high state
-with every input low agrees with a separate DC run. The same file compares the precharge arc and
+with every input low agrees with a separate DC run. A deck of its own clocks seven pins of four
+cells at the block's period, in both histories of the falling setup with a 1.5 ns precharge, and
+Z stays below 10 % of VDD at each published falling setup. The same file compares the precharge arc and
 the switching energy with a separate transient, the energy at the heaviest load with
 C VDD\ :sup:`2`, and the input capacitance with the gate area, and shows that an operating point
 solved without the precharge start is caught. Each of these has its row in signoff/pending.

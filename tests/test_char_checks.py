@@ -51,6 +51,7 @@ def batch(folder, name, deck):
     return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True,
                           errors="replace", stdin=subprocess.DEVNULL).stdout
 
+
 def second_deck(cell, corner, result, folder):
     """One batch deck: the CLK-high leakage of the all-low state by DC, and one CLK pulse at the middle point."""
     tables = result["tables"]

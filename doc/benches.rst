@@ -19,8 +19,10 @@ Switching point
 
 Every bench first measures the switching point of the cell's own output inverter, in the cell:
 with CLK low and the inputs at 0 V, X is swept from 0 to VDD through a 1-ohm switch and the
-point where Z equals X is interpolated. It is never taken as VDD/2. For the OR8 cells it is
-0.820 V at tt, 0.769 V at ss and 0.861 V at ff (0.781 V at ss and 125 C).
+point where Z equals X is interpolated. It is never taken as VDD/2. In the benches report of the
+clean-clone CI run of commit 5203fd2 it is 0.829 V at tt, 0.761 V at ss and 0.877 V at ff for
+dom_or8_mk_1, and 0.851, 0.796 and 0.899 V for dom_or8_1, whose inverter nfet is narrower
+(0.42 against 0.65 um).
 
 Hold
 ----
@@ -49,14 +51,14 @@ shortest hold, and the lowest X at the end of the window on a tie.
    * - ``noise_v``
      - the noise level used
 
-Nothing switches in the window, so the transient leaves the step to ngspice (10 us at most), and
-a run takes about 0.5 s. With 0.3 V on the inputs the keeper holds X for the whole window in
-both OR8 cells at every corner. An unkept X falls within tens of microseconds (see the fault
-below), so the row separates a working keeper from a dead one. With every input at 0 V the
-unkept X of the fault's run still fell to 0.33 V (tt), 0.10 V (ss) and 0.38 V (ff) by the end of
-the window, below the switching point, so on the extracted cell a test at 0 V would have caught
-this fault as well, unlike the schematic runs of the plan. The rows keep the noise level, so
-that the stated hold time holds against input noise too.
+Nothing switches in the window, so the transient leaves the step to ngspice (10 us at most), and a
+run takes about 0.5 s. With 0.3 V on the inputs the keeper holds X for the whole window in both OR8
+cells at every corner. An unkept X falls within tens of microseconds (see the fault below), so the
+row separates a working keeper from a dead one. With every input at 0 V the unkept X of the fault's
+run at the first sizes of dom_or8_mk_1, before the resize, still fell to 0.33 V (tt), 0.10 V (ss)
+and 0.38 V (ff) by the end of the window, below the switching point, so on the extracted cell a
+test at 0 V would have caught this fault as well, unlike the schematic runs of the plan. The rows
+keep the noise level, so that the stated hold time holds against input noise too.
 
 Unity noise gain
 ----------------
@@ -71,12 +73,12 @@ the level on the rest, and reports the lowest.
 
 A first version swept the level with ngspice's DC sweep. Where Newton failed to converge from the
 last point, ngspice solved the point afresh and landed in the evaluated state, which the kept X
-would not reach until a higher level. That gave 0.413 V for dom_or8_mk_1 at ss against 0.582 V
-from the ramp. For the family spec dom_fam_ao22_mk at ss it jumped to the evaluated state at
-80 mV and back at 120 mV, giving 0.043 V, and dom_fam_ao31_mk gave the same 0.043 V. A transient
-cannot jump, which is why the bench ramps. It starts from a precharge rather than an operating
-point, because an operating point seeded with X at VDD landed in the evaluated state for
-dom_fam_ao31_mk with A1 and A2 high at tt and ff.
+would not reach until a higher level. At dom_or8_mk_1's first sizes, before the resize, that gave
+0.413 V at ss against 0.582 V from the ramp. For the family spec dom_fam_ao22_mk at ss it jumped to
+the evaluated state at 80 mV and back at 120 mV, giving 0.043 V, and dom_fam_ao31_mk gave the same
+0.043 V. A transient cannot jump, which is why the bench ramps. It starts from a precharge rather
+than an operating point, because an operating point seeded with X at VDD landed in the evaluated
+state for dom_fam_ao31_mk with A1 and A2 high at tt and ff.
 
 Leakage
 -------
@@ -101,7 +103,7 @@ VPWR current times VDD.
 Stated values
 -------------
 
-The rows are in signoff/ibkeep.toml, and the datasheets quote them from there. Each holds at
+The rows are in signoff/ibkeep.toml, and the datasheets quote them from there. Each applies at
 every locked corner, and the second hold row adds ss at 125 C.
 
 .. list-table::
@@ -110,34 +112,36 @@ every locked corner, and the second hold row adds ss at 125 C.
    * - Row
      - dom_or8_mk_1
      - dom_or8_1
-     - Worst measured, dom_or8_mk_1 / dom_or8_1
+     - Measured, dom_or8_mk_1 / dom_or8_1
    * - ``hold_NAME_ms``, 0.3 V noise
      - at least 10 ms
      - at least 10 ms
-     - 10 / 10 ms (X ends at 1.024 / 1.600 V at ss)
+     - 10 / 10 ms at every corner (X ends lowest at ss, at 0.950 / 1.600 V)
    * - ``hold_NAME_hot_ms``, ss at 125 C
      - at least 10 ms
      - at least 10 ms
-     - 10 / 10 ms (X ends at 1.018 / 1.600 V)
+     - 10 / 10 ms in signoff's report, as the datasheets give no figure at 125 C
    * - ``ung_NAME_v``
      - at least 0.5 V
      - at least 0.75 V
-     - 0.582 / 0.868 V, both at ss
+     - 0.521 / 0.756 V, both at ss
    * - ``leak_NAME_low_nw``
      - at most 0.15 nW
      - at most 0.15 nW
-     - 0.080 / 0.073 nW, both at ff
+     - 0.0968 / 0.0892 nW, both at ff
    * - ``leak_NAME_high_nw``
      - at most 25 nW
      - at most 0.1 nW
-     - 16.5 nW at ss / 0.044 nW at ff
+     - 51.0 nW at ss, not met / 0.0714 nW at ss
 
-The measured figures are those of ``signoff run signoff/ibkeep.toml`` on commit 05c5e06, and
-the datasheets give each corner. The noise margin of the modified keeper is about two thirds of
-the conventional one's at ss (0.58 against 0.87 V), because its series nfet leaves X a threshold
-below VDD and keeps it only weakly, so less input noise pulls X to the switching point. Its
-CLK-high leakage is about 500 times higher, nearly all of it in the output inverter, whose pfet is
-partly on with X at 1.16 V (ss).
+The measured figures are the worst over the three corners of the datasheets that the clean-clone
+CI run of commit 5203fd2 wrote, which are the ones committed, and its ``signoff run`` gave the
+same worst values. The datasheets give each corner. The CLK-high leakage of dom_or8_mk_1 is on
+the pending list. The noise margin of the modified keeper is about 0.69 of the conventional
+one's at ss (0.521 against 0.756 V), because its series nfet leaves X a threshold below VDD and
+keeps it only weakly, so less input noise pulls X to the switching point. Its CLK-high leakage is
+190 to 710 times higher, by corner, nearly all of it in the output inverter, whose pfet is partly
+on with X resting at 1.135 V (ss).
 
 Keeper faults
 -------------
@@ -151,12 +155,14 @@ sizes (PDN 0.65, foot 1.95, inverter 2.00/0.65 um), and a fault whose build fail
 fault's build regenerates the cells and signoff's faults check runs row hold_dom_or8_mk_1_ms on
 the re-extracted cell.
 
-No legal shrink of the keeper pfet fails the hold row. The series nfet sets the keeper's current,
-and X ended the window at the same level to 1 mV with the pfet at 0.42/0.15, 0.42/0.65 and
-0.42/4.00 um (the longest that the legal table allows). With both keeper devices at 0.42/4.00 um
-X still ended at 1.041 V at ss and 1.025 V at ss and 125 C, against switching points of 0.769 and
-0.781 V. These come from variants drawn by ``ibkeep gen``, passed through signoff's drc, lvs and
-pex, and run with ``signoff sim`` and the hold bench of commit 8165b36. The case stays on the pending list as a listed miss.
+At dom_or8_mk_1's first sizes (PDN 0.42, foot 0.84, inverter 1.00/0.42 um) no legal shrink of
+the keeper pfet failed the hold row. The series nfet sets the keeper's current, and X ended the
+window at the same level to 1 mV with the pfet at 0.42/0.15, 0.42/0.65 and 0.42/4.00 um (the
+longest that the legal table allows). With both keeper devices at 0.42/4.00 um X still ended at
+1.041 V at ss and 1.025 V at ss and 125 C, against switching points of 0.769 and 0.781 V at
+those sizes. These come from variants drawn by ``ibkeep gen``, passed through signoff's drc, lvs
+and pex, and run with ``signoff sim`` and the hold bench of commit 8165b36. They have not been
+run again at the present sizes. The case stays on the pending list as a listed miss.
 
 Checks against second simulations
 ---------------------------------
@@ -178,8 +184,8 @@ simulations:
   integral of dV over the leakage, from the level just after CLK rises down to the switching
   point. C_X comes from the charge that a 1 ns ramp of X over that range draws, and the leakage
   from operating points at five levels. On commit 8165b36 the bench gave 17.1 us and the
-calculation 14.5 us, with
-  C_X of 6.9 fF and a leakage of 0.35 to 0.98 nA, and the test allows a ratio of 0.75 to 1.33.
+  calculation 14.5 us, with C_X of 6.9 fF and a leakage of 0.35 to 0.98 nA, and the test allows
+  a ratio of 0.75 to 1.33.
 
 tests/test_benches.py covers the state lists, each worst pick with unequal values in both orders,
 the row reader and the command itself against a stand-in ngspice that answers with a missing,

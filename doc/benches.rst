@@ -134,14 +134,13 @@ every locked corner, and the second hold row adds ss at 125 C.
      - at most 0.1 nW
      - 51.0 nW at ss, not met / 0.0714 nW at ss
 
-The measured figures are the worst over the three corners of the datasheets that the clean-clone
-CI run of commit 5203fd2 wrote, which are the ones committed, and its ``signoff run`` gave the
-same worst values. The datasheets give each corner. The CLK-high leakage of dom_or8_mk_1 is on
-the pending list. The noise margin of the modified keeper is about 0.69 of the conventional
-one's at ss (0.521 against 0.756 V), because its series nfet leaves X a threshold below VDD and
-keeps it only weakly, so less input noise pulls X to the switching point. Its CLK-high leakage is
-190 to 710 times higher, by corner, nearly all of it in the output inverter, whose pfet is partly
-on with X resting at 1.135 V (ss).
+The measured figures are the worst corner of each datasheet as the clean-clone CI run of commit
+5203fd2 wrote it, which is the committed one, and the same run's ``signoff run`` gave the same
+worst values. The datasheets give each corner. The noise margin of the modified keeper is about
+0.69 of the conventional one's at ss (0.521 against 0.756 V), because its series nfet leaves X a
+threshold below VDD and keeps it only weakly, so less input noise pulls X to the switching point.
+Its CLK-high leakage is 190 to 710 times higher, by corner, nearly all of it in the output
+inverter, whose pfet is partly on with X resting at 1.135 V (ss).
 
 Keeper faults
 -------------
